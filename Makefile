@@ -1,0 +1,35 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN := signoff/mamut_edge.toml
+BENCHES := pulse pattern sleep width
+
+.PHONY: all tables typical check test clean
+
+all: tables typical
+
+tables: build/tables/done
+
+build/tables/done: sizing/tables.py
+	$(PYTHON) sizing/tables.py --out build/tables
+	touch $@
+
+benches/pattern_data.inc: benches/pattern_source.py measure/bench.py
+	$(PYTHON) -m benches.pattern_source > $@
+
+typical: benches/pattern_data.inc
+	mkdir -p build/typical
+	for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(MAIN) $$bench --corner tt > build/typical/$$bench.txt 2>&1 || { cat build/typical/$$bench.txt; exit 1; }; \
+	done
+	$(PYTHON) -m measure.table build/typical $(BENCHES)
+
+check: test
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

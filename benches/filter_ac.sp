@@ -1,0 +1,56 @@
+filter transimpedance from DRAIN current to RFOUT
+
+VSUP VDD 0 {vdd}
+VNANDB NANDB_SRC 0 {vdd}
+RNANDB NANDB_SRC NANDB 50
+VCKD CKD_SRC 0 0
+RCKD CKD_SRC CKD 50
+
+XDRV NANDB CKD DRVG DRAIN FOUT VDD 0 driver
+XFLT DRAIN FOUT RFOUT VDD 0 filter
+RLOAD RFOUT 0 50
+
+* drive current leaves DRAIN, as the class-C device draws it
+IDRIVE DRAIN 0 DC 0 AC 1
+
+.control
+set num_threads=1
+save v(rfout)
+ac lin 3501 1.5e9 8.5e9
+
+let z = abs(v(rfout))
+let zpk = vecmax(z)
+let fpk = vecmax(frequency * (z ge zpk))
+let zdb = db(z)
+let edge = db(zpk) - 10
+let phase = cph(v(rfout))
+let gd = -deriv(phase) / (2 * pi)
+
+let f_low = -1
+let f_high = -1
+let gd0 = -1
+let z0 = -1
+meas ac f_low when zdb=edge rise=1
+meas ac f_high when zdb=edge fall=last
+meas ac gd0 find gd at=4e9
+meas ac z0 find z at=4e9
+
+if f_low < 0 or f_high < 0 or gd0 < 0 or z0 < 0
+  echo "error: a filter measurement found no value"
+  quit 1
+end
+
+let f_low_ghz = real(f_low) / 1e9
+let f_high_ghz = real(f_high) / 1e9
+let peak_ghz = real(fpk) / 1e9
+let loss = 20 * log10(50 / real(z0))
+let delay_ns = real(gd0) * 1e9
+echo "zt_peak_ohm = $&zpk"
+echo "zt_peak_ghz = $&peak_ghz"
+echo "zt_centre_ohm = $&z0"
+echo "loss_db = $&loss"
+echo "f_low_ghz = $&f_low_ghz"
+echo "f_high_ghz = $&f_high_ghz"
+echo "group_delay_ns = $&delay_ns"
+.endc
+.end

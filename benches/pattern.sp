@@ -1,0 +1,27 @@
+mamut-edge pattern testbench: 64-bit on-off keying at 1 Mb/s
+.include $ROOT/spice/mamut_edge.sp
+.include $ROOT/benches/pattern_data.inc
+
+* supply through its connection
+vsupply supply 0 {vdd}
+rsupply supply supply_mid 0.2
+lsupply supply_mid vdd_pin 1n
+
+* clock and data from 50 ohm
+vck ck_source 0 pulse(0 {vdd} 0.5u 100p 100p 0.4999u 1u)
+rck ck_source ck 50
+rdata data_source data 50
+
+xdut ck data rfout vdd_pin 0 mamut_edge
+rload rfout 0 50
+
+.control
+set num_threads=1
+tran 2p 64.52u
+let ck = v(ck)
+let data = v(data)
+let rfout = v(rfout)
+set filetype=binary
+write pattern.raw ck data rfout
+.endc
+.end

@@ -1,0 +1,40 @@
+mamut-edge pulse testbench: bits 0 1 1 0 at 1 Mb/s from the DC sleep point
+.include $ROOT/spice/mamut_edge.sp
+
+* supply through its connection
+vsupply supply 0 {vdd}
+rsupply supply supply_mid 0.2
+lsupply supply_mid vdd_pin 1n
+
+* clock and data from 50 ohm
+vck ck_source 0 pulse(0 {vdd} 0.5u 100p 100p 0.4999u 1u)
+rck ck_source ck 50
+vdata data_source 0 pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0)
+rdata data_source data 50
+
+xdut ck data rfout vdd_pin 0 mamut_edge
+rload rfout 0 50
+
+.control
+set num_threads=1
+tran 1p 3.52u
+let isupply = -i(vsupply)
+let pm = v(xdut.pm)
+let ckd = v(xdut.ckd)
+let vvdd = v(xdut.vvdd)
+let vgnd = v(xdut.vgnd)
+let nandb = v(xdut.nandb)
+let drvg = v(xdut.drvg)
+let drain = v(xdut.drain)
+let vds_switch = v(xdut.xdrv.mid)
+let vdg_switch = v(xdut.xdrv.mid) - v(xdut.drvg)
+let vds_cascode = v(xdut.drain) - v(xdut.xdrv.mid)
+let vdg_cascode = v(xdut.drain) - v(vdd_pin)
+let ck = v(ck)
+let data = v(data)
+let rfout = v(rfout)
+let vdd_pin = v(vdd_pin)
+set filetype=binary
+write pulse.raw ck data rfout vdd_pin isupply pm ckd vvdd vgnd nandb drvg drain vds_switch vdg_switch vds_cascode vdg_cascode
+.endc
+.end

@@ -1,0 +1,147 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import figures, raw
+from .figures import MeasureError
+
+PATTERN_BITS = "B38F0FF00AA5D963"
+
+
+def load(path, names):
+    vectors = raw.read(path)
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError(f"{path}: vectors missing: {', '.join(missing)}")
+    return vectors
+
+
+def ones(vectors, vdd, bits):
+    t = vectors["time"]
+    edges = figures.clock_edges(t, vectors["ck"], vdd)
+    if edges.size < len(bits):
+        raise MeasureError(f"{edges.size} clock edges for {len(bits)} bits")
+    found = []
+    for index, bit in enumerate(bits):
+        sampled = int(figures.value_at(t, vectors["data"], edges[index]) > vdd / 2)
+        if sampled != bit:
+            raise MeasureError(f"bit {index}: DATA is {sampled} at the clock edge, the bench meant {bit}")
+        if bit:
+            found.append(edges[index])
+    return found
+
+
+def pulse(vectors, vdd):
+    t = vectors["time"]
+    results = {key: [] for key in (
+        "vpp", "band_low_ghz", "band_high_ghz", "band_width_ghz", "energy_pj", "delay_ns",
+        "rail_margin_ps", "rail_bounce_pct", "drain_peak_v", "stress_peak_v", "drvg_early_pct",
+        "nandb_width_ps", "drvg_width_ps", "sleep_ua")}
+    stress = [name for name in vectors if name.startswith(("vds_", "vdg_"))]
+    if not stress:
+        raise MeasureError("no device stress vectors (vds_*, vdg_*)")
+    for edge in ones(vectors, vdd, [0, 1, 1, 0]):
+        stop = edge + 30e-9
+        results["vpp"].append(figures.peak_to_peak(t, vectors["rfout"], edge, stop))
+        low, high = figures.band(t, vectors["rfout"], edge)
+        results["band_low_ghz"].append(low / 1e9)
+        results["band_high_ghz"].append(high / 1e9)
+        results["band_width_ghz"].append((high - low) / 1e9)
+        energy, sleep = figures.energy(t, vectors["isupply"], vdd, edge, edge - 400e-9, edge - 2e-9)
+        results["energy_pj"].append(energy * 1e12)
+        results["sleep_ua"].append(sleep * 1e6)
+        results["delay_ns"].append((figures.peak_time(t, vectors["rfout"], edge, edge + 10e-9) - edge) * 1e9)
+        results["rail_margin_ps"].append(1e12 * figures.rail_margin(
+            t, vectors["vvdd"], vectors["vgnd"], vectors["pm"], vectors["ckd"], vdd, edge, edge + 10e-9))
+        results["rail_bounce_pct"].append(100 * figures.rail_bounce(
+            t, vectors["vvdd"], vectors["vgnd"], vectors["vdd_pin"], vectors["nandb"], vdd, edge, edge + 10e-9))
+        _, drain = figures.window(t, vectors["drain"], edge, stop)
+        results["drain_peak_v"].append(float(drain.max()))
+        results["stress_peak_v"].append(max(
+            float(np.abs(figures.window(t, vectors[name], edge, stop)[1]).max()) for name in stress))
+        ckd_rise = figures.first_crossing(t, vectors["ckd"], vdd / 2, +1, edge, edge + 10e-9, "CKD")
+        _, early = figures.window(t, vectors["drvg"], edge, ckd_rise)
+        results["drvg_early_pct"].append(100 * float(early.max()) / vdd)
+        results["nandb_width_ps"].append(1e12 * figures.low_pulse_width(
+            t, vectors["nandb"], vdd / 2, edge, edge + 10e-9, "NANDB"))
+        results["drvg_width_ps"].append(1e12 * figures.high_pulse_fwhm(
+            t, vectors["drvg"], edge, edge + 10e-9, "DRVG"))
+    lower_bounded = {"vpp", "band_low_ghz", "band_width_ghz", "rail_margin_ps"}
+    return {key: figures.worst(values, "min" if key in lower_bounded else "max")
+            for key, values in results.items()}
+
+
+def pattern(vectors, vdd, bits):
+    misses = figures.pattern_errors(vectors["time"], vectors["ck"], vectors["data"], vectors["rfout"], vdd, bits)
+    for index, reason in misses:
+        print(f"bit {index}: {reason}", file=sys.stderr)
+    return {"errors": len(misses)}
+
+
+def sleep(vectors, vdd):
+    t = vectors["time"]
+    edges = np.sort(np.concatenate((figures.crossings(t, vectors["ck"], vdd / 2, +1),
+                                    figures.crossings(t, vectors["ck"], vdd / 2, -1))))
+    if edges.size != 4:
+        raise MeasureError(f"{edges.size} clock crossings, the sleep bench makes 4")
+    rises = edges[::2]
+    bits = [int(figures.value_at(t, vectors["data"], edge) > vdd / 2) for edge in rises]
+    if bits != [1, 0]:
+        raise MeasureError(f"DATA at the clock edges is {bits}, the sleep bench sends a one then a zero")
+    currents = [figures.mean(t, vectors["isupply"], edge + 3e-6, edge + 5e-6) for edge in edges]
+    return {"current_ua": 1e6 * figures.worst(currents, "max")}
+
+
+def width(vectors, vdd):
+    t = vectors["time"]
+    edge = ones(vectors, vdd, [1])[0]
+    return {
+        "width_ps": 1e12 * figures.low_pulse_width(t, vectors["nandb"], vdd / 2, edge, edge + 10e-9, "NANDB"),
+        "drvg_width_ps": 1e12 * figures.high_pulse_fwhm(t, vectors["drvg"], edge, edge + 10e-9, "DRVG"),
+    }
+
+
+NEEDS = {
+    "pulse": ["time", "ck", "data", "rfout", "vdd_pin", "isupply", "pm", "ckd", "vvdd", "vgnd", "nandb", "drvg", "drain"],
+    "pattern": ["time", "ck", "data", "rfout"],
+    "sleep": ["time", "ck", "data", "isupply"],
+    "width": ["time", "ck", "data", "nandb", "drvg"],
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.bench")
+    parser.add_argument("bench", choices=sorted(NEEDS))
+    parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--bits", default=PATTERN_BITS, help="pattern in hex, first bit first")
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        path = args.raw or os.path.join(os.environ["SIGNOFF_DIR"], f"{args.bench}.raw")
+    except (KeyError, ValueError) as error:
+        print(f"measure: no supply or run folder given ({error})", file=sys.stderr)
+        return 2
+    try:
+        vectors = load(path, NEEDS[args.bench])
+        if args.bench == "pulse":
+            result = pulse(vectors, vdd)
+        elif args.bench == "pattern":
+            result = pattern(vectors, vdd, figures.bits_from_hex(args.bits))
+        elif args.bench == "sleep":
+            result = sleep(vectors, vdd)
+        else:
+            result = width(vectors, vdd)
+    except (MeasureError, raw.RawError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

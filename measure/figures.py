@@ -1,0 +1,212 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(t, v, level, direction):
+    """Interpolated times where v crosses level, rising (+1) or falling (-1)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("waveform too short or unequal vectors")
+    above = v > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def first_crossing(t, v, level, direction, start=-np.inf, stop=np.inf, what="signal"):
+    times = crossings(t, v, level, direction)
+    times = times[(times >= start) & (times <= stop)]
+    if times.size == 0:
+        edge = "rising" if direction > 0 else "falling"
+        raise MeasureError(f"{what}: no {edge} crossing of {level:.4g} between {start:.4g} and {stop:.4g} s")
+    return times[0]
+
+
+def window(t, v, start, stop):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
+    return t[keep], v[keep]
+
+
+def value_at(t, v, when):
+    t = np.asarray(t, float)
+    if when < t[0] or when > t[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the run")
+    return float(np.interp(when, t, v))
+
+
+def mean(t, v, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    if stop > np.asarray(t)[-1] or start < np.asarray(t)[0]:
+        raise MeasureError(f"averaging window {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.linspace(start, stop, 4001)
+    samples = np.interp(grid, t, v)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def integral(t, v, start, stop):
+    if stop > np.asarray(t)[-1] or start < np.asarray(t)[0]:
+        raise MeasureError(f"integration window {start:.4g} to {stop:.4g} s lies outside the run")
+    tw, vw = window(t, v, start, stop)
+    tw = np.concatenate(([start], tw, [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], vw, [np.interp(stop, t, v)]))
+    return float(np.trapezoid(vw, tw))
+
+
+def peak_to_peak(t, v, start, stop):
+    _, vw = window(t, v, start, stop)
+    return float(vw.max() - vw.min())
+
+
+def peak_time(t, v, start, stop):
+    tw, vw = window(t, v, start, stop)
+    return float(tw[np.argmax(np.abs(vw))])
+
+
+def clock_edges(t, ck, vdd):
+    return crossings(t, ck, vdd / 2, +1)
+
+
+def low_pulse_width(t, v, level, start, stop, what="signal"):
+    """Width of the first full low pulse through level after start."""
+    fall = first_crossing(t, v, level, -1, start, stop, what)
+    rise = first_crossing(t, v, level, +1, fall, stop, what)
+    return rise - fall
+
+
+def high_pulse_fwhm(t, v, start, stop, what="signal"):
+    """Full width at half height of the first high pulse, from the level at start."""
+    tw, vw = window(t, v, start, stop)
+    base = vw[0]
+    top = vw.max()
+    if top - base <= 0:
+        raise MeasureError(f"{what}: no pulse between {start:.4g} and {stop:.4g} s")
+    half = base + (top - base) / 2
+    rise = first_crossing(tw, vw, half, +1, what=what)
+    fall = first_crossing(tw, vw, half, -1, rise, what=what)
+    return fall - rise
+
+
+def band(t, v, start, span=10e-9, drop_db=10.0, step=1e-12, points=1 << 17):
+    """Lower and upper edges (Hz) of the contiguous band around the spectral peak, drop_db below it."""
+    if start + span > np.asarray(t)[-1] or start < np.asarray(t)[0]:
+        raise MeasureError("spectrum window lies outside the run")
+    grid = np.arange(0, span, step) + start
+    samples = np.interp(grid, t, v)
+    samples = samples - samples.mean()
+    if not np.any(samples):
+        raise MeasureError("spectrum of a flat signal")
+    spectrum = np.abs(np.fft.rfft(samples, n=max(points, grid.size)))
+    frequency = np.fft.rfftfreq(max(points, grid.size), step)
+    level = 20 * np.log10(np.maximum(spectrum, 1e-300) / spectrum.max())
+    top = int(np.argmax(spectrum))
+    low = top
+    while low > 0 and level[low] >= -drop_db:
+        low -= 1
+    high = top
+    while high < level.size - 1 and level[high] >= -drop_db:
+        high += 1
+    if level[low] >= -drop_db or level[high] >= -drop_db:
+        raise MeasureError("spectrum does not fall by the required drop on both sides")
+    f_low = np.interp(-drop_db, [level[low], level[low + 1]], [frequency[low], frequency[low + 1]])
+    f_high = np.interp(-drop_db, [level[high], level[high - 1]], [frequency[high], frequency[high - 1]])
+    return float(f_low), float(f_high)
+
+
+def energy(t, supply_current, vdd, edge, sleep_start, sleep_stop, before=1e-9, after=30e-9):
+    """VDD times the supply charge from before the edge to after it, net of the sleep current."""
+    if not sleep_stop <= edge - before:
+        raise MeasureError("sleep window must end before the energy window starts")
+    sleep = mean(t, supply_current, sleep_start, sleep_stop)
+    charge = integral(t, supply_current, edge - before, edge + after)
+    return vdd * (charge - sleep * (before + after)), sleep
+
+
+def rail_margin(t, vvdd, vgnd, pm, ckd, vdd, edge, stop):
+    """Time from the virtual rails' settling to CKD crossing VDD/2, after the clock edge."""
+    enter = first_crossing(t, ckd, vdd / 2, +1, edge, stop, "CKD")
+    t = np.asarray(t, float)
+    keep = (t >= edge) & (t <= enter)
+    tw = t[keep]
+    outside = (np.asarray(vvdd)[keep] < 0.95 * vdd) | (np.asarray(vgnd)[keep] > 0.05 * vdd)
+    if np.any(outside):
+        last = np.nonzero(outside)[0][-1]
+        if last == tw.size - 1:
+            settle = enter
+        else:
+            times = []
+            for wave, level, direction in ((vvdd, 0.95 * vdd, +1), (vgnd, 0.05 * vdd, -1)):
+                found = crossings(t, wave, level, direction)
+                found = found[(found >= tw[last]) & (found <= tw[last + 1])]
+                times.extend(found)
+            settle = max(times) if times else tw[last + 1]
+    else:
+        settle = first_crossing(t, pm, vdd / 2, -1, edge, enter, "PM")
+    return enter - settle
+
+
+def rail_bounce(t, vvdd, vgnd, vdd_pin, nandb, vdd, edge, stop, tail=100e-12):
+    """Largest rail excursion while NANDB switches, as a share of VDD."""
+    leave = first_crossing(t, nandb, 0.9 * vdd, -1, edge, stop, "NANDB")
+    back = first_crossing(t, nandb, 0.9 * vdd, +1, leave, stop, "NANDB")
+    tw, high = window(t, np.asarray(vdd_pin) - np.asarray(vvdd), leave, back + tail)
+    _, low = window(t, vgnd, leave, back + tail)
+    return float(max(high.max(), low.max()) / vdd)
+
+
+def worst(values, sense):
+    """The worse of several figures: the least for a lower bound ('min'), the greatest for an upper one ('max')."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no figures to choose from")
+    return min(values) if sense == "min" else max(values)
+
+
+def pattern_errors(t, ck, data, rfout, vdd, bits, pulse_vpp=0.4, silent_vpp=0.08, guard=2e-9):
+    """Bit periods whose output is not a single pulse for a one and silence for a zero."""
+    edges = clock_edges(t, ck, vdd)
+    if edges.size < len(bits):
+        raise MeasureError(f"{edges.size} clock edges for {len(bits)} bits")
+    period = np.median(np.diff(edges)) if edges.size > 1 else None
+    if period is None:
+        raise MeasureError("a single clock edge gives no bit period")
+    errors = []
+    for index, bit in enumerate(bits):
+        start = edges[index]
+        stop = edges[index + 1] if index + 1 < edges.size else start + period
+        if stop > np.asarray(t)[-1]:
+            raise MeasureError(f"bit {index} runs past the end of the run")
+        sampled = int(value_at(t, data, start) > vdd / 2)
+        if sampled != bit:
+            raise MeasureError(f"bit {index}: DATA is {sampled} at the clock edge, the pattern says {bit}")
+        swing = peak_to_peak(t, rfout, start, stop)
+        if bit:
+            if swing < pulse_vpp:
+                errors.append((index, f"missing or short pulse ({swing:.3f} Vpp)"))
+                continue
+            tail_start = peak_time(t, rfout, start, stop) + guard
+            if tail_start < stop:
+                tail = peak_to_peak(t, rfout, tail_start, stop)
+                if tail >= silent_vpp:
+                    errors.append((index, f"output after the pulse ({tail:.3f} Vpp)"))
+        elif swing >= silent_vpp:
+            errors.append((index, f"output in a zero's period ({swing:.3f} Vpp)"))
+    return errors
+
+
+def bits_from_hex(text):
+    try:
+        value = int(text, 16)
+    except ValueError as error:
+        raise MeasureError(f"bad pattern {text!r}") from error
+    return [(value >> (4 * len(text) - 1 - k)) & 1 for k in range(4 * len(text))]

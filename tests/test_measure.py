@@ -1,0 +1,341 @@
+import numpy as np
+import pytest
+
+from measure import bench, figures, raw
+from measure.figures import MeasureError
+
+VDD = 1.8
+
+
+def write_raw(path, vectors, binary=True):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    table = np.column_stack([np.asarray(vectors[name], float) for name in names])
+    if binary:
+        with open(path, "wb") as handle:
+            handle.write(("\n".join(lines) + "\nBinary:\n").encode())
+            handle.write(table.astype("<f8").tobytes())
+    else:
+        body = []
+        for k, row in enumerate(table):
+            body.append(f" {k}\t{row[0]:.15e}")
+            body += [f"\t{value:.15e}" for value in row[1:]]
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\nValues:\n" + "\n".join(body) + "\n")
+
+
+def trapezoid(t, start, width, edge=20e-12, low=0.0, high=VDD):
+    """High pulse whose half-height width is exactly width."""
+    rise = np.clip((t - (start - edge / 2)) / edge, 0, 1)
+    fall = np.clip((t - (start + width - edge / 2)) / edge, 0, 1)
+    return low + (high - low) * (rise - fall)
+
+
+def burst(t, centre, amplitude, sigma=0.3e-9, carrier=4e9):
+    return amplitude * np.exp(-((t - centre) ** 2) / (2 * sigma**2)) * np.cos(2 * np.pi * carrier * (t - centre))
+
+
+# raw files
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_round_trip(tmp_path, binary):
+    t = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "a.raw", {"time": t, "v(a)": 2 * t}, binary)
+    vectors = raw.read(tmp_path / "a.raw")
+    assert np.allclose(vectors["v(a)"], 2 * t)
+    assert np.allclose(vectors["time"], t)
+
+
+def test_raw_missing_file_fails(tmp_path):
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "none.raw")
+
+
+def test_raw_truncated_fails(tmp_path):
+    t = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "a.raw", {"time": t, "v(a)": t})
+    data = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "b.raw").write_bytes(data[:-8])
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "b.raw")
+
+
+def test_raw_garbled_fails(tmp_path):
+    (tmp_path / "c.raw").write_text("Title: x\nNo. Variables: two\nValues:\n0 1 2\n")
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "c.raw")
+
+
+def test_raw_garbled_ascii_value_fails(tmp_path):
+    t = np.linspace(0, 1e-9, 3)
+    write_raw(tmp_path / "a.raw", {"time": t, "v(a)": t}, binary=False)
+    text = (tmp_path / "a.raw").read_text().replace("1.000000000000000e-09", "1.0e-09x", 1)
+    (tmp_path / "a.raw").write_text(text)
+    with pytest.raises(raw.RawError):
+        raw.read(tmp_path / "a.raw")
+
+
+# edges and widths
+
+def test_crossing_direction():
+    t = np.linspace(0, 4e-9, 4001)
+    v = trapezoid(t, 1e-9, 2e-9)
+    assert figures.first_crossing(t, v, 0.9, +1) == pytest.approx(1e-9, abs=1e-12)
+    assert figures.first_crossing(t, v, 0.9, -1) == pytest.approx(3e-9, abs=1e-12)
+
+
+def test_low_pulse_width_known():
+    t = np.linspace(0, 2e-9, 20001)
+    v = VDD - trapezoid(t, 1e-9, 80e-12)
+    assert figures.low_pulse_width(t, v, VDD / 2, 0, 2e-9) == pytest.approx(80e-12, abs=0.5e-12)
+
+
+def test_low_pulse_width_without_pulse_fails():
+    t = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(MeasureError):
+        figures.low_pulse_width(t, np.full_like(t, VDD), VDD / 2, 0, 2e-9)
+
+
+def test_low_pulse_width_half_pulse_fails():
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.where(t > 1.5e-9, 0.0, VDD)
+    with pytest.raises(MeasureError):
+        figures.low_pulse_width(t, v, VDD / 2, 0, 2e-9)
+
+
+def test_high_pulse_fwhm_of_gaussian():
+    t = np.linspace(0, 2e-9, 20001)
+    sigma = 40e-12
+    v = 0.1 + 1.5 * np.exp(-((t - 1e-9) ** 2) / (2 * sigma**2))
+    assert figures.high_pulse_fwhm(t, v, 0, 2e-9) == pytest.approx(2.3548 * sigma, rel=0.005)
+
+
+# spectrum
+
+def test_band_of_gaussian_burst():
+    t = np.linspace(0, 20e-9, 40001)
+    v = burst(t, 5e-9, 0.5)
+    low, high = figures.band(t, v, 0)
+    spread = np.sqrt(np.log(10)) / (2 * np.pi * 0.3e-9)
+    assert low == pytest.approx(4e9 - spread, abs=20e6)
+    assert high == pytest.approx(4e9 + spread, abs=20e6)
+
+
+def test_band_follows_carrier():
+    t = np.linspace(0, 20e-9, 40001)
+    low, high = figures.band(t, burst(t, 5e-9, 0.5, carrier=3.5e9), 0)
+    assert (low + high) / 2 == pytest.approx(3.5e9, abs=20e6)
+
+
+def test_band_of_flat_signal_fails():
+    t = np.linspace(0, 20e-9, 401)
+    with pytest.raises(MeasureError):
+        figures.band(t, np.zeros_like(t), 0)
+
+
+def test_band_window_past_end_fails():
+    t = np.linspace(0, 5e-9, 401)
+    with pytest.raises(MeasureError):
+        figures.band(t, burst(t, 2e-9, 0.5), 0)
+
+
+# energy
+
+def test_energy_net_of_sleep():
+    t = np.linspace(0, 2e-6, 200001)
+    current = np.full_like(t, 1e-6) + trapezoid(t, 1.0005e-6, 1e-9, high=20e-3)
+    energy, sleep = figures.energy(t, current, VDD, 1e-6, 0.6e-6, 0.99e-6)
+    assert sleep == pytest.approx(1e-6, rel=1e-3)
+    assert energy == pytest.approx(VDD * 20e-12, rel=0.01)
+
+
+def test_energy_sleep_window_inside_fails():
+    t = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(MeasureError):
+        figures.energy(t, np.zeros_like(t), VDD, 1e-6, 0.9e-6, 1.0e-6)
+
+
+# rail margin
+
+def rails(t, settle_vvdd, settle_vgnd):
+    vvdd = np.interp(t, [0, settle_vvdd - 100e-12, settle_vvdd + 100e-12], [0.9, 0.9, VDD])
+    vgnd = np.interp(t, [0, settle_vgnd - 100e-12, settle_vgnd + 100e-12], [0.9, 0.9, 0.0])
+    return vvdd, vgnd
+
+
+def test_rail_margin_known():
+    t = np.linspace(0, 3e-9, 30001)
+    vvdd, vgnd = rails(t, 1.0e-9, 1.0e-9)
+    pm = VDD - trapezoid(t, 0.5e-9, 5e-9)
+    ckd = trapezoid(t, 1.5e-9, 5e-9)
+    # vvdd reaches 95% at 0.9 ns + 0.9 * 200 ps
+    assert figures.rail_margin(t, vvdd, vgnd, pm, ckd, VDD, 0.1e-9, 3e-9) == pytest.approx(420e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("late", ["vvdd", "vgnd"])
+def test_rail_margin_takes_the_later_rail(late):
+    t = np.linspace(0, 3e-9, 30001)
+    vvdd, vgnd = rails(t, 1.2e-9 if late == "vvdd" else 0.9e-9, 1.2e-9 if late == "vgnd" else 0.9e-9)
+    pm = VDD - trapezoid(t, 0.5e-9, 5e-9)
+    ckd = trapezoid(t, 1.5e-9, 5e-9)
+    assert figures.rail_margin(t, vvdd, vgnd, pm, ckd, VDD, 0.1e-9, 3e-9) == pytest.approx(220e-12, abs=1e-12)
+
+
+def test_rail_margin_rails_never_left_uses_pm():
+    t = np.linspace(0, 3e-9, 30001)
+    vvdd = np.full_like(t, 0.99 * VDD)
+    vgnd = np.full_like(t, 0.01 * VDD)
+    pm = VDD - trapezoid(t, 0.7e-9, 5e-9)
+    ckd = trapezoid(t, 1.5e-9, 5e-9)
+    assert figures.rail_margin(t, vvdd, vgnd, pm, ckd, VDD, 0.1e-9, 3e-9) == pytest.approx(800e-12, abs=1e-12)
+
+
+def test_rail_margin_without_ckd_fails():
+    t = np.linspace(0, 3e-9, 3001)
+    vvdd, vgnd = rails(t, 1e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        figures.rail_margin(t, vvdd, vgnd, np.zeros_like(t), np.zeros_like(t), VDD, 0.1e-9, 3e-9)
+
+
+# rail bounce
+
+@pytest.mark.parametrize("rail", ["vvdd", "vgnd"])
+def test_rail_bounce_both_rails(rail):
+    t = np.linspace(0, 3e-9, 30001)
+    nandb = VDD - trapezoid(t, 1e-9, 80e-12)
+    dip = 0.09 * np.exp(-((t - 1.05e-9) ** 2) / (2 * (10e-12) ** 2))
+    other = 0.036 * np.exp(-((t - 1.05e-9) ** 2) / (2 * (10e-12) ** 2))
+    vvdd = VDD - (dip if rail == "vvdd" else other)
+    vgnd = dip if rail == "vgnd" else other
+    assert figures.rail_bounce(t, vvdd, vgnd, np.full_like(t, VDD), nandb, VDD, 0, 3e-9) == pytest.approx(0.05, abs=1e-4)
+
+
+def test_rail_bounce_ignores_before_nandb():
+    t = np.linspace(0, 3e-9, 30001)
+    nandb = VDD - trapezoid(t, 2e-9, 80e-12)
+    vvdd = VDD - 0.5 * np.exp(-((t - 0.5e-9) ** 2) / (2 * (50e-12) ** 2))
+    assert figures.rail_bounce(t, vvdd, np.zeros_like(t), np.full_like(t, VDD), nandb, VDD, 0, 3e-9) < 1e-6
+
+
+# worst of several
+
+@pytest.mark.parametrize("values", [[0.9, 0.7], [0.7, 0.9]])
+def test_worst_either_order(values):
+    assert figures.worst(values, "min") == 0.7
+    assert figures.worst(values, "max") == 0.9
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        figures.worst([], "max")
+
+
+# pattern
+
+def pattern_run(bits, extra=(), amplitude=0.5, period=1e-6, step=5e-12):
+    edges = [0.2e-6 + k * period for k in range(len(bits) + 1)]
+    pieces_t, pieces_ck, pieces_data, pieces_rf = [], [], [], []
+    for k, edge in enumerate(edges[:-1]):
+        dense = np.arange(edge - 1e-9, edge + 12e-9, step)
+        sparse = np.linspace(edge + 12e-9, edge + period - 1e-9, 200)[1:]
+        t = np.concatenate((dense, sparse))
+        pieces_t.append(t)
+        pieces_ck.append(np.where((t >= edge) & (t < edge + period / 2), VDD, 0.0))
+        pieces_data.append(np.full_like(t, VDD * bits[k]))
+        rf = burst(t, edge + 1.2e-9, amplitude) if bits[k] else np.zeros_like(t)
+        for index, delay, size in extra:
+            if index == k:
+                rf = rf + burst(t, edge + delay, size)
+        pieces_rf.append(rf)
+    end = np.array([edges[-1] - 0.5e-9, edges[-1], edges[-1] + 1e-9])
+    t = np.concatenate(pieces_t + [end])
+    ck = np.concatenate(pieces_ck + [np.array([0.0, VDD, VDD])])
+    data = np.concatenate(pieces_data + [np.zeros(3)])
+    rf = np.concatenate(pieces_rf + [np.zeros(3)])
+    # make edges finite in time
+    ck = np.interp(t, t, ck)
+    return t, ck, data, rf
+
+
+def test_pattern_clean():
+    bits = [1, 0, 1, 1, 0]
+    assert figures.pattern_errors(*pattern_run(bits), VDD, bits) == []
+
+
+def test_pattern_counts_missing_and_unwanted():
+    bits = [1, 0, 1, 1, 0]
+    t, ck, data, rf = pattern_run(bits, extra=[(1, 1.2e-9, 0.1)])
+    rf = np.where((t > 0.2e-6 + 2e-6) & (t < 0.2e-6 + 2.5e-6), 0.0, rf)
+    errors = figures.pattern_errors(t, ck, data, rf, VDD, bits)
+    assert [index for index, _ in errors] == [1, 2]
+
+
+def test_pattern_counts_a_second_pulse():
+    bits = [1, 0, 1]
+    t, ck, data, rf = pattern_run(bits, extra=[(2, 6e-9, 0.5)])
+    errors = figures.pattern_errors(t, ck, data, rf, VDD, bits)
+    assert [index for index, _ in errors] == [2]
+
+
+def test_pattern_short_pulse_is_an_error():
+    bits = [1, 1]
+    t, ck, data, rf = pattern_run(bits, amplitude=0.15)
+    assert len(figures.pattern_errors(t, ck, data, rf, VDD, bits)) == 2
+
+
+def test_pattern_wrong_data_fails():
+    bits = [1, 0, 1]
+    t, ck, data, rf = pattern_run(bits)
+    with pytest.raises(MeasureError):
+        figures.pattern_errors(t, ck, data, rf, VDD, [1, 1, 1])
+
+
+def test_pattern_too_few_edges_fails():
+    bits = [1, 0, 1]
+    t, ck, data, rf = pattern_run(bits)
+    with pytest.raises(MeasureError):
+        figures.pattern_errors(t, ck, data, rf, VDD, bits + [0, 1])
+
+
+def test_bits_from_hex():
+    assert figures.bits_from_hex("B3") == [1, 0, 1, 1, 0, 0, 1, 1]
+    with pytest.raises(MeasureError):
+        figures.bits_from_hex("XZ")
+
+
+# bench entry
+
+def sleep_vectors(current_levels):
+    t = np.linspace(0, 21e-6, 21001)
+    ck = np.where(((t > 1e-6) & (t < 6e-6)) | ((t > 11e-6) & (t < 16e-6)), VDD, 0.0)
+    data = np.where(t < 8e-6, VDD, 0.0)
+    isupply = np.select([t < 6e-6, t < 11e-6, t < 16e-6], current_levels[:3], current_levels[3])
+    return {"time": t, "ck": ck, "data": data, "isupply": isupply}
+
+
+@pytest.mark.parametrize("levels", [[0.2e-6, 0.5e-6, 0.3e-6, 0.1e-6], [0.1e-6, 0.3e-6, 0.2e-6, 0.5e-6]])
+def test_sleep_takes_the_largest(tmp_path, levels, capsys):
+    write_raw(tmp_path / "sleep.raw", sleep_vectors(levels))
+    assert bench.main(["sleep", "--raw", str(tmp_path / "sleep.raw"), "--vdd", str(VDD)]) == 0
+    printed = capsys.readouterr().out.split("=")
+    assert printed[0].strip() == "current_ua"
+    assert float(printed[1]) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_bench_missing_vector_fails(tmp_path):
+    vectors = sleep_vectors([1e-7] * 4)
+    del vectors["isupply"]
+    write_raw(tmp_path / "sleep.raw", vectors)
+    assert bench.main(["sleep", "--raw", str(tmp_path / "sleep.raw"), "--vdd", str(VDD)]) == 1
+
+
+def test_bench_missing_file_fails(tmp_path):
+    assert bench.main(["width", "--raw", str(tmp_path / "none.raw"), "--vdd", str(VDD)]) == 1
+
+
+def test_bench_without_supply_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert bench.main(["width", "--raw", str(tmp_path / "none.raw")]) == 2
