@@ -8,7 +8,7 @@ VSUP VEXT 0 {vdd}
 LSUP VEXT VPIN 1n
 RSUP VPIN VDD 0.2
 
-VCKD CKD_SRC 0 PULSE(0 {vdd} 0.1n 100p 100p 100n 200n)
+VCKD CKD_SRC 0 {vdd}
 RCKD CKD_SRC CKD 50
 VNANDB NANDB_SRC 0 PULSE({vdd} 0 2n 40p 40p {nandb_width - 40p} 200n)
 RNANDB NANDB_SRC NANDB 50
@@ -37,7 +37,7 @@ if t_nandb < 0 or drvg_peak < 0.2 or t_rise < 0 or t_fall < t_rise
   quit 1
 end
 
-let window = (time ge 1.9n) and (time le 11.9n)
+let window = (time ge 1.9e-9) and (time le 11.9e-9)
 let out = v(rfout) * window
 let vpp = vecmax(out) - vecmin(out)
 let rectified = abs(out)
@@ -59,9 +59,9 @@ let drvg_max_v = vecmax(v(drvg))
 * energy net of the quiescent current
 let i_quiet = -1
 let q_total = -1
-meas tran i_quiet avg i(vsup) from=1.2n to=1.9n
+meas tran i_quiet avg i(vsup) from=1.0n to=1.9n
 meas tran q_total integ i(vsup) from=1.9n to=31.9n
-let energy_pj = -{vdd} * (q_total - i_quiet * 30n) * 1e12
+let energy_pj = -{vdd} * (q_total - i_quiet * 30e-9) * 1e12
 let quiet_na = -i_quiet * 1e9
 
 echo "vpp = $&vpp"
@@ -80,14 +80,22 @@ echo "energy_pj = $&energy_pj"
 echo "quiescent_na = $&quiet_na"
 
 * spectrum over 10 ns from the drive
-cutout 1.9n 11.9n
+* direct transform on a 10 MHz grid, since spec cannot step finer than the window allows
+tran 1p 11.9e-9 1.9e-9 2p
 linearize v(rfout)
-set specwindow=rectangular
-spec 1e9 8e9 5e6 v(rfout)
-let level = db(mag(v(rfout)))
-let inside = level ge (vecmax(level) - 10)
-let band_low_ghz = vecmin(frequency * inside + 1e12 * (1 - inside)) / 1e9
-let band_high_ghz = vecmax(frequency * inside) / 1e9
+let count = 601
+let freq = vector(count) * 10e6 + 1.5e9
+let level = freq * 0
+let k = 0
+while k < count
+  let re = mean(v(rfout) * cos(2 * pi * freq[k] * time))
+  let im = mean(v(rfout) * sin(2 * pi * freq[k] * time))
+  let level[k] = sqrt(re * re + im * im)
+  let k = k + 1
+end
+let inside = level ge (vecmax(level) / sqrt(10))
+let band_low_ghz = vecmin(freq * inside + 1e12 * (1 - inside)) / 1e9
+let band_high_ghz = vecmax(freq * inside) / 1e9
 let band_width_ghz = band_high_ghz - band_low_ghz
 echo "band_low_ghz = $&band_low_ghz"
 echo "band_high_ghz = $&band_high_ghz"

@@ -17,7 +17,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-tran 2p 64.52u
+tran 0.5n 64.52u
 let ck = v(ck)
 let data = v(data)
 let rfout = v(rfout)

@@ -17,7 +17,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-tran 1p 3.52u
+tran 50p 3.52u
 let isupply = -i(vsupply)
 let pm = v(xdut.pm)
 let ckd = v(xdut.ckd)
