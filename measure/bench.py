@@ -11,7 +11,12 @@ PATTERN_BITS = "B38F0FF00AA5D963"
 
 
 def load(path, names):
-    vectors = raw.read(path)
+    # ngspice writes a let vector as v(name) or i(name) once it has a unit
+    vectors = {}
+    for name, values in raw.read(path).items():
+        if name[:2] in ("v(", "i(") and name.endswith(")"):
+            vectors.setdefault(name[2:-1], values)
+        vectors.setdefault(name, values)
     missing = [name for name in names if name not in vectors]
     if missing:
         raise MeasureError(f"{path}: vectors missing: {', '.join(missing)}")
