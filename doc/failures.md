@@ -8,7 +8,7 @@ Two rail-margin tests expected 410 ps and 210 ps where the synthetic rail reache
 ## Pattern source in ngspice
 ngspice rejected a PAT() pattern source on a voltage source ("unknown parameter (pat)"). The DATA source of the pattern testbench is a PWL written by `python3 -m benches.pattern_source` from the pattern's hex value.
 
-## Supply current of a pulse testbench too slow to simulate
+## Pulse testbench too slow to simulate
 The first pulse testbench used a 1 ps print step over 3.52 us, which ngspice also takes as its largest time step, and it had not finished after 10 minutes. The print step is now 50 ps (the pattern testbench 0.5 ns), and ngspice's own step control refines the step around each pulse. The whole pulse testbench then ran at tt in under two minutes.
 
 ## Let vectors renamed in the raw file
@@ -16,3 +16,6 @@ ngspice wrote the testbench's `let` vectors as v(name) and i(name) once they car
 
 ## First assembled macro: wait and pulse far too long
 At tt the first assembly (pulse testbench, schematic) gave a CK-to-peak delay of 3.57 ns, a rail margin of 2094 ps, a NANDB pulse of 566 ps, a DRVG pulse of 811 ps, 220 pJ a pulse and 0.65 Vpp. The wait of the first-cut power manager is set by long-channel weak inverters and a 32 fF MIM load, which together give about 2 ns instead of 280 ps, and the combiner's B path delays by several times its 80 ps target with the CKD edge that this power manager gives. Both are still open: the wait's weak devices must be shortened and the combiner's string retuned on the power manager's real CKD edge.
+
+## Wait of the power manager about 2 ns
+The first power manager built its wait from long-channel (0.6 um) weak inverters and a 32 fF MIM load, which gave a rail margin of 2094 ps and a CK-to-peak delay of 3.57 ns at tt (pulse testbench, schematic). The weak devices now have the minimum length and the MIM load is 8 fF, which gave 436 ps of margin and 2.04 ns of delay at tt.
