@@ -26,11 +26,25 @@ The design uses multi-threshold power management. Only the timing-critical edge 
 
 ## Results
 
-No figure of the whole macro has been signed off yet. Every row of the specification stands in signoff/pending with its reason, and the table below will carry each figure with the run that made it. All figures so far would come from the schematic, since no layout is drawn.
+The figures below come from one `signoff run signoff/mamut_edge.toml` (through `bash .ci/run` on a fresh clone of commit 17a6b95), on the schematic of every block, since no layout is drawn yet. The verdict was SIGNOFF OPEN: the rows marked missed stand in signoff/pending.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| pattern errors | 0 | not yet run | not yet run | not yet run | pattern |
+| pattern errors (pattern) | 0 | 0 | 0 | 0 | met |
+| swing (pulse, Vpp) | at least 0.8 | 0.651 | 0.540 | 0.708 | missed |
+| -10 dB low edge (pulse, GHz) | at least 3.1 | 3.05 | 3.24 | 3.60 | missed at tt |
+| -10 dB high edge (pulse, GHz) | at most 5.0 | 4.57 | 3.79 | 4.79 | met |
+| -10 dB width (pulse, GHz) | at least 0.5 | 1.49 | 0.557 | 1.08 | met |
+| energy a pulse (pulse, pJ) | at most 80 at tt | 231 | | | missed |
+| sleep current (sleep, uA) | at most 1 at ff_hot | | | 7.50 | missed |
+| CK to output peak (pulse, ns) | at most 2 | 2.04 | 3.77 | 1.52 | missed |
+| rail margin (pulse, ps) | at least 100 | 436 | 739 | 287 | met |
+| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.017 | | | met |
+| rail bounce (pulse, % of VDD) | at most 5 | 1.16 | 1.01 | 1.24 | met |
+| device stress (pulse, V) | at most 1.98 | 2.00 | 1.72 | 2.18 | missed |
+| DRVG before CKD (pulse, % of VDD) | at most 10 | 0.0006 | 0.0007 | 0.003 | met |
+
+The model, the jitter estimate and the drawn core are not built, so the rows model_agreement and jitter have no figure.
 
 ## Tools
 
