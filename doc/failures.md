@@ -19,3 +19,11 @@ At tt the first assembly (pulse testbench, schematic) gave a CK-to-peak delay of
 
 ## Wait of the power manager about 2 ns
 The first power manager built its wait from long-channel (0.6 um) weak inverters and a 32 fF MIM load, which gave a rail margin of 2094 ps and a CK-to-peak delay of 3.57 ns at tt (pulse testbench, schematic). The weak devices now have the minimum length and the MIM load is 8 fF, which gave 436 ps of margin and 2.04 ns of delay at tt.
+
+## Driver block testbench (driver_pulse, schematic, driver and filter alone)
+- DRVG never rose at tt. The NOR's 2 um series pfets and small first taper stages were too slow for an 80 ps NANDB pulse, which shrank at each stage. The NOR pfets were widened to 6 and 12 um and the taper brought near a fan-out of three.
+- A strongly skewed taper stretched DRVG to 770 ps, because each weak trailing-edge device lengthened the pulse. The taper now has near-balanced ratios with only a mild skew.
+- The 55 ps NANDB pulse of ff_hot still dies in the taper (open). Its second stage is the weak link, and widening it overloads the first stage and stretches DRVG to 314 ps at ss_cold. The taper needs more stages of smaller fan-out.
+- With 40 pF of decoupling the internal VDD rang to 2.22 V at tt behind the 1 nH supply connection. About 100 pF of MIM decoupling holds it at 1.98 V.
+- The filter peaked at 4.27 GHz because the driver's drain capacitance was smaller than assumed. A 7.2 pF drain MIM centres it at 3.99 GHz.
+- The quiescent current read 26 uA because it was averaged during the supply's ring after the CKD edge. CKD is now held high from DC in that testbench.
