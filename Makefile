@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/mamut_edge.toml
-BENCHES := pulse pattern sleep width
+BENCHES := pulse pattern sleep filter width
 
 .PHONY: all tables typical check test clean
 
@@ -10,14 +10,14 @@ all: typical
 
 tables: build/tables/done
 
-build/tables/done: sizing/tables.py
+build/tables/done: sizing/tables.py measure/raw.py measure/figures.py signoff/mamut_edge.limits.toml
 	$(PYTHON) sizing/tables.py --out build/tables
 	touch $@
 
 benches/pattern_data.inc: benches/pattern_source.py measure/bench.py
 	$(PYTHON) -m benches.pattern_source > $@
 
-typical: benches/pattern_data.inc
+typical: tables benches/pattern_data.inc
 	mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(MAIN) $$bench --corner tt > build/typical/$$bench.txt 2>&1 \
@@ -25,7 +25,7 @@ typical: benches/pattern_data.inc
 	  cat build/typical/$$bench.txt; \
 	done
 
-check: test
+check: test tables
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

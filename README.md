@@ -54,9 +54,9 @@ The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3 with the pack
 
 | command | what it does |
 |---|---|
-| `make` | runs the whole macro at tt (pulse, pattern, sleep and width testbenches) and prints their figures |
-| `make tables` | the gm/ID and inverter delay tables, which are not built yet (sizing/ is empty, listed as pending) |
-| `make check` | runs the measurement tests and `signoff run` on every configuration in signoff/, then prints signoff/pending (what `.ci/run` calls) |
+| `make` | builds the sizing tables, then runs the whole macro at tt (pulse, pattern, sleep, filter and width testbenches) and prints their figures |
+| `make tables` | the gm/ID, leakage and inverter delay tables of sizing/, from ngspice sweeps at every corner, in build/tables |
+| `make check` | runs the measurement tests, builds the sizing tables and runs `signoff run` on every configuration in signoff/, then prints signoff/pending (what `.ci/run` calls) |
 
 ## Layout of the repository
 
