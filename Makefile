@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/mamut_edge.toml
 BENCHES := pulse pattern sleep filter width
 
-.PHONY: all tables typical check test clean
+.PHONY: all tables typical check test clean crossings
 
 all: typical
 
@@ -24,6 +24,19 @@ typical: tables benches/pattern_data.inc
 	    || echo "$$bench: signoff sim reported a missed row or an error, shown below"; \
 	  cat build/typical/$$bench.txt; \
 	done
+
+CROSSING_CORNERS := ff_low_hot sf fs ss_cap_low ff_cap_high
+CROSSING_BENCHES := pulse sleep filter
+
+# outside CI: one bench a worker, since signoff sim empties its bench's run folder
+crossings: benches/pattern_data.inc
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSING_CORNERS); do \
+	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.txt 2>&1; \
+	    done ) & \
+	done; wait
+	$(PYTHON) crossings/table.py build/crossings doc/crossings.md
 
 check: test tables
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \

@@ -1,0 +1,67 @@
+import re
+import sys
+from pathlib import Path
+
+FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+ROW = re.compile(r"^row (\w+), (.+?) on the (\w+): (.*) at (\w+)$")
+FOOTER = "Not a sign-off."
+
+
+def read(path):
+    figures, rows = {}, []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith(FOOTER):
+            continue
+        row = ROW.match(line)
+        if row:
+            rows.append(row.groups())
+            continue
+        found = FIGURES.match(line)
+        if not found:
+            raise SystemExit(f"{path}: line not understood: {line}")
+        bench, corner, text = found.groups()
+        figures[(bench, corner)] = text
+    if not figures:
+        raise SystemExit(f"{path}: no figures")
+    return figures, rows
+
+
+def main(folder, out):
+    runs = sorted(Path(folder).glob("*.txt"))
+    if not runs:
+        raise SystemExit(f"no runs in {folder}")
+    lines = [
+        "# Crossings",
+        "",
+        "Each block's shortest testbench was run once at the crossings of the specification's ranges,",
+        "outside CI, by `make crossings` (`signoff sim crossings/crossings.toml BENCH --corner CORNER`",
+        "for each bench and corner, on the schematic). This file is written by crossings/table.py from",
+        "those runs. A row is judged by `signoff sim` against the specification's limits and the project's rows.",
+        "",
+        "| corner | process, supply, temperature, res and cap |",
+        "|---|---|",
+        "| ff_low_hot | ff, 1.62 V, 70 C, low |",
+        "| sf | sf, 1.8 V, 27 C, nominal |",
+        "| fs | fs, 1.8 V, 27 C, nominal |",
+        "| ss_cap_low | ss, 1.62 V, 0 C, low |",
+        "| ff_cap_high | ff, 1.98 V, 70 C, high |",
+        "",
+        "## Rows",
+        "",
+        "| corner | row | state | figure |",
+        "|---|---|---|---|",
+    ]
+    figure_lines = []
+    for path in runs:
+        figures, rows = read(path)
+        for (bench, corner), text in figures.items():
+            figure_lines.append(f"| {corner} | {bench} | {text} |")
+        for name, state, _, value, corner in rows:
+            lines.append(f"| {corner} | {name} | {state} | {value} |")
+    lines += ["", "## Figures", "", "| corner | bench | figures |", "|---|---|---|"]
+    lines += figure_lines
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
