@@ -1,21 +1,29 @@
 filter transimpedance from DRAIN current to RFOUT
 
 VSUP VDD 0 {vdd}
-VNANDB NANDB_SRC 0 {vdd}
-RNANDB NANDB_SRC NANDB 50
+* core asleep: PM high, PMB and CKD low
+VPM PM_SRC 0 {vdd}
+RPM PM_SRC PM 50
+VPMB PMB_SRC 0 0
+RPMB PMB_SRC PMB 50
 VCKD CKD_SRC 0 0
 RCKD CKD_SRC CKD 50
 
-XDRV NANDB CKD DRVG DRAIN FOUT VDD 0 driver
+XCORE PM PMB CKD DRAIN FOUT VDD 0 core
 XFLT DRAIN FOUT RFOUT VDD 0 filter
 RLOAD RFOUT 0 50
 
 * drive current leaves DRAIN, as the class-C device draws it
 IDRIVE DRAIN 0 DC 0 AC 1
 
+* sleeping core alone, for its own share of the drain capacitance
+XCOREC PM PMB CKD DRAINC FOUTC VDD 0 core
+VDRAINC DRAINC 0 DC {vdd} AC 1
+RFOUTC FOUTC 0 1G
+
 .control
 set num_threads=1
-save v(rfout)
+save v(rfout) i(vdrainc)
 ac lin 3501 1.5e9 8.5e9
 
 let z = abs(v(rfout))
@@ -30,12 +38,15 @@ let f_low = -1
 let f_high = -1
 let gd0 = -1
 let z0 = -1
+let y0 = -1
 meas ac f_low when zdb=edge rise=1
 meas ac f_high when zdb=edge fall=last
 meas ac gd0 find gd at=4e9
 meas ac z0 find z at=4e9
+let ydrain = imag(-i(vdrainc))
+meas ac y0 find ydrain at=4e9
 
-if f_low < 0 or f_high < 0 or gd0 < 0 or z0 < 0
+if f_low < 0 or f_high < 0 or gd0 < 0 or z0 < 0 or y0 < 0
   echo "error: a filter measurement found no value"
   quit 1
 end
@@ -45,6 +56,7 @@ let f_high_ghz = real(f_high) / 1e9
 let peak_ghz = real(fpk) / 1e9
 let loss = 20 * log10(50 / real(z0))
 let delay_ns = real(gd0) * 1e9
+let drain_cap_pf = real(y0) / (2 * pi * 4e9) * 1e12
 echo "zt_peak_ohm = $&zpk"
 echo "zt_peak_ghz = $&peak_ghz"
 echo "zt_centre_ohm = $&z0"
@@ -52,5 +64,6 @@ echo "loss_db = $&loss"
 echo "f_low_ghz = $&f_low_ghz"
 echo "f_high_ghz = $&f_high_ghz"
 echo "group_delay_ns = $&delay_ns"
+echo "drain_cap_pf = $&drain_cap_pf"
 .endc
 .end

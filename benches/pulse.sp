@@ -21,20 +21,23 @@ tran 50p 3.52u
 let isupply = -i(vsupply)
 let pm = v(xdut.pm)
 let ckd = v(xdut.ckd)
-let vvdd = v(xdut.vvdd)
-let vgnd = v(xdut.vgnd)
-let nandb = v(xdut.nandb)
-let drvg = v(xdut.drvg)
+let vvdd = v(xdut.xcore.vvdd)
+let vgnd = v(xdut.xcore.vgnd)
+let nandb = v(xdut.xcore.nandb)
+let drvg = v(xdut.xcore.drvg)
 let drain = v(xdut.drain)
-let vds_switch = v(xdut.xdrv.mid)
-let vdg_switch = v(xdut.xdrv.mid) - v(xdut.drvg)
-let vds_cascode = v(xdut.drain) - v(xdut.xdrv.mid)
-let vdg_cascode = v(xdut.drain) - v(vdd_pin)
+let switch_ds = v(xdut.xcore.mid)
+let switch_dg = v(xdut.xcore.mid) - v(xdut.xcore.drvg)
+let switch_gs = v(xdut.xcore.drvg)
+let cascode_ds = v(xdut.drain) - v(xdut.xcore.mid)
+let cascode_dg = v(xdut.drain) - v(vdd_pin)
+let cascode_gs = v(vdd_pin) - v(xdut.xcore.mid)
+let cascode_db = v(xdut.drain)
 let ck = v(ck)
 let data = v(data)
 let rfout = v(rfout)
 let vdd_pin = v(vdd_pin)
 set filetype=binary
-write pulse.raw ck data rfout vdd_pin isupply pm ckd vvdd vgnd nandb drvg drain vds_switch vdg_switch vds_cascode vdg_cascode
+write pulse.raw ck data rfout vdd_pin isupply pm ckd vvdd vgnd nandb drvg drain switch_ds switch_dg switch_gs cascode_ds cascode_dg cascode_gs cascode_db
 .endc
 .end

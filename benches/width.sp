@@ -20,8 +20,8 @@ set num_threads=1
 tran 1p 62n
 let ck = v(ck)
 let data = v(data)
-let nandb = v(xdut.nandb)
-let drvg = v(xdut.drvg)
+let nandb = v(xdut.xcore.nandb)
+let drvg = v(xdut.xcore.drvg)
 set filetype=binary
 write width.raw ck data nandb drvg
 .endc

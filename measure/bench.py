@@ -38,15 +38,25 @@ def ones(vectors, vdd, bits):
     return found
 
 
+def stress(vectors, start, stop):
+    """Largest voltage across any two terminals of the class-C switch and of its cascode."""
+    t = vectors["time"]
+    peaks = {}
+    for figure, device in (("stress_peak_v", "switch"), ("cascode_peak_v", "cascode")):
+        names = [name for name in vectors if name.startswith(device + "_")]
+        if not names:
+            raise MeasureError(f"no stress vectors of the {device} ({device}_*)")
+        peaks[figure] = max(float(np.abs(figures.window(t, vectors[name], start, stop)[1]).max()) for name in names)
+    return peaks
+
+
 def pulse(vectors, vdd):
     t = vectors["time"]
     results = {key: [] for key in (
         "vpp", "band_low_ghz", "band_high_ghz", "band_width_ghz", "energy_pj", "delay_ns",
-        "rail_margin_ps", "rail_bounce_pct", "drain_peak_v", "stress_peak_v", "drvg_early_pct",
+        "rail_margin_ps", "rail_bounce_pct", "drain_peak_v", "stress_peak_v", "cascode_peak_v", "drvg_early_pct",
+        "supply_dip_pct", "supply_overshoot_pct",
         "nandb_width_ps", "drvg_width_ps", "sleep_ua")}
-    stress = [name for name in vectors if name.startswith(("vds_", "vdg_"))]
-    if not stress:
-        raise MeasureError("no device stress vectors (vds_*, vdg_*)")
     for edge in ones(vectors, vdd, [0, 1, 1, 0]):
         stop = edge + 30e-9
         results["vpp"].append(figures.peak_to_peak(t, vectors["rfout"], edge, stop))
@@ -60,13 +70,17 @@ def pulse(vectors, vdd):
         results["delay_ns"].append((figures.peak_time(t, vectors["rfout"], edge, edge + 10e-9) - edge) * 1e9)
         results["rail_margin_ps"].append(1e12 * figures.rail_margin(
             t, vectors["vvdd"], vectors["vgnd"], vectors["pm"], vectors["ckd"], vdd, edge, edge + 10e-9))
-        results["rail_bounce_pct"].append(100 * figures.rail_bounce(
-            t, vectors["vvdd"], vectors["vgnd"], vectors["vdd_pin"], vectors["nandb"], vdd, edge, edge + 10e-9))
         _, drain = figures.window(t, vectors["drain"], edge, stop)
         results["drain_peak_v"].append(float(drain.max()))
-        results["stress_peak_v"].append(max(
-            float(np.abs(figures.window(t, vectors[name], edge, stop)[1]).max()) for name in stress))
+        for figure, value in stress(vectors, edge, stop).items():
+            results[figure].append(value)
+        dip, overshoot = figures.supply_excursion(t, vectors["vdd_pin"], edge, edge - 400e-9, edge - 2e-9)
+        results["supply_dip_pct"].append(100 * dip)
+        results["supply_overshoot_pct"].append(100 * overshoot)
         ckd_rise = figures.first_crossing(t, vectors["ckd"], vdd / 2, +1, edge, edge + 10e-9, "CKD")
+        # NANDB rides on VVDD while the rails settle, so its switching is sought only from CKD on
+        results["rail_bounce_pct"].append(100 * figures.rail_bounce(
+            t, vectors["vvdd"], vectors["vgnd"], vectors["vdd_pin"], vectors["nandb"], vdd, ckd_rise, edge + 10e-9))
         _, early = figures.window(t, vectors["drvg"], edge, ckd_rise)
         results["drvg_early_pct"].append(100 * float(early.max()) / vdd)
         results["nandb_width_ps"].append(1e12 * figures.low_pulse_width(

@@ -164,6 +164,19 @@ def rail_bounce(t, vvdd, vgnd, vdd_pin, nandb, vdd, edge, stop, tail=100e-12):
     return float(max(high.max(), low.max()) / vdd)
 
 
+def supply_excursion(t, supply, edge, sleep_start, sleep_stop, after=30e-9):
+    """Dip below and overshoot above the supply's mean asleep, over the pulse, as shares of that mean."""
+    if not sleep_stop <= edge:
+        raise MeasureError("sleep window must end before the clock edge")
+    rest = mean(t, supply, sleep_start, sleep_stop)
+    if rest <= 0:
+        raise MeasureError(f"supply asleep is {rest:.4g} V")
+    if edge + after > np.asarray(t)[-1]:
+        raise MeasureError(f"supply window ends at {edge + after:.4g} s, after the run")
+    _, live = window(t, supply, edge, edge + after)
+    return float((rest - live.min()) / rest), float((live.max() - rest) / rest)
+
+
 def worst(values, sense):
     """The worse of several figures: the least for a lower bound ('min'), the greatest for an upper one ('max')."""
     values = list(values)

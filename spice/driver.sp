@@ -1,53 +1,32 @@
-.subckt driver NANDB CKD DRVG DRAIN FOUT VDD VSS
+.subckt driver NANDB CKD DRVG MID DRAIN FOUT VDD VSS
 
 * not-CKD
-XMCKP CKB CKD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the CKD net
-XMCKN CKB CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMCKN CKB CKD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ skewed low so CKB is down before NANDB falls, 452 uA/um at tt, gm/ID table
+XMCKP CKB CKD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in sleep, rises only at the return to sleep
 
-* gating NOR
-XMNORP1 NORM CKB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ static input, wide to keep the series pair fast
-XMNORP2 NOR NANDB NORM VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small load for the combiner
-XMNORN1 NOR NANDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load for the combiner
+* gating nor
+* The CKB pfet is long because it is off in sleep, and it blocks the leakage of the short NANDB pfet below it.
+XMNORP1 NORM CKB VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=0.25 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 3.7 times the NANDB pfet, 0.00033 nA/um off at ff_hot, leakage table
+XMNORP2 NOR NANDB NORM VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 36 fF on NANDB with the nfet, 3.7% rail bounce at tt in drive bench
+XMNORN1 NOR NANDB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 41 ps trailing edge into 100 fF at tt in drive bench
 XMNORN2 NOR CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds NOR low while CKD is low
 
 * taper
-XMT1P T1 NOR VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fan-out about four
-XMT1N T1 NOR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2P T2 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ fan-out about four
-XMT2N T2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT3P T3 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ fan-out about four
-XMT3N T3 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-XMT4P DRVG T3 VDD VDD sky130_fd_pr__pfet_01v8 w=270 l=0.15 nf=28 ad=39.15 as=41.95 pd=278.1 ps=298 $ fan-out about four
-XMT4N DRVG T3 VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XMT1N T1 NOR VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 36 ps leading edge into 0.4 pF at tt in drive bench
+XMT1P T1 NOR VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=0.15 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ on in sleep, 150 uA/um at tt, gm/ID table
+XMT2P T2 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=135 l=0.25 nf=27 ad=20.3 as=20.3 pd=148.1 ps=148.1 $ off in sleep, 85 uA/um at tt, gm/ID table
+XMT2N T2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ 42 ps trailing edge at tt in drive bench
+XMT3N T3 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=26 ad=18.85 as=20.3 pd=137.5 ps=148.1 $ 52 ps leading edge into 2.4 pF at tt in drive bench
+XMT3P T3 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=370 l=0.15 nf=74 ad=53.65 as=55.1 pd=391.5 ps=402 $ on in sleep, turns the output pfet off within 45 ps at tt in drive bench
+XMT4P DRVG T3 VDD VDD sky130_fd_pr__pfet_01v8 w=850 l=0.25 nf=170 ad=123.2 as=124.7 pd=899.3 ps=909.9 $ drvg at 95% of VDD in 100 ps at tt, 0.00033 nA/um off at ff_hot, leakage table
+XMT4N DRVG T3 VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ 24 ps trailing edge into 2.5 pF at tt in drive bench
 
-* class-C stack
-XMSW MID DRVG VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ drain charge for 0.8 Vpp at ss_cold
-XMCAS DRAIN VDD MID VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ cascode keeps Vds below 1.98 V as DRAIN rings up
+* class-c stack
+XMSW MID DRVG VSS VSS sky130_fd_pr__nfet_01v8 w=1240 l=0.15 nf=124 ad=179.8 as=182.7 pd=1276 ps=1297 $ 0.90 Vpp at ss_hot in drive bench, 313 uA/um at ss_hot, gm/ID table
+XMCAS DRAIN VDD MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=8600 l=0.5 nf=430 ad=1247 as=1253 pd=8725 ps=8765 $ 58.5 against 313 uA/um for the switch at ss_hot, gm/ID table
 
 * coupling capacitor
-XC1 DRAIN FOUT sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 mf=1 $ series capacitor of the middle resonator
-
-* decoupling
-XCD1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD5 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD6 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD7 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD8 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD9 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD10 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD11 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD12 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD13 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD14 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD15 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD16 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD17 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD18 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD19 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
-XCD20 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1
+XC1 DRAIN FOUT sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 mf=1 $ 0.127 pF series capacitor of the middle resonator, ladder scaled 4.9% up in frequency for equal band margins
 
 * estimated wire loads
 CWNANDB NANDB VSS 5f

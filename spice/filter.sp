@@ -6,14 +6,16 @@ R1 MID B {2*3.14159265*4.0e9*l/12}
 .subckt filter DRAIN FOUT RFOUT VDD VSS
 
 * drain resonator
-XL1 VDD DRAIN inductor_q12 l=0.208n
-XCD DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63 mf=1
+* The core brings 3.43 pF of its own to DRAIN at tt (filter testbench, drain_cap_pf), most of it
+* the cascode's drain junction, so XCD is the ladder's 7.0 pF shunt less that.
+XL1 VDD DRAIN inductor_q12 l=0.208n $ bessel ladder near 4.0 GHz for a current-source input
+XCD DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=42.2 l=42.2 mf=1 $ 3.57 pF, band 3.15 to 4.90 GHz over the corners in the pulse bench
 
-* series resonator, with C1 in the driver
-XL2 FOUT RFOUT inductor_q12 l=10.95n
+* series resonator, with C1 in the core
+XL2 FOUT RFOUT inductor_q12 l=10.95n $ resonates C1 (0.127 pF) near 4.2 GHz
 
 * output resonator
-XL3 RFOUT VSS inductor_q12 l=1.041n
-XC3 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 mf=1
+XL3 RFOUT VSS inductor_q12 l=1.041n $ resonates C3 near 4.2 GHz
+XC3 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1 mf=1 $ 1.36 pF output shunt of the ladder
 
 .ends filter

@@ -3,14 +3,11 @@
 * always-on power manager
 XPM CK DATA WAKE PM PMB CKD DONE VDD VSS pm
 
-* header and footer
-XSW PM PMB VVDD VGND VDD VSS switches
+* switches, combiner and class-C driver
+XCORE PM PMB CKD DRAIN FOUT VDD VSS core
 
-* gated edge combiner
-XCOMB CKD NANDB VVDD VGND VDD VSS combiner
-
-* class-C driver
-XDRV NANDB CKD DRVG DRAIN FOUT VDD VSS driver
+* supply bypass at L1's supply end
+XBYP VDD VSS bypass
 
 * output ladder
 XFLT DRAIN FOUT RFOUT VDD VSS filter

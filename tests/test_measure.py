@@ -339,3 +339,78 @@ def test_bench_missing_file_fails(tmp_path):
 def test_bench_without_supply_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert bench.main(["width", "--raw", str(tmp_path / "none.raw")]) == 2
+
+
+# supply and stress
+
+def supply_wave(t, dip, overshoot, edge=500e-9):
+    wave = np.full_like(t, VDD)
+    wave -= dip * VDD * np.exp(-((t - edge - 1e-9) / 0.3e-9) ** 2)
+    wave += overshoot * VDD * np.exp(-((t - edge - 3e-9) / 0.5e-9) ** 2)
+    return wave
+
+
+@pytest.mark.parametrize("dip, overshoot", [(0.10, 0.04), (0.03, 0.07)])
+def test_supply_excursion_known(dip, overshoot):
+    t = np.linspace(0, 600e-9, 600001)
+    low, high = figures.supply_excursion(t, supply_wave(t, dip, overshoot), 500e-9, 100e-9, 498e-9)
+    assert low == pytest.approx(dip, rel=0.02)
+    assert high == pytest.approx(overshoot, rel=0.02)
+
+
+def test_supply_excursion_ignores_before_edge():
+    t = np.linspace(0, 600e-9, 600001)
+    wave = supply_wave(t, 0.05, 0.02) - 0.5 * VDD * ((t > 499.5e-9) & (t < 499.8e-9))
+    low, _ = figures.supply_excursion(t, wave, 500e-9, 100e-9, 498e-9)
+    assert low == pytest.approx(0.05, rel=0.02)
+
+
+def test_supply_excursion_window_past_end_fails():
+    t = np.linspace(0, 510e-9, 51001)
+    with pytest.raises(MeasureError):
+        figures.supply_excursion(t, np.full_like(t, VDD), 500e-9, 100e-9, 498e-9)
+
+
+def test_supply_excursion_sleep_after_edge_fails():
+    t = np.linspace(0, 600e-9, 6001)
+    with pytest.raises(MeasureError):
+        figures.supply_excursion(t, np.full_like(t, VDD), 500e-9, 100e-9, 520e-9)
+
+
+@pytest.mark.parametrize("switch, cascode", [(1.2, 3.1), (2.4, 1.5)])
+def test_stress_splits_switch_and_cascode(switch, cascode):
+    t = np.linspace(0, 10e-9, 1001)
+    vectors = {
+        "time": t,
+        "switch_ds": switch * np.sin(2e9 * t) ** 2,
+        "switch_dg": -0.5 * np.ones_like(t),
+        "cascode_ds": cascode * np.sin(1e9 * t) ** 2,
+        "cascode_dg": -(cascode - 0.2) * np.ones_like(t),
+    }
+    peaks = bench.stress(vectors, 0, 10e-9)
+    assert peaks["stress_peak_v"] == pytest.approx(switch, rel=1e-3)
+    assert peaks["cascode_peak_v"] == pytest.approx(cascode, rel=1e-3)
+
+
+def test_stress_takes_negative_excursions():
+    t = np.linspace(0, 10e-9, 1001)
+    vectors = {"time": t, "switch_ds": 0.3 * np.ones_like(t), "switch_gs": -1.9 * np.ones_like(t),
+               "cascode_ds": np.ones_like(t)}
+    assert bench.stress(vectors, 0, 10e-9)["stress_peak_v"] == pytest.approx(1.9)
+
+
+def test_stress_without_cascode_fails():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        bench.stress({"time": t, "switch_ds": t}, 0, 10e-9)
+
+
+def test_rail_bounce_from_ckd_skips_the_wake():
+    t = np.linspace(0, 3e-9, 30001)
+    wake = 0.4 * np.exp(-((t - 0.3e-9) ** 2) / (2 * (50e-12) ** 2))
+    pulse = 0.07 * np.exp(-((t - 2.05e-9) ** 2) / (2 * (10e-12) ** 2))
+    vvdd = VDD - wake - pulse
+    nandb = vvdd - trapezoid(t, 2e-9, 80e-12)
+    args = (t, vvdd, np.zeros_like(t), np.full_like(t, VDD), nandb, VDD)
+    assert figures.rail_bounce(*args, 1e-9, 3e-9) == pytest.approx(0.07 / VDD, abs=1e-4)
+    assert figures.rail_bounce(*args, 0, 3e-9) == pytest.approx(0.4 / VDD, abs=2e-3)
