@@ -23,7 +23,7 @@ ipush_master 0 xdut.xpm.master_in pwl(0 {push_master*50u} {ramp/2} {push_master*
 
 .control
 set num_threads=1
-save vdd_pin xdut.pm xdut.ckd xdut.drvg
+save vdd_pin xdut.pm xdut.ckd xdut.xcore.drvg
 
 * clock level, data level, wake_bar pulled low, master pushed high, ramp in ns
 let cases = vector(70)
@@ -121,7 +121,7 @@ while k < count
   let n = length(time) - 1
   let m = n - 1
   let later = time[1,$&n]
-  let drvg_up = v(xdut.drvg) gt half
+  let drvg_up = v(xdut.xcore.drvg) gt half
   let pulses = mean((drvg_up[1,$&n] - drvg_up[0,$&m]) gt 0.5)*n
   let pm_up = v(xdut.pm) gt half
   let tsleep = vecmax(((pm_up[1,$&n] - pm_up[0,$&m]) gt 0.5)*later)
@@ -130,7 +130,7 @@ while k < count
   end
   meas tran ckd_late max v(xdut.ckd) from=20n to=40n
   meas tran pm_late min v(xdut.pm) from=20n to=40n
-  meas tran drvg_late max v(xdut.drvg) from=20n to=40n
+  meas tran drvg_late max v(xdut.xcore.drvg) from=20n to=40n
   let asleep = 1
   if pm_late < 0.9*vd
     let asleep = 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures come from the schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner tt` runs of the pulse, pattern and filter testbenches on the first-cut netlists. A figure that misses its limit is marked missed, and that row stands in signoff/pending.
+The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the three rows after them come from the first-cut netlists. The rows from DR8 on were added after the first cut, and their figures come from the revised netlists. Every figure comes from the schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. A figure that misses its limit is marked missed.
 
 .. list-table::
    :header-rows: 1
@@ -66,3 +66,53 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - MIM decoupling beside the predriver and L1's return, every whole-macro testbench feeds VDD through 1 nH and 0.2 ohm
      - pulse, pattern, sleep and width testbenches
      - rail bounce 1.16%, drain peak 2.75 V (pulse)
+   * - DR8: the drive pulse was eight times too long (NANDB 567 ps, DRVG 820 ps at tt)
+     - serious
+     - B path of one LVT stage falling into a MIM on VGND, short A path to NANDB's falling edge, a four-stage taper sized with it
+     - pulse.drvg_width_ps and pulse.nandb_width_ps at every corner, pulse.energy_pj at tt
+     - DRVG 111 ps (147, 159, 79 and 80 ps at ss_cold, ss_hot, ff_hot, ff_cold), 70.1 pJ (pulse)
+   * - DR9: always-on pfets leaked at the minimum length, 7.49 uA asleep at ff_hot
+     - serious
+     - every always-on pfet that is off asleep at 0.18 um, the wide ones at 0.25 um
+     - sleep.current_ua at ff_hot
+     - 0.036 uA at ff_hot (sleep)
+   * - DR10: the internal supply rang from 1.35 to 2.5 V
+     - serious
+     - 283 pF of thin-oxide MOS bypass with 126 pF damped behind 0.4 ohm, in its own cell at L1's supply end
+     - project rows supply_dip and supply_overshoot at every corner
+     - dip 6.1%, overshoot 3.9% (at most 6.1% and 4.0% over the corners, pulse)
+   * - DR11: the wait did not track the header (rail margin 739 ps at ss_cold, 287 ps at ff_hot)
+     - serious
+     - a res_high_po resistor discharging a MIM capacitor in parallel with the PM path, sensed near an nfet's threshold
+     - pulse.rail_margin_ps at every corner
+     - 218 ps (144 to 288 ps over the corners, pulse)
+   * - DR12: the worst corners for swing and stress were outside CI
+     - serious
+     - ss_hot and ff_cold are locked corners
+     - every row at all five corners
+     - swing 0.93 Vpp at ss_hot, cascode 4.22 V at ff_cold (pulse)
+   * - DR13: the output still rang 2 ns after its peak at ss_hot
+     - serious
+     - the short drive of DR8
+     - pattern.errors at ss_hot
+     - 0 errors at tt, ss_cold, ss_hot and ff_cold (pattern)
+   * - DR14: the delay budget at ss_cold did not close
+     - serious
+     - wake latch set directly by CK, footer turned on before the header, short A path
+     - pulse.delay_ns at ss_cold
+     - 1.40 ns, 1.74 ns at ss_cold (pulse)
+   * - DR15: the class-C device was overstressed, 2.33 V at ff_cold
+     - serious
+     - thick-oxide nfet_g5v0d10v5 cascode with its gate at VDD over the thin-oxide switch
+     - project rows device_stress (thin switch at most 1.98 V) and cascode_stress (at most 5.0 V)
+     - switch 1.77 V, cascode 3.57 V (at most 1.89 V and 4.22 V at ff_cold, pulse)
+   * - Change: the wait has no replica of the header, since every replica or detector in series with the RC spread 2.0 to 2.3 times over the corners
+     - moderate
+     - the rails settle within 42 to 89 ps over the corners, and the RC wait alone holds the margin
+     - pulse.rail_margin_ps at every corner
+     - 144 ps at ff_hot, under the 150 ps target but over the 100 ps limit (pulse)
+   * - Change: the ladder keeps the first cut's 1.3 GHz band, scaled 4.9% up in frequency, because a 1.0 GHz band that held 150 MHz at each edge cost 35 to 40% of the swing
+     - moderate
+     - band edges with equal margins over the corners
+     - pulse band figures at every corner
+     - 3.30 to 4.67 GHz, 3.15 GHz at ss_hot and 4.90 GHz at ff_hot (pulse)

@@ -10,7 +10,7 @@ XMP1 edge_a ckd_bar VVDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 
 
 * edge b
 * The loaded node falls through an lvt nfet because a pfet charging it spread the width 2.4 times between ff_hot and ss_cold.
-XMN2 delay1 edge_a VGND VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets nandb at 123 ps at tt in drive bench
+XMN2 delay1 edge_a VGND VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets nandb at 127 ps at tt in the pulse bench
 XMP2 delay1 edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1 delay1 VGND sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ to VGND so the falling node draws nothing from the rails, drvg at full swing at ss_cold in the pulse bench
 XMN3 delay2 delay1 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38

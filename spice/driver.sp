@@ -7,7 +7,7 @@ XMCKP CKB CKD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * gating nor
 * The CKB pfet is long because it is off in sleep, and it blocks the leakage of the short NANDB pfet below it.
 XMNORP1 NORM CKB VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=0.25 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 3.7 times the NANDB pfet, 0.00033 nA/um off at ff_hot, leakage table
-XMNORP2 NOR NANDB NORM VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 36 fF on NANDB with the nfet, 3.7% rail bounce at tt in drive bench
+XMNORP2 NOR NANDB NORM VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 36 fF on NANDB with the nfet, rail bounce 3.7% at tt in the pulse bench
 XMNORN1 NOR NANDB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 41 ps trailing edge into 100 fF at tt in drive bench
 XMNORN2 NOR CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds NOR low while CKD is low
 
@@ -22,7 +22,7 @@ XMT4P DRVG T3 VDD VDD sky130_fd_pr__pfet_01v8 w=850 l=0.25 nf=170 ad=123.2 as=12
 XMT4N DRVG T3 VSS VSS sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 $ 24 ps trailing edge into 2.5 pF at tt in drive bench
 
 * class-c stack
-XMSW MID DRVG VSS VSS sky130_fd_pr__nfet_01v8 w=1240 l=0.15 nf=124 ad=179.8 as=182.7 pd=1276 ps=1297 $ 0.90 Vpp at ss_hot in drive bench, 313 uA/um at ss_hot, gm/ID table
+XMSW MID DRVG VSS VSS sky130_fd_pr__nfet_01v8 w=1240 l=0.15 nf=124 ad=179.8 as=182.7 pd=1276 ps=1297 $ 0.93 Vpp at ss_hot in the pulse bench, 313 uA/um at ss_hot, gm/ID table
 XMCAS DRAIN VDD MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=8600 l=0.5 nf=430 ad=1247 as=1253 pd=8725 ps=8765 $ 58.5 against 313 uA/um for the switch at ss_hot, gm/ID table
 
 * coupling capacitor

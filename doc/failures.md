@@ -27,3 +27,34 @@ The first power manager built its wait from long-channel (0.6 um) weak inverters
 - With 40 pF of decoupling the internal VDD rang to 2.22 V at tt behind the 1 nH supply connection. About 100 pF of MIM decoupling holds it at 1.98 V.
 - The filter peaked at 4.27 GHz because the driver's drain capacitance was smaller than assumed. A 7.2 pF drain MIM centres it at 3.99 GHz.
 - The quiescent current read 26 uA because it was averaged during the supply's ring after the CKD edge. CKD is now held high from DC in that testbench.
+
+## Power manager: slow clock path and late footer
+A transmission-gate slave latch gave 173 to 191 ps from CK to PM at tt. It was replaced by a wake latch that CK sets directly (wake_bar = not(CK and master, or WAKE and done_bar)), which gives 128 to 132 ps. With PMB taken after PM, the header turned on first and pushed VGND up to 0.6 V, so the rails took 121 to 168 ps to settle. PMB now comes from wake_bar and the footer turns on about 40 ps before the header (pm_tran testbench, schematic).
+
+## Power manager: wait spread over the corners (three attempts)
+A header replica followed by inverters, then a Schmitt trigger, then positive feedback each gave a PM-to-CKD wait that spread 2.0 to 2.3 times between ss_cold and ff_hot (745 against 357 ps in the first), so the rail margin ran from 561 to 598 ps at ss_cold and 212 to 239 ps at ff_hot. The gate delays after the slow ramp sat in series with it. The wait is now a res_high_po resistor discharging a MIM capacitor in parallel with the PM path, sensed by an nfet near its own threshold, whose shift offsets the res and cap corners. The rail settling itself varies only from 42 to 89 ps over the corners, so no replica is kept. The margin is 144 to 288 ps over the five corners in the pulse testbench (schematic), under the 150 ps target only at ff_hot.
+
+## Power manager: setup at ss_cold and release of the rails
+With DATA set up 150 ps before CK, the master latch wrote the old value back through a three-stage loop at ss_cold (4 errors in pm_timing). A small keeper inverter shortens the loop and the input gate and NAND were enlarged, which gave 0 errors. The rails were first released before CKD had fallen, so PM and PMB are now gated by a copy of CKD, kept off the CKD net itself because its load slowed PM.
+
+## Drive pulse: B path charged by a pfet
+A B path whose loaded node was charged through a pfet spread the NANDB width 2.4 times between ff_hot and ss_cold. The loaded node now falls through an LVT nfet into a MIM capacitor tied to VGND, which also draws nothing from the rails.
+
+## Filter: band margins against swing
+With the first-cut ladder and a 170 ps drive at ss_hot, the pulse's low -10 dB edge fell to 3.03 GHz, under 3.1 GHz (filter_pulse testbench, stand-in drain current). A ladder narrowed to a 1.0 GHz band held 150 MHz at both edges, but gave 35 to 40% less swing for each pC of drain charge, and with the new core the whole macro reached only 0.44 Vpp at ss_cold and 0.62 Vpp at tt (pulse testbench, schematic). The first-cut ladder was kept instead, with its drain capacitor reduced by the core's own 3.43 pF and every capacitor scaled for a 4.9% higher centre, which puts equal margins at the two band edges: 3.15 to 4.90 GHz and at least 0.91 Vpp over the five corners. The 150 MHz band margin of the plan is not held; the margins are 49 MHz at 3.1 GHz (ss_hot) and 97 MHz at 5.0 GHz (ff_hot).
+
+## Supply bypass sized without the driver's MIM
+Once the driver's 100 pF of MIM decoupling was removed, a bank of 186 pF with 94 pF damped gave 10.4% dip and 5.1% overshoot for 30 pC at ss_hot (supply_pulse testbench). The bank is now 283 pF of thin-oxide MOS capacitance with 126 pF in a damping branch behind 0.4 ohm. A damping resistor at sqrt(L/C), 1.86 ohm, raised the dip to 9.4%, so the resistor is smaller than the textbook value.
+
+## Rail bounce of the new combiner
+The NAND that drives the NOR's 20 um pfet took enough charge from the rails that VVDD fell 5.1% below VDD at tt and 5.7% at ff_hot through the 60 um header (pulse testbench, schematic). The header was widened to 90 um and the footer to 36 um, which gave at most 4.0%. The stiffer rails narrowed NANDB by about 8 ps, and at ss_cold the DRVG pulse no longer reached full swing (0.49 Vpp), so the combiner's B-path MIM went from 1.2 to 1.6 um, which restored 0.91 Vpp.
+
+## Rail bounce measured during the wake
+At the second one of the pulse testbench the rails have not fully collapsed, NANDB follows VVDD up at the wake, and the bounce window opened on that wake edge, giving 18.4% at ff_hot. The window now opens at CKD's rising edge, since NANDB can only switch for a pulse after CKD, and the rails' settling before CKD is judged by the rail margin.
+
+## Drive chain on the way to a short pulse
+- Sized from the first cut, the taper never fired: T1 reached only 0.49 V because a 2.5 um nfet drove about 80 fF. Each stage is now sized from its load.
+- The NOR with long series pfets (16 um at 0.25 um, 6 um at 0.18 um) reached only 1.3 V within a 95 ps NANDB. The NANDB pfet is now 20 um at 0.15 um, under a CKB pfet 3.7 times wider.
+- With the A path taken straight from CKD, CKB and NANDB fell together and the NOR rose 95 ps late. The A path is buffered and the CKB inverter is skewed.
+- A one-stage B path gave a triangular NANDB that bottomed at 0.15 to 0.19 V, because edge_b began to fall as soon as edge_a rose. The B path has three stages.
+- The taper has a width cliff. Below a NANDB of about 110 ps at tt (about 175 ps at ss_cold) DRVG collapses, and just above it DRVG moves about twice as fast as NANDB, so the DRVG window at tt (85 to 105 ps) is not held exactly: DRVG is 111 ps at tt in the pulse bench (schematic).
