@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/mamut_edge.toml
-BENCHES := pulse pattern sleep filter width
+BENCHES := pulse pattern sleep filter pm_powerup pm_timing width
 
 .PHONY: all tables typical check test clean crossings
 
