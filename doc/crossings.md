@@ -4,6 +4,8 @@ Each block's shortest testbench was run once at the crossings of the specificati
 outside CI, by `make crossings` (`signoff sim crossings/crossings.toml BENCH --corner CORNER`
 for each bench and corner, on the schematic). This file is written by crossings/table.py from
 those runs. A row is judged by `signoff sim` against the specification's limits and the project's rows.
+`signoff sim` also prints rows that the specification sets at one corner only (energy at tt, the
+stretch swing at tt), so a miss of those at a crossing binds nothing.
 
 | corner | process, supply, temperature, res and cap |
 |---|---|
