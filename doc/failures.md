@@ -60,4 +60,4 @@ At the second one of the pulse testbench the rails have not fully collapsed, NAN
 - The taper has a width cliff. Below a NANDB of about 110 ps at tt (about 175 ps at ss_cold) DRVG collapses, and just above it DRVG moves about twice as fast as NANDB, so the DRVG window at tt (85 to 105 ps) is not held exactly: DRVG is 111 ps at tt in the pulse bench (schematic).
 
 ## No pulse at ff, 1.62 V, 70 C with cap low (open)
-At this crossing (make crossings, schematic) the macro sends no pulse: 0.002 Vpp. A run with a 5 ps step showed NANDB falling 180 ps after CKD's edge but not-CKD (CKB) only 150 ps after it, so the NOR's window is short and its output peaks at 1.39 V. The pulse then shrinks through the taper: T2 peaks at 1.21 V, T3 falls only to 0.55 V and DRVG reaches 0.27 V. The long-channel pfets of the taper (0.25 um, off in sleep) are weakest against the narrow NANDB of the fast process at the low supply. Widening NANDB with a 2.0 um B-path MIM instead of 1.6 um gave 0.03 Vpp there, so the fix must come from an earlier CKB or from the taper, and it is still open.
+At this crossing (make crossings, schematic) the macro sends no pulse: 0.002 Vpp. A run with a 5 ps step showed not-CKD (CKB) reaching ground only 150 ps after CKD's edge, close to NANDB's low point at 180 ps, so the NOR's window is short and its output peaks at 1.39 V. The pulse then shrinks through the taper: T2 peaks at 1.21 V, T3 falls only to 0.55 V and DRVG reaches 0.27 V. The long-channel pfets of the taper (0.25 um, off in sleep) are weakest against the narrow NANDB of the fast process at the low supply. Widening NANDB with a 2.0 um B-path MIM instead of 1.6 um gave 0.03 Vpp there, so the fix must come from an earlier CKB or from the taper, and it is still open.
