@@ -11,6 +11,45 @@ from sizing import tables
 from sizing.tables import Corner, Device, KitError, RunError, SetupError
 
 CASES = Path(__file__).parent / "cases"
+
+# a four-point gm/ID sweep as ngspice writes it in ascii, with the bias vector first
+SWEEP_ROWS = [
+    [0.0, 0.0, 4.775319029093339e-12, 3.872333742875270e-12, 9.444116919136216e-11, 8.686520682991847e-15,
+     1.333760879518309e-11],
+    [6.000000000000001e-01, 6.000000000000001e-01, 6.355621725601113e-06, 6.355620288852885e-06,
+     1.332984014305787e-04, 1.081340797011067e-14, 1.333760879518309e-11],
+    [1.2, 1.2, 1.736827660277690e-03, 1.736827658857992e-03, 4.794190333986818e-03, 1.327527269386696e-14,
+     1.333760879518309e-11],
+    [1.8, 1.8, 4.516308870003566e-03, 4.516308869127196e-03, 4.667550825951437e-03, 1.353763760215991e-14,
+     1.333760879518309e-11],
+]
+SWEEP_NAMES = ["v(v-sweep)", "vgs", "drain", "id1", "gm1", "cgg1", "leak1"]
+
+
+def ascii_raw(names, rows):
+    lines = ["Title: gm/id sweep of sky130_fd_pr__nfet_01v8 at tt", "Date: Tue Dec 22 16:27:38  2026",
+             "Command: ngspice-45", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'voltage' if k == 0 else 'notype'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        lines.append(f" {k}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def raws(tmp_path):
+    """Raw cases written for each test: a clean sweep, one without cgg1, and garbage."""
+    folder = tmp_path / "raws"
+    folder.mkdir()
+    drop = SWEEP_NAMES.index("cgg1")
+    (folder / "sweep.raw").write_text(ascii_raw(SWEEP_NAMES, SWEEP_ROWS))
+    (folder / "sweep_missing.raw").write_text(ascii_raw(
+        SWEEP_NAMES[:drop] + SWEEP_NAMES[drop + 1:], [row[:drop] + row[drop + 1:] for row in SWEEP_ROWS]))
+    (folder / "garbled.raw").write_text("Title: nothing here\nNo. Variables: two\nVariables:\n\tvgs and then some text\n")
+    return folder
 SWEEP_VECTORS = ("vgs", "drain", "id1", "gm1", "cgg1", "leak1")
 TT = Corner("tt", "tt", 1.8, 27.0)
 SS_COLD = Corner("ss_cold", "ss", 1.62, 0.0, "high", "high")
@@ -136,34 +175,34 @@ def test_faulty_log_fails(text):
         tables.check_log(text, "case")
 
 
-def test_read_sweep_case():
-    vectors = tables.read_vectors(CASES / "sizing_sweep.raw", SWEEP_VECTORS)
+def test_read_sweep_case(raws):
+    vectors = tables.read_vectors(raws / "sweep.raw", SWEEP_VECTORS)
     assert list(vectors) == list(SWEEP_VECTORS)
     assert np.allclose(vectors["vgs"], [0, 0.6, 1.2, 1.8])
     assert vectors["gm1"][2] == pytest.approx(4.794190333986818e-03, rel=1e-12)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("sizing_sweep_missing.raw", "cgg1"),
-    ("sizing_garbled.raw", "sizing_garbled.raw"),
+    ("sweep_missing.raw", "cgg1"),
+    ("garbled.raw", "garbled.raw"),
     ("none.raw", "none.raw"),
 ])
-def test_bad_raw_fails(name, message):
+def test_bad_raw_fails(raws, name, message):
     with pytest.raises(RunError, match=message):
-        tables.read_vectors(CASES / name, SWEEP_VECTORS)
+        tables.read_vectors(raws / name, SWEEP_VECTORS)
 
 
 # runs with a stand-in for ngspice
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def fake_ngspice(tmp_path, monkeypatch, raws):
     script = tmp_path / "ngspice"
     script.write_text('#!/bin/sh\ncat "$FAKE_LOG"\n[ -n "$FAKE_RAW" ] && cp "$FAKE_RAW" out.raw\nexit "${FAKE_CODE:-0}"\n')
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
 
-    def setup(log="sizing_clean.log", raw="sizing_sweep.raw", code=0):
+    def setup(log="sizing_clean.log", raw="sweep.raw", code=0):
         monkeypatch.setenv("FAKE_LOG", str(CASES / log))
-        monkeypatch.setenv("FAKE_RAW", str(CASES / raw) if raw else "")
+        monkeypatch.setenv("FAKE_RAW", str(raws / raw) if raw else "")
         monkeypatch.setenv("FAKE_CODE", str(code))
         return str(script)
     return setup
@@ -184,8 +223,8 @@ def test_run_returns_vectors(tmp_path, fake_ngspice):
     {"log": "sizing_rhs_error.log"},
     {"code": 1},
     {"raw": None},
-    {"raw": "sizing_sweep_missing.raw"},
-    {"raw": "sizing_garbled.raw"},
+    {"raw": "sweep_missing.raw"},
+    {"raw": "garbled.raw"},
 ])
 def test_run_failures(tmp_path, fake_ngspice, settings):
     ngspice = fake_ngspice(**settings)
@@ -229,8 +268,8 @@ def test_gmid_table_known_answer():
     assert rows[2][6] == pytest.approx(5e-3 / (2 * math.pi * 2e-14))
 
 
-def test_gmid_table_from_case():
-    vectors = tables.read_vectors(CASES / "sizing_sweep.raw", SWEEP_VECTORS)
+def test_gmid_table_from_case(raws):
+    vectors = tables.read_vectors(raws / "sweep.raw", SWEEP_VECTORS)
     rows = tables.gmid_table(vectors, NFET, TT, step=0.6)
     assert [row[1] for row in rows] == pytest.approx([0, 0.6, 1.2, 1.8])
     assert rows[2][4] == pytest.approx(4.794190333986818e-03 / 1.736827658857992e-03)
@@ -252,8 +291,8 @@ def test_gmid_table_rejects_bad_vectors(change):
         tables.gmid_table(vectors, NFET, TT, step=0.9)
 
 
-def test_gmid_table_rejects_a_short_sweep():
-    vectors = tables.read_vectors(CASES / "sizing_sweep.raw", SWEEP_VECTORS)
+def test_gmid_table_rejects_a_short_sweep(raws):
+    vectors = tables.read_vectors(raws / "sweep.raw", SWEEP_VECTORS)
     with pytest.raises(MeasureError):
         tables.gmid_table(vectors, NFET, SS_COLD, step=0.6)
 
