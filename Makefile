@@ -29,7 +29,7 @@ CROSSING_CORNERS := ff_low_hot sf fs ss_cap_low ff_cap_high
 CROSSING_BENCHES := pulse sleep filter
 
 # outside CI: one bench a worker, since signoff sim empties its bench's run folder
-crossings: benches/pattern_data.inc
+crossings:
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
