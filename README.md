@@ -29,7 +29,7 @@ The design uses multi-threshold power management. Only the timing-critical edge 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mamut_edge.toml`, through `bash .ci/run` with an empty HOME on a fresh clone of commit df72073, on the schematic of every block, since no layout is drawn yet. The verdict was SIGNOFF OPEN, with only the model's agreement row open.
+The figures below come from one `signoff run signoff/mamut_edge.toml`, through `bash .ci/run` with an empty HOME on a fresh clone of commit df72073 (repeated on 3974718 with the same figures), on the schematic of every block, since no layout is drawn yet. The verdict was SIGNOFF OPEN, with only the model's agreement row open.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
