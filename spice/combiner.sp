@@ -10,22 +10,18 @@ XMP1 edge_a ckd_bar VVDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 
 
 * edge b
 * The loaded node falls through an lvt nfet because a pfet charging it spread the width 2.4 times between ff_hot and ss_cold.
-XMN2 delay1 edge_a VGND VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets nandb at 127 ps at tt in the pulse bench
+XMN2 delay1 edge_a VGND VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized with the drawn core, nandb 122 ps at tt in the pulse bench
 XMP2 delay1 edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC1 delay1 VGND sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ to VGND so the falling node draws nothing from the rails, drvg at full swing at ss_cold in the pulse bench
+XC1 delay1 VGND sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ to VGND so the falling node draws nothing from the rails, cut from 1.6 um once the drawn wiring loaded delay1
 XMN3 delay2 delay1 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP3 delay2 delay1 VVDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 30 ps into 10 fF at tt, lvt delay table
-XMN4 edge_b delay2 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 25 ps falling into 20 fF at tt, lvt delay table
+XMP3 delay2 delay1 VVDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ drives delay2's 3.4 fF of drawn wiring, lvt delay table
+XMN4 edge_b delay2 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives edge_b's 4.5 fF of drawn wiring, lvt delay table
 XMP4 edge_b delay2 VVDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * nand
-XMN5 NANDB edge_a stack VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=10.58 ps=21.16 $ 35 ps falling into 60 fF at tt in drive bench
-XMN6 stack edge_b VGND VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=10.58 ps=21.16
+XMN5 NANDB edge_a stack VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 35 ps falling into 60 fF at tt in drive bench
+XMN6 stack edge_b VGND VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 XMP5 NANDB edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP6 NANDB edge_b VVDD VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=1.2325 as=2.465 pd=10.08 ps=20.16 $ ends nandb, 150 uA/um at tt, gm/ID table
-
-* estimated wire load
-CW1 CKD VSS 10f
-CW2 NANDB VSS 10f
 
 .ends combiner

@@ -6,10 +6,11 @@ R1 MID B {2*3.14159265*4.0e9*l/12}
 .subckt filter DRAIN FOUT RFOUT VDD VSS
 
 * drain resonator
-* The core brings 3.43 pF of its own to DRAIN at tt (filter testbench, drain_cap_pf), most of it
-* the cascode's drain junction, so XCD is the ladder's 7.0 pF shunt less that.
+* The core brings 3.43 pF of device capacitance to DRAIN at tt (filter testbench, drain_cap_pf),
+* most of it the cascode's drain junction, and its extraction adds 1.4 pF of wiring, 1.0 pF of it
+* to MID. XCD is the ladder's shunt less both, trimmed for equal band margins in the pulse bench.
 XL1 VDD DRAIN inductor_q12 l=0.208n $ bessel ladder near 4.0 GHz for a current-source input
-XCD DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=42.2 l=42.2 mf=1 $ 3.57 pF, band 3.15 to 4.90 GHz over the corners in the pulse bench
+XCD DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 $ 1.9 pF, the drawn core adds 1.4 pF of wiring to drain, band 3.12 to 4.85 GHz over the corners in the pulse bench
 
 * series resonator, with C1 in the core
 XL2 FOUT RFOUT inductor_q12 l=10.95n $ resonates C1 (0.127 pF) near 4.2 GHz

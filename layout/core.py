@@ -1,0 +1,476 @@
+"""Draws the core (switches, combiner, driver with C1) on SKY130 layers: python3 layout/core.py OUT.gds"""
+
+import sys
+
+import gdstk
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvi": (75, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+GRID = 0.005
+
+# cut size, spacing and the margin that covers both enclosures
+CUTS = {"via": (0.15, 0.17, 0.085), "via2": (0.2, 0.2, 0.085), "via3": (0.2, 0.2, 0.09)}
+METALS = ["met1", "met2", "met3", "met4"]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer, datatype = LAYERS[layer]
+        box = (snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.add(gdstk.rectangle(*box, layer=layer, datatype=datatype))
+
+    def label(self, layer, text, x, y):
+        layer, texttype = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-6) + 1)
+        sx = snap(x0 + (x1 - x0 - nx * size - (nx - 1) * space) / 2)
+        sy = snap(y0 + (y1 - y0 - ny * size - (ny - 1) * space) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = sx + i * (size + space), sy + j * (size + space)
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via(self, lower, box):
+        """Cuts from metal `lower` to the next one up over box, with both pads."""
+        upper = METALS[METALS.index(lower) + 1]
+        cut = {"met1": "via", "met2": "via2", "met3": "via3"}[lower]
+        size, space, margin = CUTS[cut]
+        x0, y0, x1, y1 = box
+        self.rect(lower, *box)
+        self.rect(upper, *box)
+        self.cuts(cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
+
+    def stack(self, lower, upper, x, y, half=0.25):
+        """Vias from `lower` up to `upper`, centred on (x, y)."""
+        box = (x - half, y - half, x + half, y + half)
+        for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+            self.via(metal, box)
+
+    def strap(self, layer, x, y0, y1, width):
+        self.rect(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+class Device:
+    pass
+
+
+def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32):
+    """Finger array along x from (x, y). Sources face away from the gate, drains face it."""
+    thick = kind == "thick"
+    sd = 0.31 if thick else 0.29
+    pitch = length + sd
+    span = fingers * length + (fingers + 1) * sd
+    c.rect("diff", x, y, x + span, y + width)
+    c.rect("psdm" if kind == "pfet" else "nsdm", x - 0.125, y - 0.125, x + span + 0.125, y + width + 0.125)
+    if kind == "lvt":
+        c.rect("lvtn", x - 0.18, y - 0.18, x + span + 0.18, y + width + 0.18)
+    if kind == "pfet":
+        c.rect("nwell", x - 0.2, y - 0.8, x + span + 0.2, y + width + 0.8)
+    if thick:
+        c.rect("hvi", x - 0.6, y - 0.9, x + span + 0.6, y + width + 0.9)
+
+    # source and drain columns
+    columns = [x + k * pitch + sd / 2 for k in range(fingers + 1)]
+    for cx in columns:
+        c.cuts("licon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.17)
+        c.rect("li", cx - 0.085, y, cx + 0.085, y + width)
+        c.cuts("mcon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.19)
+        c.rect("met1", cx - 0.115, y, cx + 0.115, y + width)
+
+    # buses on met2
+    low = (y + 0.05, y + 0.05 + bus)
+    high = (y + width - 0.05 - bus, y + width - 0.05)
+    source_y, drain_y = (low, high) if gate == "top" else (high, low)
+    sources, drains = columns[0::2], columns[1::2]
+    for cx in sources:
+        c.via("met1", (cx - 0.16, source_y[0], cx + 0.16, source_y[1]))
+    for cx in drains:
+        c.via("met1", (cx - 0.16, drain_y[0], cx + 0.16, drain_y[1]))
+    c.rect("met2", sources[0] - 0.16, source_y[0], sources[-1] + 0.16, source_y[1])
+    c.rect("met2", drains[0] - 0.16, drain_y[0], drains[-1] + 0.16, drain_y[1])
+
+    # gates joined by a poly bar, contacted along it on a met1 pad
+    gates = [x + sd + k * pitch for k in range(fingers)]
+    b0, b1 = (y + width + 0.13, y + width + 0.58) if gate == "top" else (y - 0.58, y - 0.13)
+    for g in gates:
+        c.rect("poly", g, min(y - 0.13, b0), g + length, max(y + width + 0.13, b1))
+    c.rect("poly", gates[0] - 0.1, b0, gates[-1] + length + 0.1, b1)
+    step = max(1, int(1.5 / pitch))
+    contacts = [g + length / 2 for g in gates[::step]]
+    cy = (b0 + b1) / 2 + (0.06 if gate == "top" else -0.06)
+    for gx in contacts:
+        c.rect("licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+        c.rect("npc", gx - 0.185, cy - 0.185, gx + 0.185, cy + 0.185)
+        c.rect("li", gx - 0.165, cy - 0.165, gx + 0.165, cy + 0.165)
+        c.rect("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+
+    d = Device()
+    d.x0, d.x1, d.y0, d.y1, d.span = x, x + span, y, y + width, span
+    d.sources, d.drains = sources, drains
+    d.source = (sources[0] - 0.16, source_y[0], sources[-1] + 0.16, source_y[1])
+    d.drain = (drains[0] - 0.16, drain_y[0], drains[-1] + 0.16, drain_y[1])
+    # the pad reaches 0.6 um left of the diffusion, where the gate is joined
+    d.pad = (x - 0.6, cy - 0.16, contacts[-1] + 0.16, cy + 0.16)
+    c.rect("met1", *d.pad)
+    d.gate_x = x - 0.44
+    d.gate_y = cy
+    return d
+
+
+def dummy(c, kind, x, y, width, gate):
+    """One finger with gate, source and drain on the same net, returned as a met2 box."""
+    d = mos(c, kind, x, y, width, 0.15, 1, gate)
+    top = d.pad[3] if gate == "top" else d.y1 - 0.05
+    bottom = d.y0 + 0.05 if gate == "top" else d.pad[1]
+    box = (d.x0 - 0.6, bottom, d.x1, top)
+    c.rect("met2", *box)
+    c.via("met1", (d.x0 - 0.6, d.pad[1], d.x0 - 0.28, d.pad[3]))
+    return box
+
+
+def tap_strip(c, kind, x0, x1, y0, y1):
+    """Substrate (ptap) or n-well (ntap) tie, contacted up to met1."""
+    c.rect("tap", x0, y0, x1, y1)
+    c.rect("nsdm" if kind == "ntap" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "ntap":
+        c.rect("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    c.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+    c.rect("li", x0, y0, x1, y1)
+    c.cuts("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.17, 0.19)
+    c.rect("met1", x0, y0, x1, y1)
+
+
+def mim(c, x, y, width, length):
+    """cap_mim_m3_1: met3 bottom plate around capm, top plate on met4 over via3."""
+    c.rect("met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
+    c.rect("capm", x, y, x + width, y + length)
+    c.cuts("via3", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2, 0.2, 0.2)
+    c.rect("met4", x + 0.1, y + 0.1, x + width - 0.1, y + length - 0.1)
+    return (x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
+
+
+B_CAP = 1.1     # side of the b-path capacitor, as in the combiner's schematic
+GAP = 2.0       # n diffusion top to p diffusion bottom in a row pair
+SPACE = 1.2     # between the columns of a row pair
+TRACKS = (0.5, 1.0, 1.5)  # met2 tracks above the tallest n diffusion
+
+
+class Pair:
+    """A row of nfets over a substrate tie and a row of pfets under an n-well tie, in columns."""
+
+    def __init__(self, c, x, y, n_width, p_width):
+        self.c, self.x, self.y = c, x, y
+        self.yn = y + 0.95
+        self.yp = self.yn + n_width + GAP
+        self.ytop = self.yp + p_width
+        self.tracks = [self.yn + n_width + t for t in TRACKS]
+        self.columns = {}
+
+    def column(self, name, n, p, gate=True):
+        """n and p are (kind, finger width, length, fingers) or "dummy"; gate joins their pads."""
+        c, x = self.c, self.x
+        col = Device()
+        if n == "dummy":
+            col.n = dummy(c, "nfet", x, self.yn, 1.0, "top")
+            col.p = dummy(c, "pfet", x, self.ytop - 1.0, 1.0, "bottom")
+            span = 0.73
+        else:
+            col.n = mos(c, n[0], x, self.yn, n[1], n[2], n[3], "top")
+            col.p = mos(c, p[0], x, self.ytop - p[1], p[1], p[2], p[3], "bottom")
+            span = max(col.n.span, col.p.span)
+            if gate:
+                c.rect("met1", x - 0.6, col.n.pad[1], x - 0.28, col.p.pad[3])
+        col.x0, col.x1, col.gate_x = x, x + span, x - 0.44
+        self.columns[name] = col
+        self.x = x + span + SPACE
+        return col
+
+    def stub(self, col, x, to_track=None, side="both"):
+        """met2 from a drain bus to the other device's drain bus, or to a track."""
+        low = col.n.drain[1] if side in ("both", "n") else self.tracks[to_track] - 0.16
+        high = col.p.drain[3] if side in ("both", "p") else self.tracks[to_track] + 0.16
+        self.c.rect("met2", x - 0.16, low, x + 0.16, high)
+
+    def route(self, track, x0, x1):
+        y = self.tracks[track]
+        self.c.rect("met2", x0 - 0.16, y - 0.16, x1 + 0.16, y + 0.16)
+
+    def land(self, col, track):
+        """Via from a track onto the column's gate jumper."""
+        y = self.tracks[track]
+        self.c.via("met1", (col.gate_x - 0.16, y - 0.16, col.gate_x + 0.16, y + 0.16))
+
+    def ties(self, x0, x1):
+        tap_strip(self.c, "ptap", x0, x1, self.y, self.y + 0.6)
+        tap_strip(self.c, "ntap", x0 + 2.0, x1, self.ytop + 0.35, self.ytop + 0.95)
+        self.c.rect("nwell", x0 + 1.8, self.yp - 0.8, x1 + 0.2, self.ytop + 1.15)
+
+    def rail(self, side, x0, x1, tied):
+        """met2 rail over a tie strip, 0.4 um wider outwards; tied rails get vias to the strip."""
+        y0, y1 = (self.y - 0.4, self.y + 0.6) if side == "n" else (self.ytop + 0.35, self.ytop + 1.35)
+        self.c.rect("met2", x0, y0, x1, y1)
+        if tied:
+            strip = (self.y, self.y + 0.6) if side == "n" else (self.ytop + 0.35, self.ytop + 0.95)
+            self.c.cuts("via", x0 + 0.2, strip[0] + 0.085, x1 - 0.2, strip[1] - 0.085, 0.15, 0.17)
+        return y0, y1
+
+    def plane(self, device, side):
+        """Joins a device's source bus to its row's rail."""
+        x0, y0, x1, y1 = device.source if hasattr(device, "source") else device
+        if side == "n":
+            self.c.rect("met2", x0, self.y, x1, y1)
+        else:
+            self.c.rect("met2", x0, y0, x1, self.ytop + 0.95)
+
+
+def landing(c, x, y, top="met3"):
+    """From a 0.32 um met2 track up to met3 (or met4) at (x, y)."""
+    c.rect("met2", x - 0.25, y - 0.16, x + 0.25, y + 0.16)
+    c.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    c.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    if top == "met4":
+        c.via("met3", (x - 0.25, y - 0.25, x + 0.25, y + 0.25))
+
+
+def gate_landing(c, col, y, top="met3"):
+    c.via("met1", (col.gate_x - 0.16, y - 0.16, col.gate_x + 0.16, y + 0.16))
+    landing(c, col.gate_x, y, top)
+
+
+def zigzag(c, upper, lower, x):
+    """Joins the right end of one bus to the left end of a bus at another height, through x."""
+    c.rect("met2", upper[2] - 0.3, upper[1], x + 0.16, upper[3])
+    c.rect("met2", x - 0.16, min(upper[1], lower[1]), x + 0.16, max(upper[3], lower[3]))
+    c.rect("met2", x - 0.16, lower[1], lower[0] + 0.3, lower[3])
+
+
+def draw(path):
+    lib = gdstk.Library()
+    c = Canvas(lib.new_cell("core"))
+
+    # class-c stack: three cascode rows under the switch, with substrate ties between them
+    x_stack = 49.18
+    cascode = []
+    for fingers, y, gate in ((143, 5.0, "bottom"), (143, 26.6, "top"), (144, 49.1, "bottom")):
+        cascode.append(mos(c, "thick", x_stack, y, 20.0, 0.5, fingers, gate, bus=1.0))
+    ties = [(-1.4, -0.8), (25.5, 26.1), (47.6, 48.2), (69.6, 70.2)]
+    for y0, y1 in ties[1:]:
+        tap_strip(c, "ptap", x_stack, cascode[2].x1, y0, y1)
+        c.rect("hvi", x_stack - 0.6, y0 - 0.4, cascode[2].x1 + 0.6, y1 + 0.4)
+        c.rect("met1", 0.0, y0, x_stack, y1)
+    switch = mos(c, "nfet", 99.18, 71.5, 10.0, 0.15, 110, "bottom", bus=0.5)
+
+    # driver row pair: not-ckd, nor, taper
+    drive = Pair(c, 5.0, 81.85, 6.0, 5.0)
+    ckb = drive.column("ckb", ("nfet", 6.0, 0.15, 2), ("pfet", 1.0, 0.15, 1))
+    nor_a = drive.column("nor_a", ("nfet", 1.0, 0.15, 1), ("pfet", 5.0, 0.25, 15))
+    nor_b = drive.column("nor_b", ("nfet", 5.0, 0.15, 1), ("pfet", 5.0, 0.15, 8))
+    taper = [drive.column("t1", ("nfet", 5.0, 0.15, 6), ("pfet", 5.0, 0.15, 8)),
+             drive.column("t2", ("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.25, 40)),
+             drive.column("t3", ("nfet", 5.0, 0.15, 26), ("pfet", 5.0, 0.15, 74)),
+             drive.column("t4", ("nfet", 5.0, 0.15, 128), ("pfet", 5.0, 0.25, 170))]
+    width = drive.x - SPACE + 0.5
+    drive.ties(0.0, width)
+    drive.rail("n", 0.0, width, True)
+    drive.rail("p", 2.0, width, True)
+    for col in [ckb, nor_a, nor_b] + taper:
+        drive.plane(col.n, "n")
+        if col is not nor_b:
+            drive.plane(col.p, "p")
+
+    # combiner row pair: switches, then the a and b paths between dummies, then the nand
+    logic = Pair(c, 5.0, drive.ytop + 2.25, 4.5, 5.0)
+    switches = logic.column("switches", ("nfet", 4.0, 0.15, 9), ("pfet", 5.0, 0.25, 18), gate=False)
+    ends = [logic.column("dummy_left", "dummy", "dummy")]
+    chain = [logic.column("inv0", ("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
+             logic.column("inv1", ("lvt", 2.1, 0.15, 1), ("pfet", 4.2, 0.15, 1)),
+             logic.column("inv2", ("lvt", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
+             logic.column("inv3", ("lvt", 1.4, 0.15, 1), ("pfet", 4.2, 0.15, 1)),
+             logic.column("inv4", ("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
+    ends.append(logic.column("dummy_right", "dummy", "dummy"))
+    nand_b = logic.column("nand_b", ("lvt", 4.5, 0.15, 2), ("pfet", 4.25, 0.15, 2))
+    nand_a = logic.column("nand_a", ("lvt", 4.5, 0.15, 2), ("pfet", 4.0, 0.15, 1))
+    end = logic.x - SPACE + 0.5
+    split = switches.x1 + 0.4
+    logic.ties(0.0, end)
+    logic.rail("n", 0.0, split, True)
+    logic.rail("p", 2.0, split, True)
+    logic.rail("n", split + 0.2, end, False)
+    logic.rail("p", split + 0.2, end, False)
+    logic.plane(switches.n, "n")
+    logic.plane(switches.p, "p")
+    for col in ends:
+        logic.plane(col.n, "n")
+        logic.plane(col.p, "p")
+    for col in chain + [nand_b]:
+        logic.plane(col.n, "n")
+        logic.plane(col.p, "p")
+    logic.plane(nand_a.p, "p")
+
+    # header drain to vvdd and footer drain to vgnd, through the left dummy
+    left = ends[0]
+    xj = left.x0 + 0.2
+    footer, header = switches.n, switches.p
+    c.rect("met2", footer.drain[2] - 0.3, footer.drain[1], xj + 0.16, footer.drain[3])
+    c.rect("met2", xj - 0.16, left.n[3] - 0.3, xj + 0.16, footer.drain[3])
+    c.rect("met2", header.drain[2] - 0.3, header.drain[1], xj + 0.16, header.drain[3])
+    c.rect("met2", xj - 0.16, header.drain[1], xj + 0.16, left.p[1] + 0.3)
+
+    # combiner chain on track 0
+    for here, after in zip(chain, chain[1:] + [nand_b]):
+        xs = min(here.n.drains[-1], here.p.drains[-1])
+        logic.stub(here, xs)
+        logic.route(0, xs, after.gate_x)
+        logic.land(after, 0)
+
+    # nand: series stack, then nandb on track 2
+    zigzag(c, nand_b.n.drain, nand_a.n.source, nand_b.x1 + 0.36)
+    xs = min(nand_a.n.drains[-1], nand_a.p.drains[-1])
+    logic.stub(nand_a, xs)
+    logic.stub(nand_b, nand_b.p.drains[-1], 2, "p")
+    logic.route(2, nand_b.p.drains[-1], xs)
+
+    # edge_a over met4 to the nand
+    xa = chain[1].n.drains[-1]
+    ytrack = logic.tracks[1]
+    landing(c, xa, ytrack, "met4")
+    gate_landing(c, nand_a, ytrack, "met4")
+    c.rect("met4", xa - 0.25, ytrack - 0.25, nand_a.gate_x + 0.25, ytrack + 0.25)
+
+    # b-path capacitor, top plate on delay1, bottom plate on vgnd
+    xd = chain[2].x1 + 0.3
+    yb = logic.y - 1.1
+    plate = mim(c, xd - B_CAP / 2, yb, B_CAP, B_CAP)
+    c.rect("met3", plate[0] - 1.0, plate[1], plate[0], plate[3])
+    c.via("met2", (plate[0] - 0.9, logic.y - 0.3, plate[0] - 0.2, logic.y + 0.5))
+    ytop = plate[3] + 1.6
+    landing(c, xd, logic.tracks[0])
+    c.strap("met3", xd, ytop, logic.tracks[0], 0.5)
+    c.via("met3", (xd - 0.25, ytop - 0.25, xd + 0.25, ytop + 0.25))
+    c.rect("met4", xd - 0.25, yb + B_CAP - 0.3, xd + 0.25, ytop + 0.25)
+
+    # ckd: met4 bar from the port, met3 to both inverters
+    yc = logic.yn + 1.75
+    c.rect("met4", 0.0, yc - 0.25, chain[0].gate_x + 0.25, yc + 0.25)
+    for col, pair in ((chain[0], logic), (ckb, drive)):
+        c.via("met3", (col.gate_x - 0.25, yc - 0.25, col.gate_x + 0.25, yc + 0.25))
+        gate_landing(c, col, pair.tracks[1])
+        c.strap("met3", col.gate_x, min(yc, pair.tracks[1]), max(yc, pair.tracks[1]), 0.5)
+
+    # nandb down to the nor over met4
+    ym = (drive.yp + drive.ytop) / 2
+    landing(c, xs, logic.tracks[2])
+    c.strap("met3", xs, ym, logic.tracks[2], 0.5)
+    c.via("met3", (xs - 0.25, ym - 0.25, xs + 0.25, ym + 0.25))
+    c.rect("met4", nor_b.gate_x - 0.25, ym - 0.25, xs + 0.25, ym + 0.25)
+    c.via("met3", (nor_b.gate_x - 0.25, ym - 0.25, nor_b.gate_x + 0.25, ym + 0.25))
+    gate_landing(c, nor_b, drive.tracks[2])
+    c.strap("met3", nor_b.gate_x, drive.tracks[2], ym, 0.5)
+
+    # not-ckd to the nor, and the nor's own stack node
+    xs = min(ckb.n.drains[-1], ckb.p.drains[-1])
+    drive.stub(ckb, xs)
+    drive.route(0, xs, nor_a.gate_x)
+    drive.land(nor_a, 0)
+    zigzag(c, nor_a.p.drain, nor_b.p.source, nor_a.x1 + 0.36)
+
+    # nor output to the taper, and the taper on track 0
+    xn = nor_a.n.drains[-1]
+    drive.stub(nor_a, xn, 0, "n")
+    drive.stub(nor_b, nor_b.n.drains[-1])
+    drive.route(0, xn, taper[0].gate_x)
+    drive.land(taper[0], 0)
+    for here, after in zip(taper, taper[1:]):
+        xs = min(here.n.drains[-1], here.p.drains[-1])
+        drive.stub(here, xs)
+        drive.route(0, xs, after.gate_x)
+        drive.land(after, 0)
+
+    # drvg: stubs of the last stage onto track 1, straps down to the switch's gate
+    last = taper[-1]
+    drops = [53.18 + 4 * k for k in range(30) if switch.x0 + 1.5 < 53.18 + 4 * k < switch.x1 - 1.5]
+    xs = [x for x in last.n.drains[::9] if min(abs(x - d) for d in drops) > 0.7]
+    for x in xs:
+        drive.stub(last, x)
+    for x in drops:
+        drive.stub(last, x, 1, "p")
+    drive.route(1, xs[0], drops[-1])
+    for x in drops:
+        landing(c, x, drive.tracks[1])
+        c.via("met1", (x - 0.16, switch.pad[1], x + 0.16, switch.pad[3]))
+        landing(c, x, (switch.pad[1] + switch.pad[3]) / 2)
+        c.strap("met3", x, (switch.pad[1] + switch.pad[3]) / 2, drive.tracks[1], 0.5)
+
+    # switch source to the driver's substrate rail
+    c.rect("met2", switch.source[0], switch.source[1], switch.source[2], drive.y + 0.6)
+
+    # mid and drain straps over the cascode rows
+    bottom, middle, top = cascode
+    for k in range(29):
+        x = 51.18 + 4 * k
+        inside = switch.drain[0] + 0.6 < x < switch.drain[2] - 0.6
+        upper = switch.drain if inside else top.source
+        c.strap("met3", x, bottom.source[1], upper[3], 1.2)
+        for bus in (upper, top.source, middle.source, bottom.source):
+            c.via("met2", (x - 0.6, bus[1], x + 0.6, bus[3]))
+    for k in range(28):
+        x = 53.18 + 4 * k
+        c.strap("met3", x, 1.0, top.drain[3], 1.2)
+        for bus in (top.drain, middle.drain, bottom.drain):
+            c.via("met2", (x - 0.6, bus[1], x + 0.6, bus[3]))
+    c.rect("met3", 14.4, 1.0, 53.18 + 4 * 27 + 0.6, 2.6)
+
+    # coupling capacitor: top plate on drain, bottom plate out to fout
+    mim(c, 5.0, 1.5, 7.9, 7.9)
+    c.rect("met4", 12.0, 1.55, 15.15, 2.45)
+    c.via("met3", (14.45, 1.55, 15.15, 2.45))
+    c.rect("met3", 6.0, 0.0, 8.0, 1.4)
+
+    # cascode gates to vdd, substrate tie under the stack
+    for row in cascode:
+        c.rect("met1", 2.0, row.pad[1], row.x0, row.pad[3])
+    tap_strip(c, "ptap", 0.0, width, *ties[0])
+
+    # supply straps on the left edge
+    c.strap("met3", 0.8, -1.4, logic.y + 0.6, 1.2)
+    c.strap("met3", 2.6, bottom.pad[1] - 0.1, logic.ytop + 0.95, 1.2)
+    for y0, y1 in ties:
+        c.stack("met1", "met3", 0.8, (y0 + y1) / 2)
+    for y in (drive.y + 0.3, logic.y + 0.3):
+        c.stack("met2", "met3", 0.8, y)
+    for y in (drive.ytop + 0.65, logic.ytop + 0.65):
+        c.stack("met2", "met3", 2.6, y)
+    for row in cascode:
+        c.stack("met1", "met3", 2.6, row.gate_y)
+
+    # ports
+    c.rect("met1", 0.0, header.pad[1], header.x0, header.pad[3])
+    c.rect("met1", 0.0, footer.pad[1], footer.x0, footer.pad[3])
+    c.label("met1", "PM", 0.2, header.gate_y)
+    c.label("met1", "PMB", 0.2, footer.gate_y)
+    c.label("met4", "CKD", 0.2, yc)
+    c.label("met3", "DRAIN", 20.0, 1.8)
+    c.label("met3", "FOUT", 7.0, 0.3)
+    c.label("met3", "VDD", 2.6, logic.ytop + 0.65)
+    c.label("met3", "VSS", 0.8, -1.1)
+
+    lib.write_gds(path)
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1])

@@ -59,5 +59,29 @@ At the second one of the pulse testbench the rails have not fully collapsed, NAN
 - A one-stage B path gave a triangular NANDB that bottomed at 0.15 to 0.19 V, because edge_b began to fall as soon as edge_a rose. The B path has three stages.
 - The taper has a width cliff. Below a NANDB of about 110 ps at tt (about 175 ps at ss_cold) DRVG collapses, and just above it DRVG moves about twice as fast as NANDB, so the DRVG window at tt (85 to 105 ps) is not held exactly: DRVG is 111 ps at tt in the pulse bench (schematic).
 
-## No pulse at ff, 1.62 V, 70 C with cap low (open)
-At this crossing (make crossings, schematic) the macro sends no pulse: 0.002 Vpp. A run with a 5 ps step showed not-CKD (CKB) reaching ground only 150 ps after CKD's edge, close to NANDB's low point at 180 ps, so the NOR's window is short and its output peaks at 1.39 V. The pulse then shrinks through the taper: T2 peaks at 1.21 V, T3 falls only to 0.55 V and DRVG reaches 0.27 V. The long-channel pfets of the taper (0.25 um, off in sleep) are weakest against the narrow NANDB of the fast process at the low supply. Widening NANDB with a 2.0 um B-path MIM instead of 1.6 um gave 0.03 Vpp there, so the fix must come from an earlier CKB or from the taper, and it is still open.
+## First drawn core: design rules
+The first gdstk core had three kinds of DRC errors. Via stacks at the supply straps landed on rails that already carried a row of via1 cuts, so cuts overlapped (via.1a_b, via.2). Met3 came within 1.2 um of both MIM bottom plates and within 1.34 um of their top plates (capm.2b_a, capm.11). The 20 um cascode fingers were more than 15 um from any substrate tie (LU.2, 433 places). The stacks on rails now start at met2, the MIM neighbours keep 1.25 and 1.4 um, and substrate ties inside the thick-oxide marker run between the cascode rows and under the switch. LVS matched from the first run.
+
+## Extracted core simulated finger by finger
+Magic writes one device a finger, about 1,000 for the core, and the whole-macro pulse testbench took 9 min 34 s at tt instead of under a minute. layout/merge.py joins fingers with the same model, length and nets into one device with nf, as the schematic writes them, and keeps every wiring capacitor. The macro's configuration simulates that netlist (`extracted`), which signoff matches against the schematic; the pulse testbench then ran in 54 s.
+
+## Drawn core: drive pulse widened by wiring
+With the extracted core the drive pulse grew from 93 ps (schematic without wire loads) to 141 ps at tt (core testbench), and NANDB from 120 to 152 ps. Wiring added 4.9 fF to delay1, 3.4 fF to delay2 and 4.5 fF to edge_b, about a third of each node, 0.3 pF to DRVG and 0.2 pF to T3. The energy rose to 85 to 92 pJ at tt (pulse testbench, extracted core). What was tried, each in the pulse testbench at tt with the extracted core:
+- B-path MIM from 1.6 to 1.1 um: NANDB 150 ps, DRVG 138 ps, only 5 ps less.
+- B-path devices widened (XMN2 4 um, XMP3 4.2 um, XMN4 3.5 um): NANDB 120 ps, but DRVG collapsed to 35 ps and 0.001 Vpp. The taper's width cliff had moved up with its wiring, and a probe of the drive chain showed T2 peaking at 1.21 V and the NOR at 1.47 V.
+- T2's pfet from 135 to 200 um and the NOR's NANDB pfet from 20 to 40 um: the chain fired again but stretched DRVG to 187 ps. Widening the trailing devices of the NOR and T1 together collapsed it again.
+- The kept sizes trim the trailing edges of the later stages (T2N 70 um, T4N 640 um) and T1's pfet to 40 um. 45 um gave 77 pJ but only 0.40 Vpp at ff_hot.
+The result is DRVG 126, 199, 182, 70 and 85 ps at tt, ss_cold, ss_hot, ff_hot and ff_cold, and 77.4 pJ at tt (pulse testbench, extracted core). The 85 to 105 ps target at tt and the 170 ps target at ss are missed, and the core row drive_width (core testbench) stands in signoff/pending with its figure at ss_cold.
+
+## Drawn core: 1.4 pF of wiring on DRAIN
+The extraction gives DRAIN 1.02 pF to MID, mostly the cascode's interleaved met1 source and drain columns over 8,600 um of width, and 0.39 pF to VDD where the drain straps cross the cascode's gate straps. The low band edge fell to 3.00 GHz at ss_cold. XCD went from 42.2 to 31 um (3.57 to 1.93 pF), which gave 3.12 to 4.85 GHz over the five corners (pulse testbench, extracted core).
+
+## Energy against the bypass's damping
+Two more damping rows (189 pF behind 0.4 ohm) brought the overshoot at ss_cold from 5.15% to 4.31%, but raised the energy at tt from 79.8 to 86.2 pJ. A class-C switch cut from 1240 to 1100 um saved only 2.7 pJ. The bypass keeps its four damping rows with the 1100 um switch: 77.4 pJ at tt and 4.99% overshoot at ss_cold (pulse testbench, extracted core), both inside their rows with little margin.
+
+## No pulse at ff, 1.62 V, 70 C with cap low (open, three attempts)
+At this crossing (make crossings) the macro sends no pulse. A run with a 5 ps step on the schematic showed not-CKD (CKB) reaching ground only 150 ps after CKD's edge, close to NANDB's low point at 180 ps, so the NOR's window is short and its output peaks at 1.39 V. The pulse then shrinks through the taper: T2 peaks at 1.21 V, T3 falls only to 0.55 V and DRVG reaches 0.27 V. The attempts:
+1. A 2.0 um B-path MIM instead of 1.6 um: 0.03 Vpp (schematic).
+2. The extracted core with the drive chain above (NOR pfet 40 um, T2 pfet 200 um): 0.002 Vpp. A probe of the drive chain there gives a 108 ps NANDB, a NOR peak of 1.41 V and T2 peaking at 1.20 V of 1.62 V, so the long-channel T2 pfet is the weak link at the low supply.
+3. T2's pfet at 260 um: still 0.001 Vpp there, and DRVG stretched to 246 ps at ss_cold, where the swing fell to 0.66 Vpp. It was not kept.
+The fix needs a drive chain whose pulse width does not erode with the supply, which the present NOR and taper cannot give. It stays listed in signoff/pending.
