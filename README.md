@@ -29,31 +29,39 @@ The design uses multi-threshold power management. Only the timing-critical edge 
 
 ## Results
 
-The figures below come from one `signoff run signoff/mamut_edge.toml`, through `bash .ci/run` with an empty HOME on a fresh clone of commit df72073 (repeated on 3974718 with the same figures), on the schematic of every block, since no layout is drawn yet. The verdict was SIGNOFF OPEN, with only the model's agreement row open.
+The figures below come from one `signoff run signoff/mamut_edge.toml` through `make check` on commit 5bb44af (run on this machine, 8 cores, 10 min 17 s for the whole of `make check`). Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The verdict was SIGNOFF OPEN, with only the model's agreement row open.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | pattern errors (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| swing (pulse, Vpp) | at least 0.8 | 1.18 | 0.912 | 0.927 | 1.08 | 1.25 |
-| -10 dB low edge (pulse, GHz) | at least 3.1 | 3.30 | 3.16 | 3.15 | 3.48 | 3.46 |
-| -10 dB high edge (pulse, GHz) | at most 5.0 | 4.67 | 4.56 | 4.53 | 4.90 | 4.86 |
-| -10 dB width (pulse, GHz) | at least 0.5 | 1.37 | 1.37 | 1.37 | 1.39 | 1.32 |
-| energy a pulse (pulse, pJ) | at most 80 at tt | 70.1 | | | | |
-| sleep current (sleep, uA) | at most 1 at ff_hot | | | | 0.036 | |
-| CK to output peak (pulse, ns) | at most 2 | 1.40 | 1.74 | 1.74 | 1.21 | 1.16 |
-| rail margin (pulse, ps) | at least 100 | 218 | 288 | 266 | 144 | 181 |
-| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0065 | | | | |
-| rail bounce (pulse, % of VDD) | at most 5 | 3.68 | 3.22 | 3.42 | 3.98 | 3.89 |
-| thin-oxide switch stress (pulse, V) | at most 1.98 | 1.77 | 1.62 | 1.65 | 1.81 | 1.89 |
-| thick-oxide cascode stress (pulse, V) | at most 5.0 | 3.57 | 3.01 | 2.93 | 3.71 | 4.22 |
-| supply dip (pulse, %) | at most 10 | 6.05 | 5.80 | 6.08 | 5.24 | 6.02 |
-| supply overshoot (pulse, %) | at most 5 | 3.89 | 3.70 | 3.96 | 3.52 | 3.97 |
-| DRVG before CKD (pulse, % of VDD) | at most 10 | 0.0001 | 0.0001 | 0.0001 | 0.0001 | 0.0000 |
+| swing (pulse, Vpp) | at least 0.8 | 1.35 | 0.999 | 0.935 | 0.995 | 1.46 |
+| -10 dB low edge (pulse, GHz) | at least 3.1 | 3.30 | 3.12 | 3.14 | 3.51 | 3.45 |
+| -10 dB high edge (pulse, GHz) | at most 5.0 | 4.66 | 4.58 | 4.59 | 4.85 | 4.71 |
+| -10 dB width (pulse, GHz) | at least 0.5 | 1.35 | 1.43 | 1.44 | 1.33 | 1.24 |
+| energy a pulse (pulse, pJ) | at most 80 at tt | 77.4 | | | | |
+| sleep current (sleep, uA) | at most 1 at ff_hot | | | | 0.040 | |
+| CK to output peak (pulse, ns) | at most 2 | 1.58 | 1.97 | 1.94 | 1.37 | 1.21 |
+| rail margin (pulse, ps) | at least 100 | 208 | 275 | 254 | 131 | 174 |
+| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0087 | | | | |
+| rail bounce (pulse, % of VDD) | at most 5 | 3.98 | 3.47 | 3.64 | 4.38 | 4.35 |
+| thin-oxide switch stress (pulse, V) | at most 1.98 | 1.80 | 1.68 | 1.67 | 1.79 | 1.90 |
+| thick-oxide cascode stress (pulse, V) | at most 5.0 | 3.74 | 3.03 | 2.91 | 3.37 | 4.25 |
+| supply dip (pulse, %) | at most 10 | 6.15 | 6.95 | 6.24 | 4.09 | 5.80 |
+| supply overshoot (pulse, %) | at most 5 | 4.31 | 4.99 | 4.45 | 2.99 | 4.14 |
+| DRVG before CKD (pulse, % of VDD) | at most 10 | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0000 |
 | power-up states not asleep (pm_powerup) | 0 | 0 | 0 | 0 | 0 | 0 |
-| power-up return to sleep (pm_powerup, ns) | at most 20 | 10.0 | 11.6 | 11.1 | 10.0 | 10.0 |
+| power-up return to sleep (pm_powerup, ns) | at most 20 | 10.1 | 11.8 | 11.2 | 10.0 | 10.0 |
 | wrong wakes at 150 ps setup, 250 ps hold (pm_timing) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The stretch row for 1.2 Vpp at tt is missed at 1.18 Vpp. The model, the jitter estimate and the drawn core are not built, so the rows model_agreement and jitter have no figure. The crossings of the ranges (doc/crossings.md, schematic, outside CI) show three misses that stand in signoff/pending: no pulse at ff with 1.62 V, 70 C and cap low, and 0.64 Vpp and a 5.04 GHz high edge at ss with 1.62 V, 0 C and cap low.
+The stretch row for 1.2 Vpp at tt is met at 1.35 Vpp. The energy, the overshoot at ss_cold, the low band edge at ss_cold and the delay at ss_cold are inside their limits by 3%, 0.2%, 0.6% and 1.5%. The model and the jitter estimate are not built, so the rows model_agreement and jitter have no figure.
+
+The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen, and covers 20,071 um² (doc/core_layout.png). Its testbench gives a drive pulse of 113 ps at tt and 177 ps at ss_cold, over the 170 ps of the project's row drive_width, which stands in signoff/pending. The crossings of the ranges (doc/crossings.md, extracted core, outside CI) still send no pulse at ff with 1.62 V, 70 C and cap low.
+
+## Drawn core
+
+layout/core.py draws the core in one cell of 177 by 113 um. Two row pairs carry the logic: the switches and the combiner on top, with its A and B paths side by side in one orientation between dummy fingers, then not-CKD, the NOR and the four-stage taper, whose last stage feeds DRVG straps straight down to the class-C switch. The thick-oxide cascode is three rows of 20 um fingers, with substrate ties inside the thick-oxide marker between the rows, and its MID and DRAIN straps alternate on metal 3 across the rows. C1 sits at the lower left, and the left edge carries the VSS and VDD straps. The left part of the lower half is unused, since the taper sets the width. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
+
+Wiring adds 1.4 pF to DRAIN, 1.0 pF of it to MID through the cascode's interleaved finger columns, and 0.3 pF to DRVG. The filter's drain capacitor and the drive chain were sized again for the extracted core (doc/failures.md).
 
 ## Tools
 
@@ -63,20 +71,23 @@ The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3 with the pack
 
 | command | what it does |
 |---|---|
-| `make` | builds the sizing tables, then runs the whole macro at tt (pulse, pattern, sleep, filter, power-up, sampling and width testbenches) and prints their figures |
+| `make` | builds the sizing tables and the core's layout, then runs the whole macro at tt (pulse, pattern, sleep, filter, power-up, sampling and width testbenches) and prints their figures |
 | `make tables` | the gm/ID, leakage and inverter delay tables of sizing/, from ngspice sweeps at every corner, in build/tables |
 | `make crossings` | runs the pulse, sleep and filter testbenches at the crossings of the ranges (outside CI) and writes doc/crossings.md |
-| `make check` | runs the measurement tests, builds the sizing tables and runs `signoff run` on every configuration in signoff/, then prints signoff/pending (what `.ci/run` calls) |
+| `make layout` | draws the core (build/gds/core.gds), extracts it with `signoff extract` and merges its fingers (build/extracted/core_merged.spice) |
+| `make doc/core_layout.png` | renders the core's GDS with KLayout |
+| `make check` | runs the measurement tests, builds the sizing tables and the core's layout, runs `signoff run` on every configuration in signoff/, then prints signoff/pending (what `.ci/run` calls) |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, the core (switches, combiner, driver) in spice/core.sp and the top in spice/mamut_edge.sp |
+| layout/ | the core's gdstk script, the finger merge for its extracted netlist and the KLayout plot |
 | benches/ | ngspice testbenches, and benches/blocks.toml for the block testbenches, run by hand with `signoff sim benches/blocks.toml BENCH --corner CORNER` |
 | measure/ | Python measurement code that the testbenches run after each simulation |
 | sizing/ | gm/ID and inverter delay tables from kit sweeps |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review table, failure notes and the crossing table |
+| signoff/ | the signoff configurations of the macro and of the drawn core, the locked limits and the pending list |
+| doc/ | design review table, failure notes, the crossing table and the picture of the core |
 | crossings/ | the crossing corners (crossings/crossings.toml) and the generator of doc/crossings.md |
 | tests/ | tests of the measurement code, with cases in tests/cases/ |
