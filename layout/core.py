@@ -69,8 +69,9 @@ class Device:
     pass
 
 
-def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32):
-    """Finger array along x from (x, y). Sources face away from the gate, drains face it."""
+def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32, both=False):
+    """Finger array along x from (x, y). Sources face away from the gate, drains face it,
+    or with both, sources strapped at both ends of the fingers and drains in the middle."""
     thick = kind == "thick"
     sd = 0.31 if thick else 0.29
     pitch = length + sd
@@ -96,13 +97,21 @@ def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32):
     low = (y + 0.05, y + 0.05 + bus)
     high = (y + width - 0.05 - bus, y + width - 0.05)
     source_y, drain_y = (low, high) if gate == "top" else (high, low)
+    if both:
+        drain_y = (y + (width - bus) / 2, y + (width + bus) / 2)
     sources, drains = columns[0::2], columns[1::2]
     for cx in sources:
         c.via("met1", (cx - 0.16, source_y[0], cx + 0.16, source_y[1]))
+        if both:
+            far = high if source_y == low else low
+            c.via("met1", (cx - 0.16, far[0], cx + 0.16, far[1]))
     for cx in drains:
         c.via("met1", (cx - 0.16, drain_y[0], cx + 0.16, drain_y[1]))
     c.rect("met2", sources[0] - 0.16, source_y[0], sources[-1] + 0.16, source_y[1])
     c.rect("met2", drains[0] - 0.16, drain_y[0], drains[-1] + 0.16, drain_y[1])
+    if both:
+        far = high if source_y == low else low
+        c.rect("met2", sources[0] - 0.16, far[0], sources[-1] + 0.16, far[1])
 
     # gates joined by a poly bar, contacted along it on a met1 pad
     gates = [x + sd + k * pitch for k in range(fingers)]
@@ -124,6 +133,9 @@ def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32):
     d.sources, d.drains = sources, drains
     d.source = (sources[0] - 0.16, source_y[0], sources[-1] + 0.16, source_y[1])
     d.drain = (drains[0] - 0.16, drain_y[0], drains[-1] + 0.16, drain_y[1])
+    if both:
+        far = high if source_y == low else low
+        d.far_source = (sources[0] - 0.16, far[0], sources[-1] + 0.16, far[1])
     # the pad reaches 0.6 um left of the diffusion, where the gate is joined
     d.pad = (x - 0.6, cy - 0.16, contacts[-1] + 0.16, cy + 0.16)
     c.rect("met1", *d.pad)
@@ -273,7 +285,7 @@ def draw(path):
         tap_strip(c, "ptap", x_stack, cascode[2].x1, y0, y1)
         c.rect("hvi", x_stack - 0.6, y0 - 0.4, cascode[2].x1 + 0.6, y1 + 0.4)
         c.rect("met1", 0.0, y0, x_stack, y1)
-    switch = mos(c, "nfet", 99.18, 71.5, 10.0, 0.15, 110, "bottom", bus=0.5)
+    switch = mos(c, "nfet", 99.18, 71.5, 10.0, 0.15, 110, "bottom", bus=0.5, both=True)
 
     # driver row pair: not-ckd, nor, taper
     drive = Pair(c, 5.0, 81.85, 6.0, 5.0)
@@ -416,8 +428,13 @@ def draw(path):
         landing(c, x, (switch.pad[1] + switch.pad[3]) / 2)
         c.strap("met3", x, (switch.pad[1] + switch.pad[3]) / 2, drive.tracks[1], 0.5)
 
-    # switch source to the driver's substrate rail
+    # switch sources to the driver's substrate rail, the far strap through metal 3
     c.rect("met2", switch.source[0], switch.source[1], switch.source[2], drive.y + 0.6)
+    for x in [54.0 + 4 * k for k in range(30)]:
+        if switch.x0 + 1.0 < x < switch.x1 - 1.0:
+            c.strap("met3", x, switch.far_source[1], drive.y + 0.6, 0.5)
+            for bus in (switch.far_source, switch.source, (x - 0.25, drive.y - 0.4, x + 0.25, drive.y + 0.6)):
+                c.via("met2", (x - 0.25, bus[1], x + 0.25, bus[3]))
 
     # mid and drain straps over the cascode rows
     bottom, middle, top = cascode
