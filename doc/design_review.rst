@@ -73,9 +73,9 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - DRVG 126 ps (199, 190, 74 and 84 ps at ss_cold, ss_hot, ff_hot, ff_cold), 77.4 pJ (pulse, extracted core); 113 ps at tt and 176 ps at ss_cold in the core testbench, over the 170 ps target
    * - DR9: always-on pfets leaked at the minimum length, 7.49 uA asleep at ff_hot
      - serious
-     - every always-on pfet that is off asleep at 0.18 um, the wide ones at 0.25 um
+     - every always-on pfet that is off asleep at 0.18 um or longer; the header at 0.25 um, the NOR's CKB pfet and the wide taper pfets at 0.18 um because 0.25 um lost the pulse at 1.62 V
      - sleep.current_ua at ff_hot
-     - 0.040 uA at ff_hot (sleep, extracted core)
+     - 0.071 uA at ff_hot (sleep, extracted core)
    * - DR10: the internal supply rang from 1.35 to 2.5 V
      - serious
      - 283 pF of thin-oxide MOS bypass with 126 pF damped behind 0.4 ohm, in its own cell at L1's supply end

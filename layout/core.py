@@ -290,12 +290,12 @@ def draw(path):
     # driver row pair: not-ckd, nor, taper
     drive = Pair(c, 5.0, 81.85, 6.0, 5.0)
     ckb = drive.column("ckb", ("nfet", 6.0, 0.15, 2), ("pfet", 1.0, 0.15, 1))
-    nor_a = drive.column("nor_a", ("nfet", 1.0, 0.15, 1), ("pfet", 5.0, 0.25, 15))
+    nor_a = drive.column("nor_a", ("nfet", 1.0, 0.15, 1), ("pfet", 5.0, 0.18, 15))
     nor_b = drive.column("nor_b", ("nfet", 5.0, 0.15, 1), ("pfet", 5.0, 0.15, 8))
-    taper = [drive.column("t1", ("nfet", 5.0, 0.15, 6), ("pfet", 5.0, 0.15, 8)),
-             drive.column("t2", ("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.25, 40)),
-             drive.column("t3", ("nfet", 5.0, 0.15, 26), ("pfet", 5.0, 0.15, 74)),
-             drive.column("t4", ("nfet", 5.0, 0.15, 128), ("pfet", 5.0, 0.25, 170))]
+    taper = [drive.column("t1", ("nfet", 5.0, 0.15, 6), ("pfet", 5.0, 0.15, 9)),
+             drive.column("t2", ("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.18, 27)),
+             drive.column("t3", ("nfet", 5.0, 0.15, 26), ("pfet", 5.0, 0.15, 100)),
+             drive.column("t4", ("nfet", 5.0, 0.15, 160), ("pfet", 5.0, 0.18, 170))]
     width = drive.x - SPACE + 0.5
     drive.ties(0.0, width)
     drive.rail("n", 0.0, width, True)

@@ -79,9 +79,13 @@ The extraction gives DRAIN 1.02 pF to MID, mostly the cascode's interleaved met1
 ## Energy against the bypass's damping
 Two more damping rows (189 pF behind 0.4 ohm) brought the overshoot at ss_cold from 5.15% to 4.31%, but raised the energy at tt from 79.8 to 86.2 pJ. A class-C switch cut from 1240 to 1100 um saved only 2.7 pJ. The bypass keeps its four damping rows with the 1100 um switch: 77.4 pJ at tt and 4.97% overshoot at ss_cold (pulse testbench, extracted core), both inside their rows with little margin.
 
-## No pulse at ff, 1.62 V, 70 C with cap low (open, three attempts)
-At this crossing (make crossings) the macro sends no pulse. A run with a 5 ps step on the schematic showed not-CKD (CKB) reaching ground only 150 ps after CKD's edge, close to NANDB's low point at 180 ps, so the NOR's window is short and its output peaks at 1.39 V. The pulse then shrinks through the taper: T2 peaks at 1.21 V, T3 falls only to 0.55 V and DRVG reaches 0.27 V. The attempts:
+## Long-channel taper pfets against the low supply
+The wide pfets of the taper that are off in sleep (T2, T4 and the NOR's CKB pfet) were drawn at 0.25 um to hold the sleep current. Their slow leading edges set a width cliff: the taper needed a NANDB of about 130 ps at ff with 1.62 V and 70 C and about 175 ps at ss, while the combiner gave 115 to 124 ps and 183 to 190 ps, so the chain sat on the cliff and its width was trimmed by trailing edges alone. At 0.18 um the chain fired everywhere but stretched DRVG to 199 ps at tt and 302 ps at ss_cold, where the swing fell to 0.30 Vpp. With the trailing devices widened (T1P 45 um, T3P 500 um, T4N 800 um) and T2's pfet back to 135 um, DRVG is 119, 172, 167, 90 and 71 ps at tt, ss_cold, ss_hot, ff_hot and ff_cold, the energy 77.7 pJ at tt and the sleep current 0.071 uA at ff_hot (pulse and sleep testbenches, extracted core). The core's drive_width row is then met at every corner (61 to 163 ps, core testbench).
+
+## No pulse at ff, 1.62 V, 70 C with cap low (open, four attempts)
+At this crossing (make crossings) the macro sends no pulse. A probe of the drive chain with the extracted core gives a 108 ps NANDB, a NOR peak of 1.41 V and T2 peaking at 1.20 V of 1.62 V, so the pulse is lost in the taper's second stage. The attempts:
 1. A 2.0 um B-path MIM instead of 1.6 um: 0.03 Vpp (schematic).
-2. The extracted core with the drive chain above (NOR pfet 40 um, T2 pfet 200 um): 0.002 Vpp. A probe of the drive chain there gives a 108 ps NANDB, a NOR peak of 1.41 V and T2 peaking at 1.20 V of 1.62 V, so the long-channel T2 pfet is the weak link at the low supply.
-3. T2's pfet at 260 um: still 0.001 Vpp there, and DRVG stretched to 246 ps at ss_cold, where the swing fell to 0.66 Vpp. It was not kept.
-The fix needs a drive chain whose pulse width does not erode with the supply, which the present NOR and taper cannot give. It stays listed in signoff/pending.
+2. The extracted core with the NOR's NANDB pfet at 40 um and T2's pfet at 200 um: 0.002 Vpp.
+3. T2's pfet at 260 um: 0.001 Vpp there, and DRVG stretched to 246 ps at ss_cold, where the swing fell to 0.66 Vpp.
+4. The taper's off-in-sleep pfets at 0.18 um with stronger trailing devices (above). T2's pfet at 165 um sends 0.85 Vpp there, but gives 88.6 pJ at tt and 5.4% overshoot at ss_cold. The kept 135 um sends 0.085 Vpp there.
+Every sizing that passes this crossing widens the pulse at tt and ss past the energy and overshoot rows, because the B path's delay and the taper's cliff spread differently with the supply. The fix needs a drive chain whose pulse width does not erode with the supply, and the crossing stays listed in signoff/pending.
