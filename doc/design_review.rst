@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the three rows after them come from the first-cut netlists. The rows from DR8 on were added after the first cut, and their figures come from the revised netlists with the drawn core extracted (CI on commit f39ec7c). Every figure comes from the schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. A figure that misses its limit is marked missed.
+The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the three rows after them come from the first-cut netlists. The rows from DR8 on were added after the first cut, and their figures come from the revised netlists with the drawn core extracted (CI on commit 2bb9c9a). Every figure comes from the schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. A figure that misses its limit is marked missed.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - B path of one LVT stage falling into a MIM on VGND, short A path to NANDB's falling edge, a four-stage taper sized with it
      - pulse.drvg_width_ps and pulse.nandb_width_ps at every corner, pulse.energy_pj at tt
-     - DRVG 126 ps (199, 190, 74 and 84 ps at ss_cold, ss_hot, ff_hot, ff_cold), 77.4 pJ (pulse, extracted core); 113 ps at tt and 176 ps at ss_cold in the core testbench, over the 170 ps target
+     - DRVG 119 ps (172, 167, 90 and 71 ps at ss_cold, ss_hot, ff_hot, ff_cold), 77.7 pJ (pulse, extracted core); 101 ps at tt and 163 ps at ss_cold in the core testbench
    * - DR9: always-on pfets leaked at the minimum length, 7.49 uA asleep at ff_hot
      - serious
      - every always-on pfet that is off asleep at 0.18 um or longer; the header at 0.25 um, the NOR's CKB pfet and the wide taper pfets at 0.18 um because 0.25 um lost the pulse at 1.62 V
@@ -80,7 +80,7 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - 283 pF of thin-oxide MOS bypass with 126 pF damped behind 0.4 ohm, in its own cell at L1's supply end
      - project rows supply_dip and supply_overshoot at every corner
-     - dip 6.2%, overshoot 4.3% (at most 6.9% and 5.0% over the corners, pulse, extracted core)
+     - dip 6.2%, overshoot 4.3% (at most 6.5% and 4.6% over the corners, pulse, extracted core)
    * - DR11: the wait did not track the header (rail margin 739 ps at ss_cold, 287 ps at ff_hot)
      - serious
      - a res_high_po resistor discharging a MIM capacitor in parallel with the PM path, sensed near an nfet's threshold
@@ -90,7 +90,7 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - ss_hot and ff_cold are locked corners
      - every row at all five corners
-     - swing 0.936 Vpp at ss_hot, cascode 4.22 V at ff_cold (pulse, extracted core)
+     - swing 0.930 Vpp at ss_hot, cascode 4.08 V at ff_hot (pulse, extracted core)
    * - DR13: the output still rang 2 ns after its peak at ss_hot
      - serious
      - the short drive of DR8
@@ -100,12 +100,12 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - wake latch set directly by CK, footer turned on before the header, short A path
      - pulse.delay_ns at ss_cold
-     - 1.59 ns, 1.85 ns at ss_cold against the 1.8 ns target (pulse, extracted core)
+     - 1.44 ns, 1.80 ns at ss_cold against the 1.8 ns target (pulse, extracted core)
    * - DR15: the class-C device was overstressed, 2.33 V at ff_cold
      - serious
      - thick-oxide nfet_g5v0d10v5 cascode with its gate at VDD over the thin-oxide switch
      - project rows device_stress (thin switch at most 1.98 V) and cascode_stress (at most 5.0 V)
-     - switch 1.79 V, cascode 3.74 V (at most 1.89 V and 4.22 V at ff_cold, pulse, extracted core)
+     - switch 1.81 V, cascode 3.74 V (at most 1.93 V and 4.08 V at ff_hot, pulse, extracted core)
    * - Change: the wait has no replica of the header, since every replica or detector in series with the RC spread 2.0 to 2.3 times over the corners
      - moderate
      - the rails settle within 42 to 89 ps over the corners, and the RC wait alone holds the margin
@@ -115,14 +115,14 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - moderate
      - band edges with equal margins over the corners
      - pulse band figures at every corner
-     - 3.30 to 4.66 GHz, 3.11 GHz at ss_cold and 4.84 GHz at ff_hot (pulse, extracted core)
+     - 3.30 to 4.66 GHz, 3.15 GHz at ss_hot and 4.86 GHz at ff_hot (pulse, extracted core)
    * - Change: the core is drawn, and its wiring adds 1.4 pF to DRAIN (1.0 pF to MID) and a third to the B path's small nodes, which moved the low band edge to 3.00 GHz at ss_cold and the energy to 85 to 92 pJ at tt
      - serious
-     - drain MIM cut from 42.2 to 31 um, drive chain resized on the extracted core (T2 pfet 200 um, NOR pfet 40 um, trailing edges of T2 and T4 widened), class-C switch 1100 um
+     - drain MIM cut from 42.2 to 31 um, drive chain resized on the extracted core (NOR pfet 40 um, taper pfets that are off asleep at 0.18 um, trailing edges of T1 to T4 widened), class-C switch 1100 um
      - every whole-macro testbench on the extracted core, core testbench, doc/failures.md
-     - 3.30 to 4.66 GHz, 77.4 pJ, 1.33 Vpp (pulse, extracted core)
+     - 3.30 to 4.66 GHz, 77.7 pJ, 1.32 Vpp (pulse, extracted core)
    * - Change: Magic extracts a device a finger, and the pulse testbench took 9.5 minutes at tt
      - moderate for CI
      - layout/merge.py joins parallel fingers into nf devices and keeps every wiring capacitor; signoff matches that netlist to the schematic
      - tests/test_merge.py, the macro's configuration (extracted)
-     - 54 s for the pulse testbench at tt, 9 min 56 s for signoff on both configurations in CI
+     - 54 s for the pulse testbench at tt, 8 min 57 s for all of CI

@@ -29,38 +29,38 @@ The design uses multi-threshold power management. Only the timing-critical edge 
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit f39ec7c, which ran `signoff run` on both configurations in 9 min 56 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The verdict was SIGNOFF OPEN for both, with the model's agreement row and the core's drive_width row open.
+The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 2bb9c9a, which took 8 min 57 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the model's agreement row open.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | pattern errors (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| swing (pulse, Vpp) | at least 0.8 | 1.33 | 1.02 | 0.936 | 0.987 | 1.46 |
-| -10 dB low edge (pulse, GHz) | at least 3.1 | 3.30 | 3.11 | 3.13 | 3.50 | 3.46 |
-| -10 dB high edge (pulse, GHz) | at most 5.0 | 4.66 | 4.58 | 4.59 | 4.84 | 4.71 |
-| -10 dB width (pulse, GHz) | at least 0.5 | 1.35 | 1.43 | 1.44 | 1.33 | 1.25 |
-| energy a pulse (pulse, pJ) | at most 80 at tt | 77.4 | | | | |
-| sleep current (sleep, uA) | at most 1 at ff_hot | | | | 0.040 | |
-| CK to output peak (pulse, ns) | at most 2 | 1.59 | 1.85 | 1.83 | 1.26 | 1.21 |
+| swing (pulse, Vpp) | at least 0.8 | 1.32 | 1.04 | 0.930 | 0.993 | 1.38 |
+| -10 dB low edge (pulse, GHz) | at least 3.1 | 3.30 | 3.15 | 3.15 | 3.45 | 3.47 |
+| -10 dB high edge (pulse, GHz) | at most 5.0 | 4.66 | 4.59 | 4.61 | 4.86 | 4.74 |
+| -10 dB width (pulse, GHz) | at least 0.5 | 1.35 | 1.44 | 1.44 | 1.26 | 1.27 |
+| energy a pulse (pulse, pJ) | at most 80 at tt | 77.7 | | | | |
+| sleep current (sleep, uA) | at most 1 at ff_hot | | | | 0.071 | |
+| CK to output peak (pulse, ns) | at most 2 | 1.44 | 1.80 | 1.78 | 1.23 | 1.19 |
 | rail margin (pulse, ps) | at least 100 | 208 | 275 | 254 | 131 | 174 |
-| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0087 | | | | |
-| rail bounce (pulse, % of VDD) | at most 5 | 3.98 | 3.47 | 3.64 | 4.38 | 4.35 |
-| thin-oxide switch stress (pulse, V) | at most 1.98 | 1.79 | 1.68 | 1.68 | 1.79 | 1.89 |
-| thick-oxide cascode stress (pulse, V) | at most 5.0 | 3.74 | 3.03 | 2.91 | 3.54 | 4.22 |
-| supply dip (pulse, %) | at most 10 | 6.15 | 6.94 | 6.49 | 4.41 | 5.79 |
-| supply overshoot (pulse, %) | at most 5 | 4.30 | 4.97 | 4.65 | 3.18 | 4.13 |
-| DRVG before CKD (pulse, % of VDD) | at most 10 | 0.0000 | 0.0001 | 0.0001 | 0.0000 | 0.0000 |
+| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0096 | | | | |
+| rail bounce (pulse, % of VDD) | at most 5 | 3.88 | 3.45 | 3.68 | 4.33 | 4.27 |
+| thin-oxide switch stress (pulse, V) | at most 1.98 | 1.81 | 1.68 | 1.66 | 1.93 | 1.91 |
+| thick-oxide cascode stress (pulse, V) | at most 5.0 | 3.74 | 3.07 | 2.94 | 4.08 | 4.05 |
+| supply dip (pulse, %) | at most 10 | 6.19 | 6.49 | 6.10 | 5.77 | 5.53 |
+| supply overshoot (pulse, %) | at most 5 | 4.33 | 4.57 | 4.32 | 4.12 | 3.95 |
+| DRVG before CKD (pulse, % of VDD) | at most 10 | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
 | power-up states not asleep (pm_powerup) | 0 | 0 | 0 | 0 | 0 | 0 |
 | power-up return to sleep (pm_powerup, ns) | at most 20 | 10.1 | 11.8 | 11.2 | 10.0 | 10.0 |
 | wrong wakes at 150 ps setup, 250 ps hold (pm_timing) | 0 | 0 | 0 | 0 | 0 | 0 |
-| drive pulse, core alone (core_pulse, ps) | 55 to 170 | 113 | 176 | 165 | 61 | 76 |
+| drive pulse, core alone (core_pulse, ps) | 55 to 170 | 101 | 163 | 146 | 61 | 68 |
 
-The stretch row for 1.2 Vpp at tt is met at 1.33 Vpp. The energy, the overshoot at ss_cold and the low band edge at ss_cold are inside their limits by 3%, 0.5% and 0.4%. The model and the jitter estimate are not built, so the rows model_agreement and jitter have no figure.
+The stretch row for 1.2 Vpp at tt is met at 1.32 Vpp. The energy and the thin switch's stress at ff_hot are inside their limits by 3% and 2%, and the low band edge at ss_cold by 1.5%. The model and the jitter estimate are not built, so the rows model_agreement and jitter have no figure.
 
-The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen, and covers 20,071 um² (doc/core_layout.png). Its drive pulse at ss_cold is over the 170 ps of the project's row drive_width, which stands in signoff/pending. The crossings of the ranges (doc/crossings.md, extracted core, outside CI) still send no pulse at ff with 1.62 V, 70 C and cap low.
+The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen, and covers 18,940 um² (doc/core_layout.png). The crossings of the ranges (doc/crossings.md, extracted core, outside CI) still send only 0.085 Vpp at ff with 1.62 V, 70 C and cap low.
 
 ## Drawn core
 
-layout/core.py draws the core in one cell of 177 by 113 um. Two row pairs carry the logic: the switches and the combiner on top, with its A and B paths side by side in one orientation between dummy fingers, then not-CKD, the NOR and the four-stage taper, whose last stage feeds DRVG straps straight down to the class-C switch. The switch's sources are strapped at both ends of its fingers, the far strap reaching the substrate rail on metal 3, with MID in the middle. The thick-oxide cascode is three rows of 20 um fingers, with substrate ties inside the thick-oxide marker between the rows, and its MID and DRAIN straps alternate on metal 3 across the rows. C1 sits at the lower left, and the left edge carries the VSS and VDD straps. The left part of the lower half is unused, since the taper sets the width. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
+layout/core.py draws the core in one cell of 167 by 113 um. Two row pairs carry the logic: the switches and the combiner on top, with its A and B paths side by side in one orientation between dummy fingers, then not-CKD, the NOR and the four-stage taper, whose last stage feeds DRVG straps straight down to the class-C switch. The switch's sources are strapped at both ends of its fingers, the far strap reaching the substrate rail on metal 3, with MID in the middle. The thick-oxide cascode is three rows of 20 um fingers, with substrate ties inside the thick-oxide marker between the rows, and its MID and DRAIN straps alternate on metal 3 across the rows. C1 sits at the lower left, and the left edge carries the VSS and VDD straps. The left part of the lower half is unused, since the taper sets the width. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
 
 Wiring adds 1.4 pF to DRAIN, 1.0 pF of it to MID through the cascode's interleaved finger columns, and 0.3 pF to DRVG. The filter's drain capacitor and the drive chain were sized again for the extracted core (doc/failures.md).
 
