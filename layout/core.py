@@ -97,21 +97,21 @@ def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32, both=False)
     low = (y + 0.05, y + 0.05 + bus)
     high = (y + width - 0.05 - bus, y + width - 0.05)
     source_y, drain_y = (low, high) if gate == "top" else (high, low)
+    far_y = drain_y
     if both:
         drain_y = (y + (width - bus) / 2, y + (width + bus) / 2)
     sources, drains = columns[0::2], columns[1::2]
-    for cx in sources:
-        c.via("met1", (cx - 0.16, source_y[0], cx + 0.16, source_y[1]))
-        if both:
-            far = high if source_y == low else low
-            c.via("met1", (cx - 0.16, far[0], cx + 0.16, far[1]))
-    for cx in drains:
-        c.via("met1", (cx - 0.16, drain_y[0], cx + 0.16, drain_y[1]))
-    c.rect("met2", sources[0] - 0.16, source_y[0], sources[-1] + 0.16, source_y[1])
-    c.rect("met2", drains[0] - 0.16, drain_y[0], drains[-1] + 0.16, drain_y[1])
+    d = Device()
+    d.source = (sources[0] - 0.16, source_y[0], sources[-1] + 0.16, source_y[1])
+    d.drain = (drains[0] - 0.16, drain_y[0], drains[-1] + 0.16, drain_y[1])
+    buses = [(sources, d.source), (drains, d.drain)]
     if both:
-        far = high if source_y == low else low
-        c.rect("met2", sources[0] - 0.16, far[0], sources[-1] + 0.16, far[1])
+        d.far_source = (sources[0] - 0.16, far_y[0], sources[-1] + 0.16, far_y[1])
+        buses.append((sources, d.far_source))
+    for taps, box in buses:
+        for cx in taps:
+            c.via("met1", (cx - 0.16, box[1], cx + 0.16, box[3]))
+        c.rect("met2", *box)
 
     # gates joined by a poly bar, contacted along it on a met1 pad
     gates = [x + sd + k * pitch for k in range(fingers)]
@@ -128,14 +128,8 @@ def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32, both=False)
         c.rect("li", gx - 0.165, cy - 0.165, gx + 0.165, cy + 0.165)
         c.rect("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
 
-    d = Device()
     d.x0, d.x1, d.y0, d.y1, d.span = x, x + span, y, y + width, span
     d.sources, d.drains = sources, drains
-    d.source = (sources[0] - 0.16, source_y[0], sources[-1] + 0.16, source_y[1])
-    d.drain = (drains[0] - 0.16, drain_y[0], drains[-1] + 0.16, drain_y[1])
-    if both:
-        far = high if source_y == low else low
-        d.far_source = (sources[0] - 0.16, far[0], sources[-1] + 0.16, far[1])
     # the pad reaches 0.6 um left of the diffusion, where the gate is joined
     d.pad = (x - 0.6, cy - 0.16, contacts[-1] + 0.16, cy + 0.16)
     c.rect("met1", *d.pad)
@@ -145,14 +139,15 @@ def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32, both=False)
 
 
 def dummy(c, kind, x, y, width, gate):
-    """One finger with gate, source and drain on the same net, returned as a met2 box."""
+    """One finger with gate, source and drain on the same net, one met2 box as its source."""
     d = mos(c, kind, x, y, width, 0.15, 1, gate)
     top = d.pad[3] if gate == "top" else d.y1 - 0.05
     bottom = d.y0 + 0.05 if gate == "top" else d.pad[1]
     box = (d.x0 - 0.6, bottom, d.x1, top)
     c.rect("met2", *box)
     c.via("met1", (d.x0 - 0.6, d.pad[1], d.x0 - 0.28, d.pad[3]))
-    return box
+    d.source = box
+    return d
 
 
 def tap_strip(c, kind, x0, x1, y0, y1):
@@ -191,9 +186,14 @@ class Pair:
         self.yp = self.yn + n_width + GAP
         self.ytop = self.yp + p_width
         self.tracks = [self.yn + n_width + t for t in TRACKS]
-        self.columns = {}
+        self.n_tie = (y, y + 0.6)
+        self.p_tie = (self.ytop + 0.35, self.ytop + 0.95)
 
-    def column(self, name, n, p, gate=True):
+    @property
+    def right(self):
+        return self.x - SPACE + 0.5
+
+    def column(self, n, p, gate=True):
         """n and p are (kind, finger width, length, fingers) or "dummy"; gate joins their pads."""
         c, x = self.c, self.x
         col = Device()
@@ -208,7 +208,6 @@ class Pair:
             if gate:
                 c.rect("met1", x - 0.6, col.n.pad[1], x - 0.28, col.p.pad[3])
         col.x0, col.x1, col.gate_x = x, x + span, x - 0.44
-        self.columns[name] = col
         self.x = x + span + SPACE
         return col
 
@@ -222,32 +221,41 @@ class Pair:
         y = self.tracks[track]
         self.c.rect("met2", x0 - 0.16, y - 0.16, x1 + 0.16, y + 0.16)
 
-    def land(self, col, track):
-        """Via from a track onto the column's gate jumper."""
+    def land(self, col, track, up=None):
+        """Via from a track onto the column's gate jumper, and on up to met3 or met4 if asked."""
         y = self.tracks[track]
         self.c.via("met1", (col.gate_x - 0.16, y - 0.16, col.gate_x + 0.16, y + 0.16))
+        if up:
+            landing(self.c, col.gate_x, y, up)
+
+    def link(self, here, after, track=0):
+        """One column's drains to the next column's gates; returns where the drains were joined."""
+        x = min(here.n.drains[-1], here.p.drains[-1])
+        self.stub(here, x)
+        self.route(track, x, after.gate_x)
+        self.land(after, track)
+        return x
 
     def ties(self, x0, x1):
-        tap_strip(self.c, "ptap", x0, x1, self.y, self.y + 0.6)
-        tap_strip(self.c, "ntap", x0 + 2.0, x1, self.ytop + 0.35, self.ytop + 0.95)
-        self.c.rect("nwell", x0 + 1.8, self.yp - 0.8, x1 + 0.2, self.ytop + 1.15)
+        tap_strip(self.c, "ptap", x0, x1, *self.n_tie)
+        tap_strip(self.c, "ntap", x0 + 2.0, x1, *self.p_tie)
+        self.c.rect("nwell", x0 + 1.8, self.yp - 0.8, x1 + 0.2, self.p_tie[1] + 0.2)
 
     def rail(self, side, x0, x1, tied):
         """met2 rail over a tie strip, 0.4 um wider outwards; tied rails get vias to the strip."""
-        y0, y1 = (self.y - 0.4, self.y + 0.6) if side == "n" else (self.ytop + 0.35, self.ytop + 1.35)
-        self.c.rect("met2", x0, y0, x1, y1)
+        strip = self.n_tie if side == "n" else self.p_tie
+        outward = (-0.4, 0.0) if side == "n" else (0.0, 0.4)
+        self.c.rect("met2", x0, strip[0] + outward[0], x1, strip[1] + outward[1])
         if tied:
-            strip = (self.y, self.y + 0.6) if side == "n" else (self.ytop + 0.35, self.ytop + 0.95)
             self.c.cuts("via", x0 + 0.2, strip[0] + 0.085, x1 - 0.2, strip[1] - 0.085, 0.15, 0.17)
-        return y0, y1
 
     def plane(self, device, side):
         """Joins a device's source bus to its row's rail."""
-        x0, y0, x1, y1 = device.source if hasattr(device, "source") else device
+        x0, y0, x1, y1 = device.source
         if side == "n":
-            self.c.rect("met2", x0, self.y, x1, y1)
+            self.c.rect("met2", x0, self.n_tie[0], x1, y1)
         else:
-            self.c.rect("met2", x0, y0, x1, self.ytop + 0.95)
+            self.c.rect("met2", x0, y0, x1, self.p_tie[1])
 
 
 def landing(c, x, y, top="met3"):
@@ -257,11 +265,6 @@ def landing(c, x, y, top="met3"):
     c.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     if top == "met4":
         c.via("met3", (x - 0.25, y - 0.25, x + 0.25, y + 0.25))
-
-
-def gate_landing(c, col, y, top="met3"):
-    c.via("met1", (col.gate_x - 0.16, y - 0.16, col.gate_x + 0.16, y + 0.16))
-    landing(c, col.gate_x, y, top)
 
 
 def zigzag(c, upper, lower, x):
@@ -277,6 +280,8 @@ def draw(path):
 
     # class-c stack: three cascode rows under the switch, with substrate ties between them
     x_stack = 49.18
+    mid_straps = [x_stack + 2 + 4 * k for k in range(29)]
+    drain_straps = [x_stack + 4 + 4 * k for k in range(28)]
     cascode = []
     for fingers, y, gate in ((143, 5.0, "bottom"), (143, 26.6, "top"), (144, 49.1, "bottom")):
         cascode.append(mos(c, "thick", x_stack, y, 20.0, 0.5, fingers, gate, bus=1.0))
@@ -289,14 +294,14 @@ def draw(path):
 
     # driver row pair: not-ckd, nor, taper
     drive = Pair(c, 5.0, 81.85, 6.0, 5.0)
-    ckb = drive.column("ckb", ("nfet", 6.0, 0.15, 2), ("pfet", 1.0, 0.15, 1))
-    nor_a = drive.column("nor_a", ("nfet", 1.0, 0.15, 1), ("pfet", 5.0, 0.18, 15))
-    nor_b = drive.column("nor_b", ("nfet", 5.0, 0.15, 1), ("pfet", 5.0, 0.15, 8))
-    taper = [drive.column("t1", ("nfet", 5.0, 0.15, 6), ("pfet", 5.0, 0.15, 9)),
-             drive.column("t2", ("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.18, 27)),
-             drive.column("t3", ("nfet", 5.0, 0.15, 26), ("pfet", 5.0, 0.15, 100)),
-             drive.column("t4", ("nfet", 5.0, 0.15, 160), ("pfet", 5.0, 0.18, 170))]
-    width = drive.x - SPACE + 0.5
+    ckb = drive.column(("nfet", 6.0, 0.15, 2), ("pfet", 1.0, 0.15, 1))
+    nor_a = drive.column(("nfet", 1.0, 0.15, 1), ("pfet", 5.0, 0.18, 15))
+    nor_b = drive.column(("nfet", 5.0, 0.15, 1), ("pfet", 5.0, 0.15, 8))
+    taper = [drive.column(("nfet", 5.0, 0.15, 6), ("pfet", 5.0, 0.15, 9)),
+             drive.column(("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.18, 27)),
+             drive.column(("nfet", 5.0, 0.15, 26), ("pfet", 5.0, 0.15, 100)),
+             drive.column(("nfet", 5.0, 0.15, 160), ("pfet", 5.0, 0.18, 170))]
+    width = drive.right
     drive.ties(0.0, width)
     drive.rail("n", 0.0, width, True)
     drive.rail("p", 2.0, width, True)
@@ -307,17 +312,17 @@ def draw(path):
 
     # combiner row pair: switches, then the a and b paths between dummies, then the nand
     logic = Pair(c, 5.0, drive.ytop + 2.25, 4.5, 5.0)
-    switches = logic.column("switches", ("nfet", 4.0, 0.15, 9), ("pfet", 5.0, 0.25, 18), gate=False)
-    ends = [logic.column("dummy_left", "dummy", "dummy")]
-    chain = [logic.column("inv0", ("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
-             logic.column("inv1", ("lvt", 2.1, 0.15, 1), ("pfet", 4.2, 0.15, 1)),
-             logic.column("inv2", ("lvt", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
-             logic.column("inv3", ("lvt", 1.4, 0.15, 1), ("pfet", 4.2, 0.15, 1)),
-             logic.column("inv4", ("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
-    ends.append(logic.column("dummy_right", "dummy", "dummy"))
-    nand_b = logic.column("nand_b", ("lvt", 4.5, 0.15, 2), ("pfet", 4.25, 0.15, 2))
-    nand_a = logic.column("nand_a", ("lvt", 4.5, 0.15, 2), ("pfet", 4.0, 0.15, 1))
-    end = logic.x - SPACE + 0.5
+    switches = logic.column(("nfet", 4.0, 0.15, 9), ("pfet", 5.0, 0.25, 18), gate=False)
+    ends = [logic.column("dummy", "dummy")]
+    chain = [logic.column(("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
+             logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.2, 0.15, 1)),
+             logic.column(("lvt", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
+             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 4.2, 0.15, 1)),
+             logic.column(("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
+    ends.append(logic.column("dummy", "dummy"))
+    nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 4.25, 0.15, 2))
+    nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 4.0, 0.15, 1))
+    end = logic.right
     split = switches.x1 + 0.4
     logic.ties(0.0, end)
     logic.rail("n", 0.0, split, True)
@@ -326,10 +331,7 @@ def draw(path):
     logic.rail("p", split + 0.2, end, False)
     logic.plane(switches.n, "n")
     logic.plane(switches.p, "p")
-    for col in ends:
-        logic.plane(col.n, "n")
-        logic.plane(col.p, "p")
-    for col in chain + [nand_b]:
+    for col in ends + chain + [nand_b]:
         logic.plane(col.n, "n")
         logic.plane(col.p, "p")
     logic.plane(nand_a.p, "p")
@@ -339,16 +341,13 @@ def draw(path):
     xj = left.x0 + 0.2
     footer, header = switches.n, switches.p
     c.rect("met2", footer.drain[2] - 0.3, footer.drain[1], xj + 0.16, footer.drain[3])
-    c.rect("met2", xj - 0.16, left.n[3] - 0.3, xj + 0.16, footer.drain[3])
+    c.rect("met2", xj - 0.16, left.n.source[3] - 0.3, xj + 0.16, footer.drain[3])
     c.rect("met2", header.drain[2] - 0.3, header.drain[1], xj + 0.16, header.drain[3])
-    c.rect("met2", xj - 0.16, header.drain[1], xj + 0.16, left.p[1] + 0.3)
+    c.rect("met2", xj - 0.16, header.drain[1], xj + 0.16, left.p.source[1] + 0.3)
 
     # combiner chain on track 0
     for here, after in zip(chain, chain[1:] + [nand_b]):
-        xs = min(here.n.drains[-1], here.p.drains[-1])
-        logic.stub(here, xs)
-        logic.route(0, xs, after.gate_x)
-        logic.land(after, 0)
+        logic.link(here, after)
 
     # nand: series stack, then nandb on track 2
     zigzag(c, nand_b.n.drain, nand_a.n.source, nand_b.x1 + 0.36)
@@ -361,7 +360,7 @@ def draw(path):
     xa = chain[1].n.drains[-1]
     ytrack = logic.tracks[1]
     landing(c, xa, ytrack, "met4")
-    gate_landing(c, nand_a, ytrack, "met4")
+    logic.land(nand_a, 1, "met4")
     c.rect("met4", xa - 0.25, ytrack - 0.25, nand_a.gate_x + 0.25, ytrack + 0.25)
 
     # b-path capacitor, top plate on delay1, bottom plate on vgnd
@@ -381,7 +380,7 @@ def draw(path):
     c.rect("met4", 0.0, yc - 0.25, chain[0].gate_x + 0.25, yc + 0.25)
     for col, pair in ((chain[0], logic), (ckb, drive)):
         c.via("met3", (col.gate_x - 0.25, yc - 0.25, col.gate_x + 0.25, yc + 0.25))
-        gate_landing(c, col, pair.tracks[1])
+        pair.land(col, 1, "met3")
         c.strap("met3", col.gate_x, min(yc, pair.tracks[1]), max(yc, pair.tracks[1]), 0.5)
 
     # nandb down to the nor over met4
@@ -391,14 +390,11 @@ def draw(path):
     c.via("met3", (xs - 0.25, ym - 0.25, xs + 0.25, ym + 0.25))
     c.rect("met4", nor_b.gate_x - 0.25, ym - 0.25, xs + 0.25, ym + 0.25)
     c.via("met3", (nor_b.gate_x - 0.25, ym - 0.25, nor_b.gate_x + 0.25, ym + 0.25))
-    gate_landing(c, nor_b, drive.tracks[2])
+    drive.land(nor_b, 2, "met3")
     c.strap("met3", nor_b.gate_x, drive.tracks[2], ym, 0.5)
 
     # not-ckd to the nor, and the nor's own stack node
-    xs = min(ckb.n.drains[-1], ckb.p.drains[-1])
-    drive.stub(ckb, xs)
-    drive.route(0, xs, nor_a.gate_x)
-    drive.land(nor_a, 0)
+    drive.link(ckb, nor_a)
     zigzag(c, nor_a.p.drain, nor_b.p.source, nor_a.x1 + 0.36)
 
     # nor output to the taper, and the taper on track 0
@@ -408,14 +404,11 @@ def draw(path):
     drive.route(0, xn, taper[0].gate_x)
     drive.land(taper[0], 0)
     for here, after in zip(taper, taper[1:]):
-        xs = min(here.n.drains[-1], here.p.drains[-1])
-        drive.stub(here, xs)
-        drive.route(0, xs, after.gate_x)
-        drive.land(after, 0)
+        drive.link(here, after)
 
     # drvg: stubs of the last stage onto track 1, straps down to the switch's gate
     last = taper[-1]
-    drops = [53.18 + 4 * k for k in range(30) if switch.x0 + 1.5 < 53.18 + 4 * k < switch.x1 - 1.5]
+    drops = [x for x in drain_straps if switch.x0 + 1.5 < x < switch.x1 - 1.5]
     xs = [x for x in last.n.drains[::9] if min(abs(x - d) for d in drops) > 0.7]
     for x in xs:
         drive.stub(last, x)
@@ -425,12 +418,12 @@ def draw(path):
     for x in drops:
         landing(c, x, drive.tracks[1])
         c.via("met1", (x - 0.16, switch.pad[1], x + 0.16, switch.pad[3]))
-        landing(c, x, (switch.pad[1] + switch.pad[3]) / 2)
-        c.strap("met3", x, (switch.pad[1] + switch.pad[3]) / 2, drive.tracks[1], 0.5)
+        landing(c, x, switch.gate_y)
+        c.strap("met3", x, switch.gate_y, drive.tracks[1], 0.5)
 
     # switch sources to the driver's substrate rail, the far strap through metal 3
     c.rect("met2", switch.source[0], switch.source[1], switch.source[2], drive.y + 0.6)
-    for x in [54.0 + 4 * k for k in range(30)]:
+    for x in [d + 0.82 for d in drain_straps]:
         if switch.x0 + 1.0 < x < switch.x1 - 1.0:
             c.strap("met3", x, switch.far_source[1], drive.y + 0.6, 0.5)
             for bus in (switch.far_source, switch.source, (x - 0.25, drive.y - 0.4, x + 0.25, drive.y + 0.6)):
@@ -438,19 +431,17 @@ def draw(path):
 
     # mid and drain straps over the cascode rows
     bottom, middle, top = cascode
-    for k in range(29):
-        x = 51.18 + 4 * k
+    for x in mid_straps:
         inside = switch.drain[0] + 0.6 < x < switch.drain[2] - 0.6
         upper = switch.drain if inside else top.source
         c.strap("met3", x, bottom.source[1], upper[3], 1.2)
         for bus in (upper, top.source, middle.source, bottom.source):
             c.via("met2", (x - 0.6, bus[1], x + 0.6, bus[3]))
-    for k in range(28):
-        x = 53.18 + 4 * k
+    for x in drain_straps:
         c.strap("met3", x, 1.0, top.drain[3], 1.2)
         for bus in (top.drain, middle.drain, bottom.drain):
             c.via("met2", (x - 0.6, bus[1], x + 0.6, bus[3]))
-    c.rect("met3", 14.4, 1.0, 53.18 + 4 * 27 + 0.6, 2.6)
+    c.rect("met3", 14.4, 1.0, drain_straps[-1] + 0.6, 2.6)
 
     # coupling capacitor: top plate on drain, bottom plate out to fout
     mim(c, 5.0, 1.5, 7.9, 7.9)

@@ -31,7 +31,7 @@ def parameters(text):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         if line.startswith("+"):
             raise NetlistError("continuation lines are not read")
@@ -50,7 +50,6 @@ def merge(lines):
         key = (model, round(values["l"], 4), gate, body, drain, source)
         if key not in groups:
             groups[key] = {"name": name, "nf": 0, **{p: 0.0 for p in SUMMED}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["nf"] += int(values.get("nf", 1))
