@@ -62,6 +62,14 @@ At the second one of the pulse testbench the rails have not fully collapsed, NAN
 ## First drawn core: design rules
 The first gdstk core had three kinds of DRC errors. Via stacks at the supply straps landed on rails that already carried a row of via1 cuts, so cuts overlapped (via.1a_b, via.2). Met3 came within 1.2 um of both MIM bottom plates and within 1.34 um of their top plates (capm.2b_a, capm.11). The 20 um cascode fingers were more than 15 um from any substrate tie (LU.2, 433 places). The stacks on rails now start at met2, the MIM neighbours keep 1.25 and 1.4 um, and substrate ties inside the thick-oxide marker run between the cascode rows and under the switch. LVS matched from the first run.
 
+## Layout script against changed sizes
+Two size changes broke the drawn core. A three-finger NAND nfet put its last drain column outside the one-finger pfet's drain bus, so the stub joining them missed the pfet and LVS found NANDB split in two; every stub now sits at the last drain that both devices share. A wider last taper nfet put one of its drain stubs 0.02 um from a DRVG drop (met2 spacing in both tools); stubs within 0.7 um of a drop are left out, since the drop joins that bus.
+
+## Checks that could not run as first written
+- The core's testbench listed the bypass and the filter as cells of signoff/core.toml, which have no layout, so its row could only be judged on the schematic. The testbench now includes them as schematics from the project's spice/ folder, and signoff/core.toml lists the core alone.
+- `signoff extract` refused to run while signoff/core.toml named the merged netlist, which does not exist before the extraction. The core's configuration judges Magic's own netlist, and only the macro's configuration names the merged one.
+- The footer-on-PM fault patched the schematic only. Its context still held the removed wire capacitors, and a schematic that no longer matched the extracted core would have stopped the run instead of failing a row. The patch now changes the schematic and the layout together and rebuilds the layout.
+
 ## Extracted core simulated finger by finger
 Magic writes one device a finger, about 1,000 for the core, and the whole-macro pulse testbench took 9 min 34 s at tt instead of under a minute. layout/merge.py joins fingers with the same model, length and nets into one device with nf, as the schematic writes them, and keeps every wiring capacitor. The macro's configuration simulates that netlist (`extracted`), which signoff matches against the schematic; the pulse testbench then ran in 54 s.
 
