@@ -19,8 +19,10 @@ rload rfout 0 50
 set num_threads=1
 tran 50p 3.52u
 let isupply = -i(vsupply)
+let wake = v(xdut.wake)
 let pm = v(xdut.pm)
 let ckd = v(xdut.ckd)
+let done = v(xdut.done)
 let vvdd = v(xdut.xcore.vvdd)
 let vgnd = v(xdut.xcore.vgnd)
 let nandb = v(xdut.xcore.nandb)
@@ -38,6 +40,6 @@ let data = v(data)
 let rfout = v(rfout)
 let vdd_pin = v(vdd_pin)
 set filetype=binary
-write pulse.raw ck data rfout vdd_pin isupply pm ckd vvdd vgnd nandb drvg drain switch_ds switch_dg switch_gs cascode_ds cascode_dg cascode_gs cascode_db
+write pulse.raw ck data rfout vdd_pin isupply wake pm ckd done vvdd vgnd nandb drvg drain switch_ds switch_dg switch_gs cascode_ds cascode_dg cascode_gs cascode_db
 .endc
 .end

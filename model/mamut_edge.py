@@ -1,0 +1,91 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+LIGHT_SPEED = 299_792_458.0
+
+
+@dataclass(frozen=True)
+class Parameters:
+    vdd: float              # V
+    pulse_energy: float     # J, Eap: a one's bit period less a zero's
+    clock_energy: float     # J, E_ck: a zero's bit period
+    sleep_current: float    # A, power manager and core asleep
+
+    @property
+    def sleep_power(self):
+        return self.vdd * self.sleep_current
+
+
+# power
+
+def mean_power(parameters, rate, clock):
+    """P = Eap * rate + E_ck * f_ck + P_sleep, with rate the pulses and f_ck the clock edges a second."""
+    return parameters.pulse_energy * np.asarray(rate, float) \
+        + parameters.clock_energy * np.asarray(clock, float) + parameters.sleep_power
+
+
+def power_error_pct(model, measured):
+    if not measured > 0:
+        raise ValueError(f"measured mean power {measured!r} W is not positive")
+    return 100.0 * abs(model - measured) / measured
+
+
+# link
+
+def received_power(distance, eirp=4.0, frequency=915e6, gain=1.0):
+    """Friis, free space, for a tag antenna of the given gain."""
+    distance = np.asarray(distance, float)
+    if np.any(distance <= 0):
+        raise ValueError("range must be positive")
+    wavelength = LIGHT_SPEED / frequency
+    return eirp * gain * (wavelength / (4 * math.pi * distance)) ** 2
+
+
+def rate_at_range(parameters, distance, efficiency=0.15, eirp=4.0, frequency=915e6, gain=1.0):
+    """Highest bit rate, every bit a one, that the harvested downlink pays for; zero where sleep alone is not paid."""
+    harvested = efficiency * received_power(distance, eirp, frequency, gain)
+    per_bit = parameters.pulse_energy + parameters.clock_energy
+    return np.maximum((harvested - parameters.sleep_power) / per_bit, 0.0)
+
+
+# pulse shape
+
+def output_pulse(time, drive_current, frequency, transimpedance, step=1e-12, length=40e-9):
+    """RFOUT from the current into the ladder, through the ladder's transimpedance V(RFOUT)/I.
+
+    The current is sampled on a uniform grid from its first point and padded to length, and the
+    transimpedance is taken as zero outside the frequencies it was computed at.
+    """
+    time = np.asarray(time, float)
+    drive_current = np.asarray(drive_current, float)
+    frequency = np.asarray(frequency, float)
+    transimpedance = np.asarray(transimpedance, complex)
+    if time.size < 2 or time.size != drive_current.size:
+        raise ValueError("drive current waveform too short or unequal vectors")
+    if frequency.size < 2 or frequency.size != transimpedance.size or np.any(np.diff(frequency) <= 0):
+        raise ValueError("transimpedance needs rising frequencies, one value each")
+
+    points = int(round(length / step))
+    grid = time[0] + step * np.arange(points)
+    samples = np.interp(grid, time, drive_current, right=0.0)
+    bins = np.fft.rfftfreq(points, step)
+    inside = (bins >= frequency[0]) & (bins <= frequency[-1])
+    response = np.zeros(bins.size, complex)
+    response[inside] = np.interp(bins[inside], frequency, transimpedance.real) \
+        + 1j * np.interp(bins[inside], frequency, transimpedance.imag)
+    return grid, np.fft.irfft(np.fft.rfft(samples) * response, n=points)
+
+
+# jitter
+
+def jitter_rms(noise_rms, slopes):
+    """Stages add in power: each stage's output noise over its edge's slope at the crossing."""
+    noise_rms = np.asarray(noise_rms, float)
+    slopes = np.abs(np.asarray(slopes, float))
+    if noise_rms.size == 0 or noise_rms.size != slopes.size:
+        raise ValueError("one noise figure and one slope a stage")
+    if np.any(slopes == 0) or np.any(noise_rms < 0):
+        raise ValueError("a stage has a flat edge or a negative noise figure")
+    return float(np.sqrt(np.sum((noise_rms / slopes) ** 2)))
