@@ -3,15 +3,23 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/mamut_edge.toml
-BENCHES := pulse pattern sleep filter pm_powerup pm_timing width
+BENCHES := pulse pattern sleep filter pm_powerup pm_timing width model
 
-.PHONY: all tables typical check test clean crossings layout
+.PHONY: all setup tables typical check test clean crossings layout plots
 
 all: typical
 
+# python packages, once per change of requirements.txt
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 tables: build/tables/done
 
-build/tables/done: sizing/tables.py measure/raw.py measure/figures.py signoff/mamut_edge.limits.toml
+build/tables/done: sizing/tables.py measure/raw.py measure/figures.py signoff/mamut_edge.limits.toml | build/setup.done
 	$(PYTHON) sizing/tables.py --out build/tables
 	touch $@
 
@@ -20,7 +28,7 @@ benches/pattern_data.inc: benches/pattern_source.py measure/bench.py
 
 layout: build/extracted/core_merged.spice
 
-build/gds/core.gds: layout/core.py
+build/gds/core.gds: layout/core.py | build/setup.done
 	mkdir -p build/gds
 	$(PYTHON) layout/core.py $@
 
@@ -32,13 +40,26 @@ build/extracted/core_merged.spice: build/gds/core.gds layout/merge.py spice/core
 doc/core_layout.png: build/gds/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-typical: tables layout benches/pattern_data.inc
+typical: setup tables layout benches/pattern_data.inc
 	mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(MAIN) $$bench --corner tt > build/typical/$$bench.txt 2>&1 \
 	    || echo "$$bench: signoff sim reported a missed row or an error, shown below"; \
 	  cat build/typical/$$bench.txt; \
 	done
+
+comma := ,
+PLOT_CORNERS := tt,ss_hot,ff_hot
+PULSE_RAW := build/signoff/mamut_edge.sim.pulse/spec/pulse/tt/pulse.raw
+MODEL_JSON := $(foreach corner,$(subst $(comma), ,$(PLOT_CORNERS)),build/signoff/mamut_edge.sim.model/spec/model/$(corner)/model.json)
+
+# datasheet plots: the pulse testbench at tt with the extracted core, and the model testbench's parameters
+plots: layout
+	$(SIGNOFF) sim $(MAIN) pulse --corner tt
+	$(SIGNOFF) sim $(MAIN) model --corner $(PLOT_CORNERS)
+	$(PYTHON) -m model.plots --limits signoff/mamut_edge.limits.toml \
+	  --pulse $(PULSE_RAW) --pulse-corner tt --pulse-netlist extracted \
+	  --model $(MODEL_JSON) --efficiency 0.15 --out doc
 
 CROSSING_CORNERS := ff_low_hot sf fs ss_cap_low ff_cap_high
 CROSSING_BENCHES := pulse sleep filter
@@ -53,11 +74,11 @@ crossings: layout
 	done; wait
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.md
 
-check: test tables layout
+check: setup test tables layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -1,0 +1,37 @@
+mamut-edge model run: the core driving the ladder, woken by the power manager
+.include @HEADER@
+.include @NETLIST@
+
+* supply through its connection, bypassed as in the macro
+vsupply supply 0 {vdd}
+rsupply supply supply_mid 0.2
+lsupply supply_mid vdd_pin 1n
+xbyp vdd_pin 0 bypass
+
+* the power manager shares the supply connection and is metered out
+vmeter vdd_pin vdd_pm 0
+vck ck_source 0 pwl(0 0 200n 0 200.1n {vdd})
+rck ck_source ck 50
+vdata data_source 0 {vdd}
+rdata data_source data 50
+xpm ck data wake pm pmb ckd done vdd_pm 0 pm
+
+xcore pm pmb ckd drain fout_core vdd_pin 0 core
+
+* current into the ladder through C1
+vdrive fout_core fout 0
+xflt drain fout rfout vdd_pin 0 filter
+rload rfout 0 50
+
+.control
+set num_threads=1
+tran 20p 400n
+let icore = -i(vsupply) - i(vmeter)
+let idrive = i(vdrive)
+let ck = v(ck)
+let ckd = v(ckd)
+let rfout = v(rfout)
+set filetype=binary
+write model_core.raw icore idrive ck ckd rfout
+.endc
+.end

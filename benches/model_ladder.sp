@@ -1,0 +1,17 @@
+mamut-edge model run: ladder transimpedance from the current through C1 to RFOUT
+.include @HEADER@
+.include @NETLIST@
+
+vsupply vdd 0 {vdd}
+idrive 0 fout dc 0 ac 1
+xflt drain fout rfout vdd 0 filter
+rload rfout 0 50
+
+.control
+set num_threads=1
+ac lin 5000 10meg 50g
+let zt = v(rfout)
+set filetype=binary
+write model_ladder.raw zt
+.endc
+.end

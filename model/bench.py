@@ -1,0 +1,225 @@
+import argparse
+import json
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import figures, raw
+from measure.bench import load
+from measure.figures import MeasureError
+
+from . import mamut_edge as model
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# the energy of a bit runs from 1 ns before its clock edge to 1 ns before the next
+BEFORE = 1e-9
+SLEEP_START = 50e-9
+PULSE_SPAN = 30e-9
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# runs
+
+def write_deck(name, folder, tokens):
+    with open(os.path.join(ROOT, "benches", f"model_{name}.sp")) as handle:
+        text = handle.read()
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", value)
+    if "@" in text.replace("$&", ""):
+        leftover = text[text.index("@"):].split()[0]
+        raise RunError(f"model_{name}.sp: token {leftover} not filled")
+    path = os.path.join(folder, f"model_{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def simulate(name, folder, tokens):
+    deck = write_deck(name, folder, tokens)
+    log = os.path.join(folder, f"model_{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        errors = [line.strip() for line in handle if line.lower().startswith(("error", "fatal"))
+                  or "timestep too small" in line.lower()]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise RunError(f"model_{name}.sp failed ({detail}); see {log}")
+    return os.path.join(folder, f"model_{name}.raw")
+
+
+# measurements
+
+def bit_energies(t, current, vdd, edges, sleep_start=SLEEP_START, before=BEFORE):
+    """Each bit's VDD times supply charge, net of the sleep current taken before the first edge."""
+    edges = np.asarray(edges, float)
+    if edges.size < 2:
+        raise MeasureError("bit energies need at least two clock edges")
+    period = float(np.mean(np.diff(edges)))
+    sleep = figures.mean(t, current, sleep_start, edges[0] - before)
+    energies = [vdd * (figures.integral(t, current, edge - before, edge - before + period) - sleep * period)
+                for edge in edges]
+    return energies, sleep, period
+
+
+def check_bits(t, ck, data, vdd, bits):
+    edges = figures.clock_edges(t, ck, vdd)
+    if edges.size != len(bits):
+        raise MeasureError(f"{edges.size} clock edges for {len(bits)} bits")
+    sampled = [int(figures.value_at(t, data, edge) > vdd / 2) for edge in edges]
+    if sampled != list(bits):
+        raise MeasureError(f"DATA at the clock edges reads {sampled}, the run meant {list(bits)}")
+    return edges
+
+
+def pm_run(vectors, vdd):
+    """Clock energy, the one's energy, the sleep current and the wake times of the power manager."""
+    t = vectors["time"]
+    edges = check_bits(t, vectors["ck"], vectors["data"], vdd, [0, 1])
+    (zero, one), sleep, _ = bit_energies(t, vectors["ipm"], vdd, edges)
+    wake = edges[1]
+    stop = wake + 0.5e-6
+    half = vdd / 2
+    times = {}
+    times["pm_fall"] = figures.first_crossing(t, vectors["pm"], half, -1, wake, stop, "PM")
+    times["ckd_rise"] = figures.first_crossing(t, vectors["ckd"], half, +1, times["pm_fall"], stop, "CKD")
+    times["pm_rise"] = figures.first_crossing(t, vectors["pm"], half, +1, times["ckd_rise"], stop, "PM")
+    return {"clock_energy": zero, "one_energy": one, "sleep_current": sleep,
+            "times": {key: value - wake for key, value in times.items()}}
+
+
+def core_run(vectors, vdd, sleep_start=SLEEP_START, before=BEFORE):
+    """The core's energy for one pulse, its sleep current, and the current it drives into the ladder."""
+    t = vectors["time"]
+    edges = figures.clock_edges(t, vectors["ck"], vdd)
+    if edges.size != 1:
+        raise MeasureError(f"{edges.size} clock edges in the core run, one expected")
+    wake = edges[0]
+    after = (t[-1] - wake) * (1 - 1e-9)
+    energy, sleep = figures.energy(t, vectors["icore"], vdd, wake, sleep_start, wake - before,
+                                   before=before, after=after)
+    figures.first_crossing(t, vectors["ckd"], vdd / 2, +1, wake, t[-1], "CKD")
+    drive_t, drive_i = figures.window(t, vectors["idrive"], wake - before, wake + PULSE_SPAN)
+    return {"energy": energy, "sleep_current": sleep, "drive_time": drive_t - wake, "drive_current": drive_i}
+
+
+def macro_power(vectors, vdd, bits, before=BEFORE):
+    """Mean supply power over whole bit periods, from 1 ns before the first clock edge."""
+    t = vectors["time"]
+    edges = check_bits(t, vectors["ck"], vectors["data"], vdd, bits)
+    period = float(np.mean(np.diff(edges)))
+    start = edges[0] - before
+    span = len(bits) * period
+    power = vdd * figures.integral(t, vectors["isupply"], start, start + span) / span
+    return power, period
+
+
+def pulse_figures(drive_time, drive_current, frequency, transimpedance):
+    """Swing, -10 dB band and time of the largest |RFOUT| of the modelled pulse, times from the wake."""
+    grid, out = model.output_pulse(drive_time, drive_current, frequency, transimpedance)
+    if grid[0] > 0 or grid[-1] < 10e-9:
+        raise MeasureError("drive current does not cover the spectrum window")
+    low, high = figures.band(grid, out, 0.0)
+    return {"vpp": float(out.max() - out.min()), "band_low": low, "band_high": high,
+            "peak": figures.peak_time(grid, out, 0.0, grid[-1]), "time": grid, "rfout": out}
+
+
+# the bench
+
+def run(folder, vdd, header, netlist):
+    tokens = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+
+    pm = pm_run(load(simulate("pm", folder, tokens), ["time", "ck", "data", "ipm", "pm", "ckd"]), vdd)
+    core = core_run(load(simulate("core", folder, tokens), ["time", "icore", "idrive", "ck", "ckd"]), vdd)
+    ladder = load(simulate("ladder", folder, tokens), ["frequency", "zt"])
+    macro_bits = [1, 0, 1]
+    measured, period = macro_power(load(simulate("macro", folder, tokens), ["time", "ck", "data", "isupply"]),
+                                   vdd, macro_bits)
+
+    parameters = model.Parameters(
+        vdd=vdd,
+        pulse_energy=pm["one_energy"] + core["energy"] - pm["clock_energy"],
+        clock_energy=pm["clock_energy"],
+        sleep_current=pm["sleep_current"] + core["sleep_current"])
+    rate = sum(macro_bits) / (len(macro_bits) * period)
+    predicted = float(model.mean_power(parameters, rate, 1 / period))
+    pulse = pulse_figures(core["drive_time"], core["drive_current"], np.real(ladder["frequency"]), ladder["zt"])
+
+    return {
+        "vdd": vdd,
+        "pulse_energy": parameters.pulse_energy,
+        "clock_energy": parameters.clock_energy,
+        "sleep_current": parameters.sleep_current,
+        "pm_sleep_current": pm["sleep_current"],
+        "core_sleep_current": core["sleep_current"],
+        "pm_wake_energy": pm["one_energy"] - pm["clock_energy"],
+        "core_energy": core["energy"],
+        "sequence": pm["times"],
+        "rate": rate,
+        "clock": 1 / period,
+        "power_model": predicted,
+        "power_measured": measured,
+        "power_error_pct": model.power_error_pct(predicted, measured),
+        "vpp": pulse["vpp"],
+        "band_low": pulse["band_low"],
+        "band_high": pulse["band_high"],
+        "delay": pulse["peak"],
+    }
+
+
+def report(result):
+    sequence = result["sequence"]
+    return [
+        ("power_error_pct", result["power_error_pct"]),
+        ("power_model_uw", result["power_model"] * 1e6),
+        ("power_measured_uw", result["power_measured"] * 1e6),
+        ("eap_pj", result["pulse_energy"] * 1e12),
+        ("eck_fj", result["clock_energy"] * 1e15),
+        ("p_sleep_nw", result["sleep_current"] * result["vdd"] * 1e9),
+        ("pm_wake_pj", result["pm_wake_energy"] * 1e12),
+        ("core_pulse_pj", result["core_energy"] * 1e12),
+        ("pm_sleep_na", result["pm_sleep_current"] * 1e9),
+        ("core_sleep_na", result["core_sleep_current"] * 1e9),
+        ("ck_to_ckd_ns", sequence["ckd_rise"] * 1e9),
+        ("ck_to_sleep_ns", sequence["pm_rise"] * 1e9),
+        ("vpp", result["vpp"]),
+        ("band_low_ghz", result["band_low"] * 1e-9),
+        ("band_high_ghz", result["band_high"] * 1e-9),
+        ("delay_ns", result["delay"] * 1e9),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except (KeyError, ValueError) as error:
+        print(f"model: run folder, supply, header or netlist not given ({error})", file=sys.stderr)
+        return 2
+    try:
+        result = run(folder, vdd, header, netlist)
+    except (RunError, MeasureError, raw.RawError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    result["corner"] = os.environ.get("SIGNOFF_CORNER", "")
+    result["temp"] = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump(result, handle, indent=1)
+    for key, value in report(result):
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -97,3 +97,16 @@ At this crossing (make crossings) the macro sends no pulse. A probe of the drive
 3. T2's pfet at 260 um: 0.001 Vpp there, and DRVG stretched to 246 ps at ss_cold, where the swing fell to 0.66 Vpp.
 4. The taper's off-in-sleep pfets at 0.18 um with stronger trailing devices (above). T2's pfet at 165 um sends 0.85 Vpp there, but gives 88.6 pJ at tt and 5.4% overshoot at ss_cold. The kept 135 um sends 0.085 Vpp there.
 Every sizing that passes this crossing widens the pulse at tt and ss past the energy and overshoot rows, because the B path's delay and the taper's cliff spread differently with the supply. The fix needs a drive chain whose pulse width does not erode with the supply, and the crossing stays listed in signoff/pending.
+
+## Transient tolerance widened the drive pulse
+The model's first core run (10 ps steps, PM, PMB and CKD from 50 ohm sources at the power manager's times) gave 70.6 pJ for the core at tt against 77.7 pJ from the pulse testbench, and the model missed the 100 kb/s run by 7.1%. Waking the core from the power manager on a supply of its own gave 70.6 pJ, and on the macro's own supply connection with its current metered out 70.5 pJ. The same core run with the pulse testbench's 50 ps steps gave 78.0 pJ, a 118.6 ps DRVG pulse and 1.32 Vpp, against 70.5 pJ, 103.9 ps and 1.25 Vpp at 10 ps and 102.3 ps at 2 ps, so ngspice's default truncation tolerance (trtol 7) let the 50 ps step widen the drive pulse. With trtol 1 the 50 ps and 500 ps steps give 103.1 and 102.8 ps and 70.2 and 70.1 pJ at no extra cost, and both configurations now set it for every simulation. The model then agrees within 3.3% at every corner.
+
+## Filter: high edge at ff_hot once the drive pulse was resolved
+The narrower drive pulse moved the high band edge at ff_hot from 4.86 to 5.09 GHz and the low edge at ss_cold from 3.15 to 3.21 GHz (pulse testbench, extracted core, trtol 1), a miss of the band_high row. What was tried, each in the pulse testbench with the extracted core:
+- The three inductors 5.2% up: 3.14 to 4.97 GHz at the four slow and fast corners.
+- The same with the output capacitor 15% up and its inductor down to match: 3.15 to 4.96 GHz.
+- The inductors 5.9% up with the output capacitor 15% up: 3.13 to 4.95 GHz, but 1.199 Vpp at tt, under the 1.2 Vpp stretch row.
+The kept ladder has the inductors 5.9% up and the output capacitor 7% up (27 um side): 3.13 to 4.95 GHz over the five corners and 1.20 Vpp at tt.
+
+## Header at the minimum length not seen asleep
+A header drawn at 0.15 um instead of 0.25 um was meant as the planted fault that moves the sleep power, but the sleep current at ff_hot only went from 0.0708 to 0.0731 uA (sleep testbench, extracted core). Header and footer are in series through the sleeping combiner, and VVDD sits within about 40 mV of VDD asleep, so the footer sets the current. The planted fault is the taper's output pfet at 0.15 um instead of 0.18 um, which sits between VDD and DRVG asleep and gives 14.7 uA.
