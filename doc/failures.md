@@ -96,7 +96,7 @@ At this crossing (make crossings) the macro sends no pulse. A probe of the drive
 2. The extracted core with the NOR's NANDB pfet at 40 um and T2's pfet at 200 um: 0.002 Vpp.
 3. T2's pfet at 260 um: 0.001 Vpp there, and DRVG stretched to 246 ps at ss_cold, where the swing fell to 0.66 Vpp.
 4. The taper's off-in-sleep pfets at 0.18 um with stronger trailing devices (above). T2's pfet at 165 um sends 0.85 Vpp there, but gives 88.6 pJ at tt and 5.4% overshoot at ss_cold. The kept 135 um sends 0.085 Vpp there.
-Every sizing that passes this crossing widens the pulse at tt and ss past the energy and overshoot rows, because the B path's delay and the taper's cliff spread differently with the supply. The fix needs a drive chain whose pulse width does not erode with the supply, and the crossing stays listed in signoff/pending.
+Every sizing that passes this crossing widens the pulse at tt and ss past the energy and overshoot rows, because the B path's delay and the taper's cliff spread differently with the supply. The fix needs a drive chain whose pulse width does not erode with the supply, and the crossing stays listed in signoff/pending. These attempts ran at ngspice's default truncation tolerance. With trtol 1 (next section) and the retuned ladder the kept sizing sends 0.082 Vpp there (make crossings, extracted core).
 
 ## Transient tolerance widened the drive pulse
 The model's first core run (10 ps steps, PM, PMB and CKD from 50 ohm sources at the power manager's times) gave 70.6 pJ for the core at tt against 77.7 pJ from the pulse testbench, and the model missed the 100 kb/s run by 7.1%. Waking the core from the power manager on a supply of its own gave 70.6 pJ, and on the macro's own supply connection with its current metered out 70.5 pJ. The same core run with the pulse testbench's 50 ps steps gave 78.0 pJ, a 118.6 ps DRVG pulse and 1.32 Vpp, against 70.5 pJ, 103.9 ps and 1.25 Vpp at 10 ps and 102.3 ps at 2 ps, so ngspice's default truncation tolerance (trtol 7) let the 50 ps step widen the drive pulse. With trtol 1 the 50 ps and 500 ps steps give 103.1 and 102.8 ps and 70.2 and 70.1 pJ at no extra cost, and both configurations now set it for every simulation. The model then agrees within 3.3% at every corner.
