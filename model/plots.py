@@ -154,6 +154,24 @@ def timing_window(vectors, edge, vdd, before=0.5e-9, after=1.5e-9, limit=20e-9):
     return edge - before, stop
 
 
+SEQUENCE = [("wake", +1, "WAKE up"), ("pm", -1, "PM down"), ("ckd", +1, "CKD up"), ("nandb", -1, "NANDB down"),
+            ("nandb", +1, "NANDB up"), ("drvg", +1, "DRVG up"), ("drvg", -1, "DRVG down"), ("done", +1, "DONE up"),
+            ("wake", -1, "WAKE down"), ("ckd", -1, "CKD down"), ("done", -1, "DONE down"), ("pm", +1, "PM up")]
+
+
+def sequence(vectors, edge, vdd, limit=20e-9):
+    """Each event's crossing of VDD/2 after the CK edge, in the order of the wake and sleep sequence."""
+    t = vectors["time"]
+    events = []
+    start = edge
+    for name, direction, label in SEQUENCE:
+        crossing = figures.first_crossing(t, vectors[name], vdd / 2, direction, start, edge + limit, label)
+        events.append((label, crossing - edge))
+        if name in ("wake", "pm", "ckd"):
+            start = max(start, crossing)
+    return events
+
+
 # figures
 
 def _save(figure, path, description):
@@ -341,9 +359,14 @@ def main(argv=None):
         plot_range(corners, args.efficiency, os.path.join(args.out, "rate_range.png"))
         plot_pulse(vectors, edge, limits, label, os.path.join(args.out, "pulse_spectrum.png"))
         plot_timing(vectors, edge, vdd, label, os.path.join(args.out, "timing.png"))
+        events = sequence(vectors, edge, vdd)
     except (PlotError, MeasureError, raw.RawError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
+
+    print(f"wake and sleep sequence, {label}, ns after CK crosses VDD/2:")
+    for event, when in events:
+        print(f"  {event:<10} {when * 1e9:.3f}")
     return 0
 
 

@@ -284,3 +284,21 @@ def test_missing_model_key_stops_the_plots(tmp_path, capsys):
 def test_efficiency_out_of_range_fails(tmp_path):
     write_raw(tmp_path / "pulse.raw", pulse_vectors())
     assert plots.main(arguments(tmp_path, tmp_path / "pulse.raw", three_models(tmp_path), "--efficiency", "15")) == 1
+
+
+def test_sequence_in_order_with_known_times():
+    vectors = pulse_vectors()
+    events = dict(plots.sequence(vectors, EDGE, VDD))
+    expected = {"WAKE up": 0.1, "PM down": 0.15, "CKD up": 0.4, "NANDB down": 0.55, "NANDB up": 0.68,
+                "DRVG up": 0.85, "DRVG down": 0.95, "DONE up": 1.5, "WAKE down": 2.0, "CKD down": 2.3,
+                "DONE down": 2.5, "PM up": 2.5}
+    for label, when in expected.items():
+        assert events[label] == pytest.approx(when * 1e-9 + 25e-12, abs=2e-12), label
+    assert [label for label, _ in plots.sequence(vectors, EDGE, VDD)] == [item[2] for item in plots.SEQUENCE]
+
+
+def test_sequence_without_a_drive_pulse_fails():
+    vectors = pulse_vectors()
+    vectors["drvg"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError):
+        plots.sequence(vectors, EDGE, VDD)
