@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/mamut_edge.toml
-BENCHES := pulse pattern sleep filter pm_powerup pm_timing width model
+BENCHES := pulse pattern sleep filter pm_powerup pm_timing width model jitter
 
 .PHONY: all setup tables typical check test clean crossings layout plots
 

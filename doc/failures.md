@@ -110,3 +110,7 @@ The kept ladder has the inductors 5.9% up and the output capacitor 7% up (27 um 
 
 ## Header at the minimum length not seen asleep
 A header drawn at 0.15 um instead of 0.25 um was meant as the planted fault that moves the sleep power, but the sleep current at ff_hot only went from 0.0708 to 0.0731 uA (sleep testbench, extracted core). Header and footer are in series through the sleeping combiner, and VVDD sits within about 40 mV of VDD asleep, so the footer sets the current. The planted fault is the taper's output pfet at 0.15 um instead of 0.18 um, which sits between VDD and DRVG asleep and gives 14.7 uA.
+
+## Jitter testbench: bistable latch and slow DC points
+Sweeping CK at tt to find the flip-flop's switching point gave 16 crossings of wake_bar, because the master latch is bistable with CK high and the sweep flipped it. The jitter testbench holds master high, as DATA leaves it. At ff_cold every DC point of the noise runs needed gmin or source stepping, since the kit's ff model at 0 C fails plain Newton for fully-on nfet_01v8 with 5 um fingers, and the testbench took 582 s there. Holding DRVG low in the stages before its own and a coarse then fine sweep of 36 and 10 points brought it to 117 s.
+
