@@ -97,8 +97,8 @@ def high_pulse_fwhm(t, v, start, stop, what="signal"):
     return fall - rise
 
 
-def band(t, v, start, span=10e-9, drop_db=10.0, step=1e-12, points=1 << 17):
-    """Lower and upper edges (Hz) of the contiguous band around the spectral peak, drop_db below it."""
+def spectrum(t, v, start, span=10e-9, step=1e-12, points=1 << 17):
+    """Frequency (Hz) and level (dB from the peak) of v over span from start, its mean removed."""
     if start + span > np.asarray(t)[-1] or start < np.asarray(t)[0]:
         raise MeasureError("spectrum window lies outside the run")
     grid = np.arange(0, span, step) + start
@@ -106,10 +106,15 @@ def band(t, v, start, span=10e-9, drop_db=10.0, step=1e-12, points=1 << 17):
     samples = samples - samples.mean()
     if not np.any(samples):
         raise MeasureError("spectrum of a flat signal")
-    spectrum = np.abs(np.fft.rfft(samples, n=max(points, grid.size)))
-    frequency = np.fft.rfftfreq(max(points, grid.size), step)
-    level = 20 * np.log10(np.maximum(spectrum, 1e-300) / spectrum.max())
-    top = int(np.argmax(spectrum))
+    size = max(points, grid.size)
+    magnitude = np.abs(np.fft.rfft(samples, n=size))
+    return np.fft.rfftfreq(size, step), 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude.max())
+
+
+def band(t, v, start, span=10e-9, drop_db=10.0, step=1e-12, points=1 << 17):
+    """Lower and upper edges (Hz) of the contiguous band around the spectral peak, drop_db below it."""
+    frequency, level = spectrum(t, v, start, span, step, points)
+    top = int(np.argmax(level))
     low = top
     while low > 0 and level[low] >= -drop_db:
         low -= 1

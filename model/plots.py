@@ -128,21 +128,6 @@ def power_bound(limits, rate):
     return limits["energy"] * np.asarray(rate, float) + limits["sleep_power"]
 
 
-def spectrum(t, v, start, span=10e-9, step=1e-12, points=1 << 17):
-    """Frequency (Hz) and level (dB from the peak) over the window that figures.band() takes."""
-    if start + span > np.asarray(t)[-1] or start < np.asarray(t)[0]:
-        raise MeasureError("spectrum window lies outside the run")
-    grid = np.arange(0, span, step) + start
-    samples = np.interp(grid, t, v)
-    samples = samples - samples.mean()
-    if not np.any(samples):
-        raise MeasureError("spectrum of a flat signal")
-    size = max(points, grid.size)
-    magnitude = np.abs(np.fft.rfft(samples, n=size))
-    level = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude.max())
-    return np.fft.rfftfreq(size, step), level
-
-
 def timing_window(vectors, edge, vdd, before=0.5e-9, after=1.5e-9, limit=20e-9):
     """Start and stop of a window from before the CK edge past the return to sleep."""
     t = vectors["time"]
@@ -255,7 +240,7 @@ def plot_pulse(vectors, edge, limits, label, path, before=0.5e-9, after=5e-9):
     t = vectors["time"]
     rfout = vectors["rfout"]
     low, high = figures.band(t, rfout, edge)
-    frequency, level = spectrum(t, rfout, edge)
+    frequency, level = figures.spectrum(t, rfout, edge)
     tw, vw = figures.window(t, rfout, edge - before, edge + after)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(WIDTH_INCHES, 7))

@@ -8,6 +8,7 @@ from PIL import Image
 from measure import figures
 from measure.figures import MeasureError
 from model import plots
+from test_measure import write_raw
 
 VDD = 1.8
 EDGE = 1.5e-6
@@ -44,18 +45,6 @@ name = "band_high"
 max = 4.8
 unit = "GHz"
 """
-
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
-    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
-    table = np.column_stack([np.asarray(vectors[name], float) for name in names])
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(lines) + "\nBinary:\n").encode())
-        handle.write(table.astype("<f8").tobytes())
 
 
 def steps(t, times, levels):
@@ -208,7 +197,7 @@ def test_model_corner_given_twice_fails(tmp_path):
 def test_spectrum_edges_agree_with_band():
     t = np.arange(0, 20e-9, 1e-12)
     v = 0.2 + np.exp(-((t - 3e-9) ** 2) / (2 * 0.3e-9 ** 2)) * np.cos(2 * np.pi * 4e9 * t)
-    frequency, level = plots.spectrum(t, v, 1e-9)
+    frequency, level = figures.spectrum(t, v, 1e-9)
     low, high = figures.band(t, v, 1e-9)
     assert frequency[np.argmax(level)] == pytest.approx(4e9, rel=0.01)
     assert np.interp(low, frequency, level) == pytest.approx(-10, abs=0.05)
@@ -219,7 +208,7 @@ def test_spectrum_edges_agree_with_band():
 def test_spectrum_outside_the_run_fails():
     t = np.arange(0, 5e-9, 1e-12)
     with pytest.raises(MeasureError):
-        plots.spectrum(t, np.sin(2 * np.pi * 4e9 * t), 0.0)
+        figures.spectrum(t, np.sin(2 * np.pi * 4e9 * t), 0.0)
 
 
 @pytest.mark.parametrize("pm_rise, ckd_fall", [(2.5e-9, 2.3e-9), (2.3e-9, 2.7e-9)])
