@@ -315,13 +315,13 @@ def draw(path):
     switches = logic.column(("nfet", 4.0, 0.15, 9), ("pfet", 5.0, 0.25, 18), gate=False)
     ends = [logic.column("dummy", "dummy")]
     chain = [logic.column(("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
-             logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.2, 0.15, 1)),
+             logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.0, 0.15, 4)),
              logic.column(("lvt", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
-             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 4.2, 0.15, 1)),
+             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 3.6, 0.15, 1)),
              logic.column(("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
     ends.append(logic.column("dummy", "dummy"))
-    nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 4.25, 0.15, 2))
-    nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 4.0, 0.15, 1))
+    nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 2.75, 0.15, 4))
+    nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 1.5, 0.15, 1))
     end = logic.right
     split = switches.x1 + 0.4
     logic.ties(0.0, end)

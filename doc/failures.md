@@ -90,13 +90,14 @@ Two more damping rows (189 pF behind 0.4 ohm) brought the overshoot at ss_cold f
 ## Long-channel taper pfets against the low supply
 The wide pfets of the taper that are off in sleep (T2, T4 and the NOR's CKB pfet) were drawn at 0.25 um to hold the sleep current. Their slow leading edges set a width cliff: the taper needed a NANDB of about 130 ps at ff with 1.62 V and 70 C and about 175 ps at ss, while the combiner gave 115 to 124 ps and 183 to 190 ps, so the chain sat on the cliff and its width was trimmed by trailing edges alone. At 0.18 um the chain fired everywhere but stretched DRVG to 199 ps at tt and 302 ps at ss_cold, where the swing fell to 0.30 Vpp. With the trailing devices widened (T1P 45 um, T3P 500 um, T4N 800 um) and T2's pfet back to 135 um, DRVG is 119, 172, 167, 90 and 71 ps at tt, ss_cold, ss_hot, ff_hot and ff_cold, the energy 77.7 pJ at tt and the sleep current 0.071 uA at ff_hot (pulse and sleep testbenches, extracted core). The core's drive_width row is then met at every corner (61 to 163 ps, core testbench).
 
-## No pulse at ff, 1.62 V, 70 C with cap low (open, four attempts)
-At this crossing (make crossings) the macro sends no pulse. A probe of the drive chain with the extracted core gives a 108 ps NANDB, a NOR peak of 1.41 V and T2 peaking at 1.20 V of 1.62 V, so the pulse is lost in the taper's second stage. The attempts:
+## No pulse at ff, 1.62 V, 70 C with cap low (five attempts, closed by the fifth)
+At this crossing (make crossings) the macro sent no pulse. A probe of the drive chain with the extracted core gives a 108 ps NANDB, a NOR peak of 1.41 V and T2 peaking at 1.20 V of 1.62 V, so the pulse is lost in the taper's second stage. The attempts:
 1. A 2.0 um B-path MIM instead of 1.6 um: 0.03 Vpp (schematic).
 2. The extracted core with the NOR's NANDB pfet at 40 um and T2's pfet at 200 um: 0.002 Vpp.
 3. T2's pfet at 260 um: 0.001 Vpp there, and DRVG stretched to 246 ps at ss_cold, where the swing fell to 0.66 Vpp.
 4. The taper's off-in-sleep pfets at 0.18 um with stronger trailing devices (above). T2's pfet at 165 um sends 0.85 Vpp there, but gives 88.6 pJ at tt and 5.4% overshoot at ss_cold. The kept 135 um sends 0.085 Vpp there.
-Every sizing that passes this crossing widens the pulse at tt and ss past the energy and overshoot rows, because the B path's delay and the taper's cliff spread differently with the supply. The fix needs a drive chain whose pulse width does not erode with the supply, and the crossing stays listed in signoff/pending. These attempts ran at ngspice's default truncation tolerance. With trtol 1 (next section) and the retuned ladder the kept sizing sends 0.082 Vpp there (make crossings, extracted core).
+In the first four, every sizing that passed this crossing widened the pulse at tt and ss past the energy and overshoot rows, because the B path's delay and the taper's cliff spread differently with the supply. These attempts ran at ngspice's default truncation tolerance. With trtol 1 (below) and the retuned ladder that sizing sent 0.082 Vpp there (make crossings, extracted core).
+5. At trtol 1 every taper and NOR sizing still traded the crossing's swing against DRVG at ss_cold, with about 0.85 Vpp at the crossing costing 185 to 200 ps at ss_cold (core probe). The combiner's NAND swings rail to rail at every corner, so its pfets were used instead. A wider edge_b pfet ends NANDB sooner, by about 1.9 times as much at ss as at ff. The edge_b pfet at 20 um with the delay2 pfet at 2.1 um sent 0.849 Vpp at the crossing, but VVDD bounced 7.04% there, because the pfet draws NANDB's charge from VVDD faster. The kept combiner has the edge_b NAND pfet at 11 um, the edge_a pfet at 16 um, the edge_a NAND pfet at 1.5 um and the delay2 pfet at 3.6 um. It sends 0.851 Vpp at the crossing, and over the five corners gives DRVG of 109 to 163 ps (core testbench), 75.5 pJ at tt, at most 4.49% rail bounce (ff_hot), 4.47% overshoot (ss_cold) and 1.964 V on the thin switch (ff_cold), all from the pulse testbench with the extracted core at trtol 1. The thin switch's stress and the drive width at ss_cold are left with 16 mV and 7 ps to spare.
 
 ## Transient tolerance widened the drive pulse
 The model's first core run (10 ps steps, PM, PMB and CKD from 50 ohm sources at the power manager's times) gave 70.6 pJ for the core at tt against 77.7 pJ from the pulse testbench, and the model missed the 100 kb/s run by 7.1%. Waking the core from the power manager on a supply of its own gave 70.6 pJ, and on the macro's own supply connection with its current metered out 70.5 pJ. The same core run with the pulse testbench's 50 ps steps gave 78.0 pJ, a 118.6 ps DRVG pulse and 1.32 Vpp, against 70.5 pJ, 103.9 ps and 1.25 Vpp at 10 ps and 102.3 ps at 2 ps, so ngspice's default truncation tolerance (trtol 7) let the 50 ps step widen the drive pulse. With trtol 1 the 50 ps and 500 ps steps give 103.1 and 102.8 ps and 70.2 and 70.1 pJ at no extra cost, and both configurations now set it for every simulation. The model then agrees within 3.3% at every corner.
