@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the three rows after them come from the first-cut netlists. The rows from DR8 on were added after the first cut, and their figures come from the revised netlists with the drawn core extracted (CI on commit 2bb9c9a). Every figure comes from the schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. A figure that misses its limit is marked missed.
+The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the four rows after them come from the first-cut schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. The rows from DR8 on were added after the first cut, and their figures come from the revised netlists with the drawn core extracted (CI on commit 1ab459b), with ngspice's truncation tolerance at 1 as in every simulation since the model was added, unless the row names another run. The model's agreement and the jitter are model figures. A figure that misses its limit is marked missed.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - B path of one LVT stage falling into a MIM on VGND, short A path to NANDB's falling edge, a four-stage taper sized with it
      - pulse.drvg_width_ps and pulse.nandb_width_ps at every corner, pulse.energy_pj at tt
-     - DRVG 119 ps (172, 167, 90 and 71 ps at ss_cold, ss_hot, ff_hot, ff_cold), 77.7 pJ (pulse, extracted core); 101 ps at tt and 163 ps at ss_cold in the core testbench
+     - DRVG 114 ps (167, 164, 84 and 86 ps at ss_cold, ss_hot, ff_hot, ff_cold), 75.5 pJ (pulse, extracted core); 109 ps at tt and 163 ps at ss_cold in the core testbench
    * - DR9: always-on pfets leaked at the minimum length, 7.49 uA asleep at ff_hot
      - serious
      - every always-on pfet that is off asleep at 0.18 um or longer; the header at 0.25 um, the NOR's CKB pfet and the wide taper pfets at 0.18 um because 0.25 um lost the pulse at 1.62 V
@@ -80,17 +80,17 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - 283 pF of thin-oxide MOS bypass with 126 pF damped behind 0.4 ohm, in its own cell at L1's supply end
      - project rows supply_dip and supply_overshoot at every corner
-     - dip 6.2%, overshoot 4.3% (at most 6.5% and 4.6% over the corners, pulse, extracted core)
+     - dip 6.0%, overshoot 4.2% (at most 6.4% and 4.5% over the corners, pulse, extracted core)
    * - DR11: the wait did not track the header (rail margin 739 ps at ss_cold, 287 ps at ff_hot)
      - serious
      - a res_high_po resistor discharging a MIM capacitor in parallel with the PM path, sensed near an nfet's threshold
      - pulse.rail_margin_ps at every corner
-     - 208 ps (131 to 275 ps over the corners, pulse, extracted core)
+     - 205 ps (119 to 272 ps over the corners, pulse, extracted core)
    * - DR12: the worst corners for swing and stress were outside CI
      - serious
      - ss_hot and ff_cold are locked corners
      - every row at all five corners
-     - swing 0.930 Vpp at ss_hot, cascode 4.08 V at ff_hot (pulse, extracted core)
+     - swing 0.941 Vpp at ss_hot, cascode 4.33 V at ff_cold (pulse, extracted core)
    * - DR13: the output still rang 2 ns after its peak at ss_hot
      - serious
      - the short drive of DR8
@@ -100,29 +100,59 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - wake latch set directly by CK, footer turned on before the header, short A path
      - pulse.delay_ns at ss_cold
-     - 1.44 ns, 1.80 ns at ss_cold against the 1.8 ns target (pulse, extracted core)
+     - 1.42 ns, 1.77 ns at ss_cold against the 1.8 ns target (pulse, extracted core)
    * - DR15: the class-C device was overstressed, 2.33 V at ff_cold
      - serious
      - thick-oxide nfet_g5v0d10v5 cascode with its gate at VDD over the thin-oxide switch
      - project rows device_stress (thin switch at most 1.98 V) and cascode_stress (at most 5.0 V)
-     - switch 1.81 V, cascode 3.74 V (at most 1.93 V and 4.08 V at ff_hot, pulse, extracted core)
+     - switch 1.82 V, cascode 3.75 V (at most 1.96 V and 4.33 V at ff_cold, pulse, extracted core)
    * - Change: the wait has no replica of the header, since every replica or detector in series with the RC spread 2.0 to 2.3 times over the corners
      - moderate
      - the rails settle within 42 to 89 ps over the corners, and the RC wait alone holds the margin
      - pulse.rail_margin_ps at every corner
-     - 131 ps at ff_hot, under the 150 ps target but over the 100 ps limit (pulse, extracted core)
+     - 119 ps at ff_hot, under the 150 ps target but over the 100 ps limit (pulse, extracted core)
    * - Change: the ladder keeps the first cut's 1.3 GHz band, scaled 4.9% up in frequency, because a 1.0 GHz band that held 150 MHz at each edge cost 35 to 40% of the swing
      - moderate
      - band edges with equal margins over the corners
      - pulse band figures at every corner
-     - 3.30 to 4.66 GHz, 3.15 GHz at ss_hot and 4.86 GHz at ff_hot (pulse, extracted core)
+     - superseded by the retuned ladder below
    * - Change: the core is drawn, and its wiring adds 1.4 pF to DRAIN (1.0 pF to MID) and a third to the B path's small nodes, which moved the low band edge to 3.00 GHz at ss_cold and the energy to 85 to 92 pJ at tt
      - serious
      - drain MIM cut from 42.2 to 31 um, drive chain resized on the extracted core (NOR pfet 40 um, taper pfets that are off asleep at 0.18 um, trailing edges of T1 to T4 widened), class-C switch 1100 um
      - every whole-macro testbench on the extracted core, core testbench, doc/failures.md
-     - 3.30 to 4.66 GHz, 77.7 pJ, 1.32 Vpp (pulse, extracted core)
+     - 3.30 to 4.74 GHz, 75.5 pJ, 1.29 Vpp (pulse, extracted core)
    * - Change: Magic extracts a device a finger, and the pulse testbench took 9.5 minutes at tt
      - moderate for CI
      - layout/merge.py joins parallel fingers into nf devices and keeps every wiring capacitor; signoff matches that netlist to the schematic
      - tests/test_merge.py, the macro's configuration (extracted)
-     - 54 s for the pulse testbench at tt, 8 min 57 s for all of CI
+     - about a minute for the pulse testbench at tt, 10 min 18 s for all of CI
+   * - Change: ngspice's default truncation tolerance (trtol 7) let the pulse testbench's 50 ps step widen the drive pulse from 103 to 119 ps at tt, which read the energy 10% and the swing 5% high and hid a high band edge of 5.09 GHz at ff_hot
+     - serious
+     - trtol 1 for every simulation of both configurations, ladder retuned (next row)
+     - the model testbench's core run against the pulse testbench, doc/failures.md
+     - DRVG 104 ps and 70.2 pJ at tt at trtol 1, against 103.1 ps and 70.2 pJ for the core run at 50 ps and 102.3 ps at 2 ps
+   * - Change: the ladder's inductors are 5.9% up and its output capacitor 7% up, to hold the resolved pulse's band over the corners
+     - serious
+     - band edges with about 1% to spare at ss_cold and ff_hot
+     - pulse band figures at every corner
+     - 3.30 to 4.74 GHz, 3.13 GHz at ss_cold and 4.85 GHz at ff_hot (pulse, extracted core, after the combiner change below)
+   * - Change: the model's core run is woken by the power manager on the macro's own supply connection, with the power manager's current metered out, and covers 200 ns after CK, so the tail of the supply current after that is not in Eap
+     - moderate
+     - the model is checked against three 100 kb/s periods of the whole macro at every corner
+     - model_agreement at every corner
+     - 0.31% (at most 2.39% at ff_hot, model testbench, extracted core)
+   * - Change: the planted fault that moves P_sleep is the taper's output pfet at 0.15 um, since a header at 0.15 um leaks through the footer only (0.0731 against 0.0708 uA at ff_hot)
+     - moderate for CI
+     - fault tests/faults/taper_min_length.patch, caught by sleep_current
+     - signoff's faults check
+     - 14.7 uA at ff_hot with the fault (sleep, extracted core)
+   * - Change: jitter is a model estimate, each stage's .noise at its switching point over its edge's slope, added in power
+     - moderate
+     - the wait's ramp biased by a current so that its resistor's noise is counted, the cascode held so that the kit's thermal noise of a fully-on nfet_g5v0d10v5 stays out
+     - jitter testbench at every corner (stretch row)
+     - 0.313 ps rms at tt, at most 0.478 ps at ss_hot (jitter, model estimate from .noise)
+   * - Change: at ff with 1.62 V, 70 C and cap low the taper lost the drive pulse (0.082 Vpp), so the combiner's edge_a pfet is 16 um, its delay2 pfet 3.6 um and its NAND pfets 1.5 and 11 um, which lengthen NANDB more at ff than at ss
+     - serious
+     - the NAND's pfets trim NANDB where the taper could not without widening DRVG at ss_cold; energy at tt rises from 70.2 to 75.5 pJ
+     - make crossings (outside CI), pulse testbench at every corner, core testbench
+     - 0.851 Vpp at the crossing; thin switch 1.96 V at ff_cold, DRVG 163 ps at ss_cold in the core testbench (pulse and core testbenches, extracted core)
