@@ -1,7 +1,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -11,6 +10,7 @@ from measure.bench import load
 from measure.figures import MeasureError
 
 from . import mamut_edge as model
+from . import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -26,31 +26,19 @@ class RunError(RuntimeError):
 
 # runs
 
-def write_deck(name, folder, tokens):
+def write_deck(name, tokens):
     with open(os.path.join(ROOT, "benches", f"model_{name}.sp")) as handle:
         text = handle.read()
     for key, value in tokens.items():
         text = text.replace(f"@{key}@", value)
-    if "@" in text.replace("$&", ""):
+    if "@" in text:
         leftover = text[text.index("@"):].split()[0]
         raise RunError(f"model_{name}.sp: token {leftover} not filled")
-    path = os.path.join(folder, f"model_{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+    return text
 
 
 def simulate(name, folder, tokens):
-    deck = write_deck(name, folder, tokens)
-    log = os.path.join(folder, f"model_{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        errors = [line.strip() for line in handle if line.lower().startswith(("error", "fatal"))
-                  or "timestep too small" in line.lower()]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise RunError(f"model_{name}.sp failed ({detail}); see {log}")
+    spice.simulate(folder, f"model_{name}", write_deck(name, tokens))
     return os.path.join(folder, f"model_{name}.raw")
 
 
@@ -104,6 +92,7 @@ def core_run(vectors, vdd, sleep_start=SLEEP_START, before=BEFORE):
     after = (t[-1] - wake) * (1 - 1e-9)
     energy, sleep = figures.energy(t, vectors["icore"], vdd, wake, sleep_start, wake - before,
                                    before=before, after=after)
+    # a core that never saw CKD rise has no pulse to measure
     figures.first_crossing(t, vectors["ckd"], vdd / 2, +1, wake, t[-1], "CKD")
     drive_t, drive_i = figures.window(t, vectors["idrive"], wake - before, wake + PULSE_SPAN)
     return {"energy": energy, "sleep_current": sleep, "drive_time": drive_t - wake, "drive_current": drive_i}
@@ -127,7 +116,7 @@ def pulse_figures(drive_time, drive_current, frequency, transimpedance):
         raise MeasureError("drive current does not cover the spectrum window")
     low, high = figures.band(grid, out, 0.0)
     return {"vpp": float(out.max() - out.min()), "band_low": low, "band_high": high,
-            "peak": figures.peak_time(grid, out, 0.0, grid[-1]), "time": grid, "rfout": out}
+            "peak": figures.peak_time(grid, out, 0.0, grid[-1])}
 
 
 # the bench

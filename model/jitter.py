@@ -9,7 +9,6 @@ edge in one wake. The stages add in power.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +17,7 @@ import numpy as np
 from measure import raw
 from measure.figures import MeasureError
 from model.mamut_edge import jitter_rms
+from model.spice import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 MACRO = ROOT / "spice" / "mamut_edge.sp"
@@ -293,23 +293,6 @@ def total_noise(totals):
 
 
 # simulation
-
-def check_log(text, what):
-    for line in text.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE) or "aborted" in line or "simulation interrupted" in line.lower():
-            raise MeasureError(f"{what}: ngspice says: {line.strip()}")
-
-
-def simulate(folder, name, text):
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    check_log(log, name)
-
 
 def deck(title, env, fixture, control):
     # ngspice refuses .noise under option klu, so every deck names the sparse solver

@@ -5,7 +5,7 @@ import pytest
 
 from measure import raw
 from measure.figures import MeasureError
-from model import jitter
+from model import jitter, spice
 
 BOLTZMANN = 1.380649e-23
 
@@ -305,11 +305,11 @@ def test_every_net_resolves_in_the_schematic(tmp_path):
 # simulation
 
 def test_ngspice_errors_fail():
-    jitter.check_log("Using SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 101\n", "clean")
+    spice.check_log("Using SPARSE 1.3 as Direct Linear Solver\nNo. of Data Rows : 101\n", "clean")
     with pytest.raises(MeasureError):
-        jitter.check_log("Error: Noise simulation is not (yet) supported with 'option KLU'.\n", "klu")
+        spice.check_log("Error: Noise simulation is not (yet) supported with 'option KLU'.\n", "klu")
     with pytest.raises(MeasureError):
-        jitter.check_log("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n", "tran")
+        spice.check_log("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n", "tran")
 
 
 RC_DECK = """rc noise

@@ -136,9 +136,9 @@ def test_pulse_figures_through_a_flat_ladder():
     assert result["peak"] == pytest.approx(1.5e-9, abs=70e-12)
 
 
-def test_unfilled_token_fails(tmp_path):
+def test_unfilled_token_fails():
     with pytest.raises(bench.RunError):
-        bench.write_deck("macro", str(tmp_path), {"HEADER": "h", "NETLIST": "n"})
+        bench.write_deck("macro", {"HEADER": "h", "NETLIST": "n"})
 
 
 def test_missing_environment_fails(monkeypatch):
