@@ -92,6 +92,28 @@ def pulse(vectors, vdd):
             for key, values in results.items()}
 
 
+def one_pulse(vectors, vdd):
+    t = vectors["time"]
+    edge = ones(vectors, vdd, [1])[0]
+    stop = edge + 35e-9
+    low, high = figures.band(t, vectors["rfout"], edge)
+    energy, _ = figures.energy(t, vectors["isupply"], vdd, edge, edge - 3.5e-9, edge - 1e-9, after=35e-9)
+    _, drvg = figures.window(t, vectors["drvg"], edge, edge + 10e-9)
+    _, supply = figures.window(t, vectors["vdd_pin"], edge, edge + 10e-9)
+    return {
+        "vpp": figures.peak_to_peak(t, vectors["rfout"], edge, stop),
+        "band_low_ghz": low / 1e9,
+        "band_high_ghz": high / 1e9,
+        "energy_pj": 1e12 * energy,
+        "nandb_width_ps": 1e12 * figures.low_pulse_width(t, vectors["nandb"], vdd / 2, edge, edge + 10e-9, "NANDB"),
+        "drvg_width_ps": 1e12 * figures.high_pulse_fwhm(t, vectors["drvg"], edge, edge + 10e-9, "DRVG"),
+        # against the internal supply at the peak's instant, the rail that the last taper stage pulls to
+        "drvg_peak_pct": 100 * float(drvg.max() / supply[np.argmax(drvg)]),
+        "switch_ds_v": float(np.abs(figures.window(t, vectors["switch_ds"], edge, stop)[1]).max()),
+        "switch_dg_v": float(np.abs(figures.window(t, vectors["switch_dg"], edge, stop)[1]).max()),
+    }
+
+
 def pattern(vectors, vdd, bits):
     misses = figures.pattern_errors(vectors["time"], vectors["ck"], vectors["data"], vectors["rfout"], vdd, bits)
     for index, reason in misses:
@@ -127,6 +149,7 @@ NEEDS = {
     "pattern": ["time", "ck", "data", "rfout"],
     "sleep": ["time", "ck", "data", "isupply"],
     "width": ["time", "ck", "data", "nandb", "drvg"],
+    "one_pulse": ["time", "ck", "data", "rfout", "vdd_pin", "isupply", "nandb", "drvg", "switch_ds", "switch_dg"],
 }
 
 
@@ -152,6 +175,8 @@ def main(argv=None):
             result = pattern(vectors, vdd, figures.bits_from_hex(args.bits))
         elif args.bench == "sleep":
             result = sleep(vectors, vdd)
+        elif args.bench == "one_pulse":
+            result = one_pulse(vectors, vdd)
         else:
             result = width(vectors, vdd)
     except (MeasureError, raw.RawError) as error:

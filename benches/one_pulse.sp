@@ -1,0 +1,33 @@
+mamut-edge one-pulse testbench: one clock edge with data high from the DC sleep point
+.include $ROOT/spice/mamut_edge.sp
+
+* supply through its connection
+vsupply supply 0 {vdd}
+rsupply supply supply_mid 0.2
+lsupply supply_mid vdd_pin 1n
+
+* one clock edge with data high
+vck ck_source 0 pulse(0 {vdd} 4n 100p 100p 20n 100n)
+rck ck_source ck 50
+vdata data_source 0 {vdd}
+rdata data_source data 50
+
+xdut ck data rfout vdd_pin 0 mamut_edge
+rload rfout 0 50
+
+.control
+set num_threads=1
+tran 5p 40n
+let isupply = -i(vsupply)
+let ck = v(ck)
+let data = v(data)
+let rfout = v(rfout)
+let vdd_pin = v(vdd_pin)
+let nandb = v(xdut.xcore.nandb)
+let drvg = v(xdut.xcore.drvg)
+let switch_ds = v(xdut.xcore.mid)
+let switch_dg = v(xdut.xcore.mid) - v(xdut.xcore.drvg)
+set filetype=binary
+write one_pulse.raw ck data rfout vdd_pin isupply nandb drvg switch_ds switch_dg
+.endc
+.end
