@@ -100,6 +100,9 @@ def one_pulse(vectors, vdd):
     energy, _ = figures.energy(t, vectors["isupply"], vdd, edge, edge - 3.5e-9, edge - 1e-9, after=35e-9)
     _, drvg = figures.window(t, vectors["drvg"], edge, edge + 10e-9)
     _, supply = figures.window(t, vectors["vdd_pin"], edge, edge + 10e-9)
+    peak = int(np.argmax(drvg))
+    if supply[peak] <= 0:
+        raise MeasureError(f"internal supply is {supply[peak]:.4g} V at DRVG's peak")
     return {
         "vpp": figures.peak_to_peak(t, vectors["rfout"], edge, stop),
         "band_low_ghz": low / 1e9,
@@ -108,7 +111,7 @@ def one_pulse(vectors, vdd):
         "nandb_width_ps": 1e12 * figures.low_pulse_width(t, vectors["nandb"], vdd / 2, edge, edge + 10e-9, "NANDB"),
         "drvg_width_ps": 1e12 * figures.high_pulse_fwhm(t, vectors["drvg"], edge, edge + 10e-9, "DRVG"),
         # against the internal supply at the peak's instant, the rail that the last taper stage pulls to
-        "drvg_peak_pct": 100 * float(drvg.max() / supply[np.argmax(drvg)]),
+        "drvg_peak_pct": 100 * float(drvg[peak] / supply[peak]),
         "switch_ds_v": float(np.abs(figures.window(t, vectors["switch_ds"], edge, stop)[1]).max()),
         "switch_dg_v": float(np.abs(figures.window(t, vectors["switch_dg"], edge, stop)[1]).max()),
     }

@@ -414,3 +414,88 @@ def test_rail_bounce_from_ckd_skips_the_wake():
     args = (t, vvdd, np.zeros_like(t), np.full_like(t, VDD), nandb, VDD)
     assert figures.rail_bounce(*args, 1e-9, 3e-9) == pytest.approx(0.07 / VDD, abs=1e-4)
     assert figures.rail_bounce(*args, 0, 3e-9) == pytest.approx(0.4 / VDD, abs=2e-3)
+
+
+# one pulse
+
+ONE_EDGE = 4e-9
+
+
+def one_pulse_vectors(length=40e-9, step=2e-12):
+    t = np.arange(0, length + step / 2, step)
+    edge = ONE_EDGE
+    supply_dip = VDD - 0.2 * np.exp(-((t - edge - 1.5e-9) / 0.5e-9) ** 2)
+    return {
+        "time": t,
+        "ck": trapezoid(t, edge, 20e-9, edge=100e-12),
+        "data": np.full_like(t, VDD),
+        "rfout": burst(t, edge + 1.4e-9, 0.6),
+        "vdd_pin": supply_dip,
+        "isupply": 1e-9 + trapezoid(t, edge + 0.5e-9, 1e-9, high=20e-3),
+        "nandb": VDD - trapezoid(t, edge + 0.6e-9, 120e-12),
+        "drvg": 1.9 * np.exp(-((t - edge - 0.8e-9) ** 2) / (2 * (45e-12) ** 2)),
+        "switch_ds": 1.6 * np.exp(-((t - edge - 1e-9) / 0.2e-9) ** 2) - 0.4 * (t < edge - 1e-9)
+        + 3.0 * np.exp(-((t - edge + 2e-9) / 0.1e-9) ** 2),
+        "switch_dg": -1.75 * np.exp(-((t - edge - 1.2e-9) / 0.2e-9) ** 2)
+        + 1.2 * np.exp(-((t - edge - 0.5e-9) / 0.2e-9) ** 2),
+    }
+
+
+def run_one_pulse(tmp_path, vectors, capsys):
+    write_raw(tmp_path / "one_pulse.raw", vectors)
+    status = bench.main(["one_pulse", "--raw", str(tmp_path / "one_pulse.raw"), "--vdd", str(VDD)])
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split("=")
+        printed[name.strip()] = float(value)
+    return status, printed
+
+
+def test_one_pulse_known_figures(tmp_path, capsys):
+    status, printed = run_one_pulse(tmp_path, one_pulse_vectors(), capsys)
+    assert status == 0
+    spread = np.sqrt(np.log(10)) / (2 * np.pi * 0.3e-9)
+    # the burst's trough half a carrier period from its crest
+    trough = np.exp(-((0.125e-9) ** 2) / (2 * (0.3e-9) ** 2))
+    supply_at_peak = VDD - 0.2 * np.exp(-((0.7e-9) / 0.5e-9) ** 2)
+    assert printed["vpp"] == pytest.approx(0.6 * (1 + trough), rel=1e-3)
+    assert printed["band_low_ghz"] == pytest.approx((4e9 - spread) / 1e9, abs=0.02)
+    assert printed["band_high_ghz"] == pytest.approx((4e9 + spread) / 1e9, abs=0.02)
+    assert printed["energy_pj"] == pytest.approx(VDD * 20, rel=0.01)
+    assert printed["nandb_width_ps"] == pytest.approx(120, abs=1)
+    assert printed["drvg_width_ps"] == pytest.approx(2.3548 * 45, rel=0.01)
+    assert printed["drvg_peak_pct"] == pytest.approx(100 * 1.9 / supply_at_peak, rel=1e-3)
+    assert printed["switch_ds_v"] == pytest.approx(1.6, rel=1e-3)
+    assert printed["switch_dg_v"] == pytest.approx(1.75, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["rfout", "isupply", "drvg", "switch_dg"])
+def test_one_pulse_missing_vector_fails(tmp_path, capsys, name):
+    vectors = one_pulse_vectors()
+    del vectors[name]
+    assert run_one_pulse(tmp_path, vectors, capsys) == (1, {})
+
+
+@pytest.mark.parametrize("garble", ["no_clock", "data_low", "no_drvg_pulse", "supply_zero", "short_run"])
+def test_one_pulse_garbled_input_fails(tmp_path, capsys, garble):
+    vectors = one_pulse_vectors()
+    t = vectors["time"]
+    if garble == "no_clock":
+        vectors["ck"] = np.zeros_like(t)
+    elif garble == "data_low":
+        vectors["data"] = np.zeros_like(t)
+    elif garble == "no_drvg_pulse":
+        vectors["drvg"] = np.zeros_like(t)
+    elif garble == "supply_zero":
+        vectors["vdd_pin"] = np.zeros_like(t)
+    else:
+        vectors = {name: values[t < 20e-9] for name, values in vectors.items()}
+    assert run_one_pulse(tmp_path, vectors, capsys) == (1, {})
+
+
+def test_one_pulse_truncated_raw_fails(tmp_path, capsys):
+    write_raw(tmp_path / "one_pulse.raw", one_pulse_vectors())
+    data = (tmp_path / "one_pulse.raw").read_bytes()
+    (tmp_path / "one_pulse.raw").write_bytes(data[:len(data) // 2])
+    assert bench.main(["one_pulse", "--raw", str(tmp_path / "one_pulse.raw"), "--vdd", str(VDD)]) == 1
+    assert capsys.readouterr().out == ""
