@@ -67,7 +67,7 @@ def pulse(vectors, vdd):
         energy, sleep = figures.energy(t, vectors["isupply"], vdd, edge, edge - 400e-9, edge - 2e-9)
         results["energy_pj"].append(energy * 1e12)
         results["sleep_ua"].append(sleep * 1e6)
-        results["delay_ns"].append((figures.peak_time(t, vectors["rfout"], edge, edge + 10e-9) - edge) * 1e9)
+        results["delay_ns"].append((figures.envelope_peak_time(t, vectors["rfout"], edge, edge + 10e-9) - edge) * 1e9)
         results["rail_margin_ps"].append(1e12 * figures.rail_margin(
             t, vectors["vvdd"], vectors["vgnd"], vectors["pm"], vectors["ckd"], vdd, edge, edge + 10e-9))
         _, drain = figures.window(t, vectors["drain"], edge, stop)

@@ -64,13 +64,67 @@ def integral(t, v, start, stop):
 
 
 def peak_to_peak(t, v, start, stop):
-    _, vw = window(t, v, start, stop)
-    return float(vw.max() - vw.min())
+    """Peak-to-peak over [start, stop], with v interpolated at both ends, so that a short window needs no sample."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("waveform too short or unequal vectors")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = v[(t > start) & (t < stop)]
+    values = np.concatenate((np.interp([start, stop], t, v), inside))
+    return float(values.max() - values.min())
 
 
-def peak_time(t, v, start, stop):
-    tw, vw = window(t, v, start, stop)
-    return float(tw[np.argmax(np.abs(vw))])
+def envelope(t, v, start, stop, margin=2e-9, step=1e-12):
+    """Uniform grid over [start, stop] and the magnitude of v's analytic signal on it, v's mean removed."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("waveform too short or unequal vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform with values that are not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"envelope window {start:.4g} to {stop:.4g} s lies outside the run")
+
+    # the FFT's Hilbert transform rings at the ends of its window, so it runs over a margin either side
+    first = max(start - margin, t[0])
+    last = min(stop + margin, t[-1])
+    grid = first + step * np.arange(int(np.floor((last - first) / step)) + 1)
+    samples = np.interp(grid, t, v)
+    if np.ptp(samples) == 0:
+        raise MeasureError("envelope of a flat signal")
+    samples = samples - samples.mean()
+
+    size = 1 << int(np.ceil(np.log2(2 * grid.size)))
+    weights = np.zeros(size)
+    weights[0] = weights[size // 2] = 1
+    weights[1:size // 2] = 2
+    magnitude = np.abs(np.fft.ifft(np.fft.fft(samples, size) * weights)[:grid.size])
+    keep = (grid >= start) & (grid <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two grid points between {start:.4g} and {stop:.4g} s")
+    return grid[keep], magnitude[keep]
+
+
+def envelope_peak_time(t, v, start, stop, margin=2e-9, step=1e-12, depth=0.05):
+    """Time of the envelope's peak, which does not jump between two nearly equal lobes as the largest sample does."""
+    grid, magnitude = envelope(t, v, start, stop, margin, step)
+
+    # linear interpolation between ngspice's points ripples the envelope's flat top by half a percent, which
+    # moves its largest sample by up to 20 ps, so a parabola through the top's last few percent places the peak
+    peak = int(np.argmax(magnitude))
+    low = np.nonzero(magnitude < (1 - depth) * magnitude[peak])[0]
+    first = low[low < peak].max() + 1 if np.any(low < peak) else 0
+    last = low[low > peak].min() if np.any(low > peak) else grid.size
+    if last - first < 3:
+        raise MeasureError("envelope peak narrower than three grid steps")
+    curve, slope, _ = np.polyfit((grid[first:last] - grid[peak]) / step, magnitude[first:last], 2)
+    if curve >= 0:
+        raise MeasureError(f"envelope has no peak between {start:.4g} and {stop:.4g} s")
+    return float(np.clip(grid[peak] - step * slope / (2 * curve), grid[first], grid[last - 1]))
 
 
 def clock_edges(t, ck, vdd):
@@ -212,11 +266,16 @@ def pattern_errors(t, ck, data, rfout, vdd, bits, pulse_vpp=0.4, silent_vpp=0.08
             if swing < pulse_vpp:
                 errors.append((index, f"missing or short pulse ({swing:.3f} Vpp)"))
                 continue
-            tail_start = peak_time(t, rfout, start, stop) + guard
-            if tail_start < stop:
-                tail = peak_to_peak(t, rfout, tail_start, stop)
-                if tail >= silent_vpp:
-                    errors.append((index, f"output after the pulse ({tail:.3f} Vpp)"))
+            # a 5 ps grid keeps the transform of a whole bit period small
+            peak = envelope_peak_time(t, rfout, start, stop, step=5e-12)
+
+            # a second pulse as large as the first may hold the peak, so the output must be silent on both sides
+            for quiet_start, quiet_stop, side in ((start, peak - guard, "before"), (peak + guard, stop, "after")):
+                if quiet_start < quiet_stop:
+                    quiet = peak_to_peak(t, rfout, quiet_start, quiet_stop)
+                    if quiet >= silent_vpp:
+                        errors.append((index, f"output {side} the pulse ({quiet:.3f} Vpp)"))
+                        break
         elif swing >= silent_vpp:
             errors.append((index, f"output in a zero's period ({swing:.3f} Vpp)"))
     return errors

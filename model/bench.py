@@ -110,13 +110,13 @@ def macro_power(vectors, vdd, bits, before=BEFORE):
 
 
 def pulse_figures(drive_time, drive_current, frequency, transimpedance):
-    """Swing, -10 dB band and time of the largest |RFOUT| of the modelled pulse, times from the wake."""
+    """Swing, -10 dB band and time of the envelope's peak of the modelled pulse, times from the wake."""
     grid, out = model.output_pulse(drive_time, drive_current, frequency, transimpedance)
     if grid[0] > 0 or grid[-1] < 10e-9:
         raise MeasureError("drive current does not cover the spectrum window")
     low, high = figures.band(grid, out, 0.0)
     return {"vpp": float(out.max() - out.min()), "band_low": low, "band_high": high,
-            "peak": figures.peak_time(grid, out, 0.0, grid[-1])}
+            "peak": figures.envelope_peak_time(grid, out, 0.0, grid[-1])}
 
 
 # the bench

@@ -80,6 +80,20 @@ def test_raw_garbled_ascii_value_fails(tmp_path):
 
 # edges and widths
 
+def test_peak_to_peak_interpolates_its_ends():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 1.0, -1.0, 0.0])
+    assert figures.peak_to_peak(t, v, 1.25e-9, 1.75e-9) == pytest.approx(1.0)
+    assert figures.peak_to_peak(t, v, 0.5e-9, 2.5e-9) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 2e-9), (1e-9, 4e-9), (2e-9, 1e-9)])
+def test_peak_to_peak_outside_the_run_fails(start, stop):
+    t = np.linspace(0, 3e-9, 4)
+    with pytest.raises(MeasureError):
+        figures.peak_to_peak(t, np.sin(t * 1e9), start, stop)
+
+
 def test_crossing_direction():
     t = np.linspace(0, 4e-9, 4001)
     v = trapezoid(t, 1e-9, 2e-9)
@@ -140,6 +154,56 @@ def test_band_window_past_end_fails():
     t = np.linspace(0, 5e-9, 401)
     with pytest.raises(MeasureError):
         figures.band(t, burst(t, 2e-9, 0.5), 0)
+
+
+# envelope
+
+def uneven_time(start, stop, seed=1):
+    steps = np.random.default_rng(seed).uniform(5e-12, 15e-12, int((stop - start) / 5e-12))
+    t = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def test_envelope_peak_between_two_equal_lobes():
+    t = uneven_time(0, 20e-9)
+    centre, sigma = 5e-9, 0.3e-9
+    v = 0.5 * np.exp(-((t - centre) ** 2) / (2 * sigma**2)) * np.sin(2 * np.pi * 4e9 * (t - centre))
+    assert abs(figures.envelope_peak_time(t, v, 0, 10e-9) - centre) < 3e-12
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.9, 2.2])
+def test_envelope_peak_at_the_burst_centre(phase):
+    t = uneven_time(0, 20e-9)
+    centre = 6.3e-9
+    v = 0.5 * np.exp(-((t - centre) ** 2) / (2 * (0.3e-9) ** 2)) * np.cos(2 * np.pi * 3.8e9 * (t - centre) + phase)
+    assert figures.envelope_peak_time(t, v, 4e-9, 14e-9) == pytest.approx(centre, abs=3e-12)
+
+
+def test_envelope_of_a_burst_follows_its_gaussian():
+    t = uneven_time(0, 20e-9)
+    grid, magnitude = figures.envelope(t, burst(t, 5e-9, 0.5), 3e-9, 7e-9)
+    assert magnitude == pytest.approx(0.5 * np.exp(-((grid - 5e-9) ** 2) / (2 * (0.3e-9) ** 2)), abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["nan", "flat", "short", "unequal", "before_run", "after_run"])
+def test_envelope_garbled_input_fails(garble):
+    t = uneven_time(0, 20e-9)
+    v = burst(t, 5e-9, 0.5)
+    start, stop = 0.0, 10e-9
+    if garble == "nan":
+        v[len(v) // 3] = np.nan
+    elif garble == "flat":
+        v = np.full_like(t, 0.3)
+    elif garble == "short":
+        t, v = t[:1], v[:1]
+    elif garble == "unequal":
+        v = v[:-1]
+    elif garble == "before_run":
+        start = -1e-9
+    else:
+        stop = 21e-9
+    with pytest.raises(MeasureError):
+        figures.envelope_peak_time(t, v, start, stop)
 
 
 # energy
@@ -278,6 +342,14 @@ def test_pattern_counts_a_second_pulse():
     t, ck, data, rf = pattern_run(bits, extra=[(2, 6e-9, 0.5)])
     errors = figures.pattern_errors(t, ck, data, rf, VDD, bits)
     assert [index for index, _ in errors] == [2]
+
+
+def test_pattern_counts_a_larger_second_pulse():
+    bits = [1, 0, 1]
+    t, ck, data, rf = pattern_run(bits, extra=[(2, 6e-9, 0.6)])
+    errors = figures.pattern_errors(t, ck, data, rf, VDD, bits)
+    assert [index for index, _ in errors] == [2]
+    assert "before the pulse" in errors[0][1]
 
 
 def test_pattern_short_pulse_is_an_error():

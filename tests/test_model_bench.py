@@ -133,7 +133,7 @@ def test_pulse_figures_through_a_flat_ladder():
     assert result["vpp"] == pytest.approx(50 * (current.max() - current.min()), rel=0.02)
     assert result["band_low"] < 4e9 < result["band_high"]
     assert 4e9 - result["band_low"] == pytest.approx(result["band_high"] - 4e9, rel=0.05)
-    assert result["peak"] == pytest.approx(1.5e-9, abs=70e-12)
+    assert result["peak"] == pytest.approx(1.5e-9, abs=3e-12)
 
 
 def test_unfilled_token_fails():
