@@ -9,6 +9,10 @@ from .figures import MeasureError
 
 PATTERN_BITS = "B38F0FF00AA5D963"
 
+# the supply rings with its bypass for about 70 ns after a pulse, and its slow tail adds 0.1 pJ from 300 to 500 ns
+SLEEP_SPAN = 400e-9
+ENERGY_AFTER = 300e-9
+
 
 def load(path, names):
     # ngspice writes a let vector as v(name) or i(name) once it has a unit
@@ -38,6 +42,15 @@ def ones(vectors, vdd, bits):
     return found
 
 
+def clock_still(vectors, vdd, edge, start, stop):
+    """Fails when CK crosses VDD/2 between start and stop other than at edge."""
+    t = vectors["time"]
+    clock = np.concatenate([figures.crossings(t, vectors["ck"], vdd / 2, sense) for sense in (+1, -1)])
+    moves = clock[(clock > start) & (clock < stop) & (clock != edge)]
+    if moves.size:
+        raise MeasureError(f"CK moves at {moves[0]:.4g} s, within the sleep or energy window of the edge at {edge:.4g} s")
+
+
 def stress(vectors, start, stop):
     """Largest voltage across any two terminals of the class-C switch and of its cascode."""
     t = vectors["time"]
@@ -57,14 +70,21 @@ def pulse(vectors, vdd):
         "rail_margin_ps", "rail_bounce_pct", "drain_peak_v", "stress_peak_v", "cascode_peak_v", "drvg_early_pct",
         "supply_dip_pct", "supply_overshoot_pct",
         "nandb_width_ps", "drvg_width_ps", "sleep_ua")}
-    for edge in ones(vectors, vdd, [0, 1, 1, 0]):
+    edges = ones(vectors, vdd, [0, 1, 1, 0])
+
+    # CK falls between two ones, so a still clock around each also keeps one's energy out of the next's sleep
+    for edge in edges:
+        clock_still(vectors, vdd, edge, edge - SLEEP_SPAN, edge + ENERGY_AFTER)
+
+    for edge in edges:
         stop = edge + 30e-9
         results["vpp"].append(figures.peak_to_peak(t, vectors["rfout"], edge, stop))
         low, high = figures.band(t, vectors["rfout"], edge)
         results["band_low_ghz"].append(low / 1e9)
         results["band_high_ghz"].append(high / 1e9)
         results["band_width_ghz"].append((high - low) / 1e9)
-        energy, sleep = figures.energy(t, vectors["isupply"], vdd, edge, edge - 400e-9, edge - 2e-9)
+        energy, sleep = figures.energy(t, vectors["isupply"], vdd, edge, edge - SLEEP_SPAN, edge - 2e-9,
+                                       after=ENERGY_AFTER)
         results["energy_pj"].append(energy * 1e12)
         results["sleep_ua"].append(sleep * 1e6)
         results["delay_ns"].append((figures.envelope_peak_time(t, vectors["rfout"], edge, edge + 10e-9) - edge) * 1e9)
@@ -74,7 +94,7 @@ def pulse(vectors, vdd):
         results["drain_peak_v"].append(float(drain.max()))
         for figure, value in stress(vectors, edge, stop).items():
             results[figure].append(value)
-        dip, overshoot = figures.supply_excursion(t, vectors["vdd_pin"], edge, edge - 400e-9, edge - 2e-9)
+        dip, overshoot = figures.supply_excursion(t, vectors["vdd_pin"], edge, edge - SLEEP_SPAN, edge - 2e-9)
         results["supply_dip_pct"].append(100 * dip)
         results["supply_overshoot_pct"].append(100 * overshoot)
         ckd_rise = figures.first_crossing(t, vectors["ckd"], vdd / 2, +1, edge, edge + 10e-9, "CKD")
@@ -95,9 +115,10 @@ def pulse(vectors, vdd):
 def one_pulse(vectors, vdd):
     t = vectors["time"]
     edge = ones(vectors, vdd, [1])[0]
+    clock_still(vectors, vdd, edge, t[0], edge + ENERGY_AFTER)
     stop = edge + 35e-9
     low, high = figures.band(t, vectors["rfout"], edge)
-    energy, _ = figures.energy(t, vectors["isupply"], vdd, edge, edge - 3.5e-9, edge - 1e-9, after=35e-9)
+    energy, _ = figures.energy(t, vectors["isupply"], vdd, edge, edge - 3.5e-9, edge - 1e-9, after=ENERGY_AFTER)
     _, drvg = figures.window(t, vectors["drvg"], edge, edge + 10e-9)
     _, supply = figures.window(t, vectors["vdd_pin"], edge, edge + 10e-9)
     peak = int(np.argmax(drvg))

@@ -182,7 +182,7 @@ def band(t, v, start, span=10e-9, drop_db=10.0, step=1e-12, points=1 << 17):
     return float(f_low), float(f_high)
 
 
-def energy(t, supply_current, vdd, edge, sleep_start, sleep_stop, before=1e-9, after=30e-9):
+def energy(t, supply_current, vdd, edge, sleep_start, sleep_stop, *, after, before=1e-9):
     """VDD times the supply charge from before the edge to after it, net of the sleep current."""
     if not sleep_stop <= edge - before:
         raise MeasureError("sleep window must end before the energy window starts")

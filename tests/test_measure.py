@@ -211,7 +211,7 @@ def test_envelope_garbled_input_fails(garble):
 def test_energy_net_of_sleep():
     t = np.linspace(0, 2e-6, 200001)
     current = np.full_like(t, 1e-6) + trapezoid(t, 1.0005e-6, 1e-9, high=20e-3)
-    energy, sleep = figures.energy(t, current, VDD, 1e-6, 0.6e-6, 0.99e-6)
+    energy, sleep = figures.energy(t, current, VDD, 1e-6, 0.6e-6, 0.99e-6, after=30e-9)
     assert sleep == pytest.approx(1e-6, rel=1e-3)
     assert energy == pytest.approx(VDD * 20e-12, rel=0.01)
 
@@ -219,7 +219,45 @@ def test_energy_net_of_sleep():
 def test_energy_sleep_window_inside_fails():
     t = np.linspace(0, 2e-6, 2001)
     with pytest.raises(MeasureError):
-        figures.energy(t, np.zeros_like(t), VDD, 1e-6, 0.9e-6, 1.0e-6)
+        figures.energy(t, np.zeros_like(t), VDD, 1e-6, 0.9e-6, 1.0e-6, after=30e-9)
+
+
+RING_PERIOD = 20e-9
+RING_DECAY = 15e-9
+TAIL_DECAY = 80e-9
+
+
+def supply_current(t, edge, charge, ring, tail, sleep=1e-9):
+    """A pulse's charge in 2 ns, the supply ringing with its bypass, and a slow tail, from edge + 0.2 ns."""
+    since = t - edge - 0.2e-9
+    after = since >= 0
+    omega = 2 * np.pi / RING_PERIOD
+    current = np.where(after & (since < 2e-9), charge / 2e-9, 0.0)
+    current += np.where(after, ring * np.sin(omega * since) * np.exp(-np.maximum(since, 0) / RING_DECAY), 0.0)
+    current += np.where(after, tail / TAIL_DECAY * np.exp(-np.maximum(since, 0) / TAIL_DECAY), 0.0)
+    return sleep + current
+
+
+def supply_charge(charge, ring, tail, span):
+    """Charge of supply_current from edge + 0.2 ns over span, the ring counted whole."""
+    omega = 2 * np.pi / RING_PERIOD
+    return charge + ring * omega / (omega**2 + RING_DECAY**-2) + tail * (1 - np.exp(-span / TAIL_DECAY))
+
+
+def test_energy_counts_the_supply_ring_and_tail():
+    t = np.concatenate((np.arange(0, 1.1e-6, 1e-9), np.arange(1.1e-6, 1.4e-6, 10e-12)))
+    current = supply_current(t, 1e-6, 40e-12, 3e-4, 2e-12)
+    energy, sleep = figures.energy(t, current, VDD, 1e-6, 0.6e-6, 0.99e-6, after=300e-9)
+    assert sleep == pytest.approx(1e-9, rel=1e-6)
+    assert energy == pytest.approx(VDD * supply_charge(40e-12, 3e-4, 2e-12, 299.8e-9), rel=1e-3)
+    short, _ = figures.energy(t, current, VDD, 1e-6, 0.6e-6, 0.99e-6, after=30e-9)
+    assert abs(short - energy) > 0.02 * energy
+
+
+def test_energy_window_past_the_run_fails():
+    t = np.linspace(0, 1.2e-6, 12001)
+    with pytest.raises(MeasureError):
+        figures.energy(t, np.zeros_like(t), VDD, 1e-6, 0.6e-6, 0.99e-6, after=300e-9)
 
 
 # rail margin
@@ -493,17 +531,17 @@ def test_rail_bounce_from_ckd_skips_the_wake():
 ONE_EDGE = 4e-9
 
 
-def one_pulse_vectors(length=40e-9, step=2e-12):
-    t = np.arange(0, length + step / 2, step)
+def one_pulse_vectors(length=310e-9):
+    t = np.concatenate((np.arange(0, 40e-9, 2e-12), np.arange(40e-9, length + 50e-12, 100e-12)))
     edge = ONE_EDGE
     supply_dip = VDD - 0.2 * np.exp(-((t - edge - 1.5e-9) / 0.5e-9) ** 2)
     return {
         "time": t,
-        "ck": trapezoid(t, edge, 20e-9, edge=100e-12),
+        "ck": trapezoid(t, edge, 400e-9, edge=100e-12),
         "data": np.full_like(t, VDD),
         "rfout": burst(t, edge + 1.4e-9, 0.6),
         "vdd_pin": supply_dip,
-        "isupply": 1e-9 + trapezoid(t, edge + 0.5e-9, 1e-9, high=20e-3),
+        "isupply": supply_current(t, edge, 40e-12, 3e-4, 2e-12),
         "nandb": VDD - trapezoid(t, edge + 0.6e-9, 120e-12),
         "drvg": 1.9 * np.exp(-((t - edge - 0.8e-9) ** 2) / (2 * (45e-12) ** 2)),
         "switch_ds": 1.6 * np.exp(-((t - edge - 1e-9) / 0.2e-9) ** 2) - 0.4 * (t < edge - 1e-9)
@@ -533,7 +571,7 @@ def test_one_pulse_known_figures(tmp_path, capsys):
     assert printed["vpp"] == pytest.approx(0.6 * (1 + trough), rel=1e-3)
     assert printed["band_low_ghz"] == pytest.approx((4e9 - spread) / 1e9, abs=0.02)
     assert printed["band_high_ghz"] == pytest.approx((4e9 + spread) / 1e9, abs=0.02)
-    assert printed["energy_pj"] == pytest.approx(VDD * 20, rel=0.01)
+    assert printed["energy_pj"] == pytest.approx(1e12 * VDD * supply_charge(40e-12, 3e-4, 2e-12, 299.8e-9), rel=1e-3)
     assert printed["nandb_width_ps"] == pytest.approx(120, abs=1)
     assert printed["drvg_width_ps"] == pytest.approx(2.3548 * 45, rel=0.01)
     assert printed["drvg_peak_pct"] == pytest.approx(100 * 1.9 / supply_at_peak, rel=1e-3)
@@ -548,12 +586,15 @@ def test_one_pulse_missing_vector_fails(tmp_path, capsys, name):
     assert run_one_pulse(tmp_path, vectors, capsys) == (1, {})
 
 
-@pytest.mark.parametrize("garble", ["no_clock", "data_low", "no_drvg_pulse", "supply_zero", "short_run"])
+@pytest.mark.parametrize("garble", ["no_clock", "clock_moves", "data_low", "no_drvg_pulse", "supply_zero",
+                                    "short_run", "short_tail"])
 def test_one_pulse_garbled_input_fails(tmp_path, capsys, garble):
     vectors = one_pulse_vectors()
     t = vectors["time"]
     if garble == "no_clock":
         vectors["ck"] = np.zeros_like(t)
+    elif garble == "clock_moves":
+        vectors["ck"] = trapezoid(t, ONE_EDGE, 50e-9, edge=100e-12) + trapezoid(t, ONE_EDGE + 100e-9, 50e-9, edge=100e-12)
     elif garble == "data_low":
         vectors["data"] = np.zeros_like(t)
     elif garble == "no_drvg_pulse":
@@ -561,7 +602,8 @@ def test_one_pulse_garbled_input_fails(tmp_path, capsys, garble):
     elif garble == "supply_zero":
         vectors["vdd_pin"] = np.zeros_like(t)
     else:
-        vectors = {name: values[t < 20e-9] for name, values in vectors.items()}
+        end = 20e-9 if garble == "short_run" else 200e-9
+        vectors = {name: values[t < end] for name, values in vectors.items()}
     assert run_one_pulse(tmp_path, vectors, capsys) == (1, {})
 
 
@@ -571,3 +613,46 @@ def test_one_pulse_truncated_raw_fails(tmp_path, capsys):
     (tmp_path / "one_pulse.raw").write_bytes(data[:len(data) // 2])
     assert bench.main(["one_pulse", "--raw", str(tmp_path / "one_pulse.raw"), "--vdd", str(VDD)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# pulse testbench
+
+PULSE_EDGES = [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6]
+
+
+def pulse_bench_vectors(high=0.5e-6, charges=(40e-12, 36e-12)):
+    pieces = [np.arange(0, 3.52e-6, 1e-9)]
+    pieces += [np.arange(edge - 2e-9, edge + 12e-9, 5e-12) for edge in PULSE_EDGES]
+    pieces += [np.arange(edge + high - 1e-9, edge + high + 1e-9, 10e-12) for edge in PULSE_EDGES]
+    t = np.unique(np.concatenate(pieces))
+    t = t[t <= 3.52e-6]
+    ck = sum(trapezoid(t, edge, high, edge=100e-12) for edge in PULSE_EDGES)
+    vectors = {"time": t, "ck": ck, "data": trapezoid(t, 1e-6, 2e-6, edge=100e-12),
+               "vdd_pin": np.full_like(t, VDD), "vvdd": np.full_like(t, VDD), "vgnd": np.zeros_like(t),
+               "isupply": np.full_like(t, 1e-9), "rfout": np.zeros_like(t), "pm": np.full_like(t, VDD),
+               "ckd": np.zeros_like(t), "nandb": np.full_like(t, VDD), "drvg": np.zeros_like(t),
+               "drain": np.full_like(t, VDD), "switch_ds": np.zeros_like(t), "cascode_ds": np.zeros_like(t)}
+    for edge, charge in zip(PULSE_EDGES[1:3], charges):
+        vectors["isupply"] += supply_current(t, edge, charge, 3e-4, 2e-12, sleep=0.0)
+        # two equal lobes either side of the envelope's peak
+        vectors["rfout"] += 0.6 * np.exp(-((t - edge - 1.4e-9) / 0.3e-9) ** 2) * np.sin(2 * np.pi * 4e9 * (t - edge - 1.4e-9))
+        vectors["pm"] -= trapezoid(t, edge + 0.1e-9, 2.4e-9)
+        vectors["ckd"] += trapezoid(t, edge + 0.4e-9, 2.1e-9)
+        vectors["nandb"] -= trapezoid(t, edge + 0.6e-9, 120e-12)
+        vectors["drvg"] += trapezoid(t, edge + 0.7e-9, 100e-12)
+    return vectors
+
+
+def test_pulse_bench_energy_and_delay():
+    vectors = pulse_bench_vectors()
+    results = bench.pulse(vectors, VDD)
+    assert results["energy_pj"] == pytest.approx(1e12 * VDD * supply_charge(40e-12, 3e-4, 2e-12, 299.8e-9), rel=1e-3)
+    assert results["delay_ns"] == pytest.approx(1.4, abs=3e-3)
+    assert results["rail_margin_ps"] == pytest.approx(300, abs=1)
+
+
+def test_pulse_bench_clock_inside_the_energy_window_fails():
+    with pytest.raises(MeasureError):
+        bench.pulse(pulse_bench_vectors(high=0.2e-6), VDD)
+    with pytest.raises(MeasureError):
+        bench.pulse(pulse_bench_vectors(high=0.7e-6), VDD)
