@@ -3,7 +3,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/mamut_edge.toml
-BENCHES := pulse pattern sleep filter pm_powerup pm_timing width model jitter
+# longest first, so that the short ones fill in behind them
+BENCHES := pattern jitter width model one_pulse pulse pm_powerup pm_timing sleep filter
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup tables typical check test clean crossings layout plots
 
@@ -41,12 +43,17 @@ doc/core_layout.png: build/gds/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 typical: setup tables layout benches/pattern_data.inc
-	mkdir -p build/typical
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(MAIN) $$bench --corner tt > build/typical/$$bench.txt 2>&1 \
-	    || echo "$$bench: signoff sim reported a missed row or an error, shown below"; \
-	  cat build/typical/$$bench.txt; \
-	done
+	rm -rf build/typical && mkdir -p build/typical
+	@$(MAKE) --no-print-directory -j $(JOBS) $(BENCHES:%=build/typical/%.txt)
+	@$(PYTHON) -m measure.typical build/typical $(BENCHES)
+
+# one bench a worker on one core; signoff sim exits 1 on a missed row as on an error, and the table tells them apart
+# the width bench's 30 mismatch samples take 20 min on one core, so it runs on every core, shared until the rest end
+CORES_width = $(JOBS)
+
+build/typical/%.txt:
+	@echo "signoff sim $* at tt"
+	@$(SIGNOFF) sim -j $(or $(CORES_$*),1) $(MAIN) $* --corner tt > $@ 2>&1; echo $$? > build/typical/$*.exit
 
 comma := ,
 PLOT_CORNERS := tt,ss_hot,ff_hot
