@@ -6,8 +6,8 @@ vsupply supply 0 {vdd}
 rsupply supply supply_mid 0.2
 lsupply supply_mid vdd_pin 1n
 
-* one clock edge with data high, CK held high until after the energy window
-vck ck_source 0 pulse(0 {vdd} 4n 100p 100p 400n 1u)
+* one clock edge with data high
+vck ck_source 0 pulse(0 {vdd} 4n 100p 100p 100n 200n)
 rck ck_source ck 50
 vdata data_source 0 {vdd}
 rdata data_source data 50
@@ -17,7 +17,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-tran 5p 310n
+tran 5p 40n
 let isupply = -i(vsupply)
 let ck = v(ck)
 let data = v(data)

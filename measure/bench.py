@@ -12,6 +12,8 @@ PATTERN_BITS = "B38F0FF00AA5D963"
 # the supply rings with its bypass for about 70 ns after a pulse, and its slow tail adds 0.1 pJ from 300 to 500 ns
 SLEEP_SPAN = 400e-9
 ENERGY_AFTER = 300e-9
+# the one-pulse testbench is kept short for its mismatch rows, so its energy stops inside that ring
+ONE_PULSE_AFTER = 35e-9
 
 
 def load(path, names):
@@ -115,10 +117,10 @@ def pulse(vectors, vdd):
 def one_pulse(vectors, vdd):
     t = vectors["time"]
     edge = ones(vectors, vdd, [1])[0]
-    clock_still(vectors, vdd, edge, t[0], edge + ENERGY_AFTER)
-    stop = edge + 35e-9
+    clock_still(vectors, vdd, edge, t[0], edge + ONE_PULSE_AFTER)
+    stop = edge + ONE_PULSE_AFTER
     low, high = figures.band(t, vectors["rfout"], edge)
-    energy, _ = figures.energy(t, vectors["isupply"], vdd, edge, edge - 3.5e-9, edge - 1e-9, after=ENERGY_AFTER)
+    energy, _ = figures.energy(t, vectors["isupply"], vdd, edge, edge - 3.5e-9, edge - 1e-9, after=ONE_PULSE_AFTER)
     _, drvg = figures.window(t, vectors["drvg"], edge, edge + 10e-9)
     _, supply = figures.window(t, vectors["vdd_pin"], edge, edge + 10e-9)
     peak = int(np.argmax(drvg))

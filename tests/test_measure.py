@@ -531,17 +531,17 @@ def test_rail_bounce_from_ckd_skips_the_wake():
 ONE_EDGE = 4e-9
 
 
-def one_pulse_vectors(length=310e-9):
-    t = np.concatenate((np.arange(0, 40e-9, 2e-12), np.arange(40e-9, length + 50e-12, 100e-12)))
+def one_pulse_vectors(length=40e-9):
+    t = np.arange(0, length + 1e-12, 2e-12)
     edge = ONE_EDGE
     supply_dip = VDD - 0.2 * np.exp(-((t - edge - 1.5e-9) / 0.5e-9) ** 2)
     return {
         "time": t,
-        "ck": trapezoid(t, edge, 400e-9, edge=100e-12),
+        "ck": trapezoid(t, edge, 100e-9, edge=100e-12),
         "data": np.full_like(t, VDD),
         "rfout": burst(t, edge + 1.4e-9, 0.6),
         "vdd_pin": supply_dip,
-        "isupply": supply_current(t, edge, 40e-12, 3e-4, 2e-12),
+        "isupply": supply_current(t, edge, 40e-12, 0.0, 2e-12),
         "nandb": VDD - trapezoid(t, edge + 0.6e-9, 120e-12),
         "drvg": 1.9 * np.exp(-((t - edge - 0.8e-9) ** 2) / (2 * (45e-12) ** 2)),
         "switch_ds": 1.6 * np.exp(-((t - edge - 1e-9) / 0.2e-9) ** 2) - 0.4 * (t < edge - 1e-9)
@@ -571,7 +571,7 @@ def test_one_pulse_known_figures(tmp_path, capsys):
     assert printed["vpp"] == pytest.approx(0.6 * (1 + trough), rel=1e-3)
     assert printed["band_low_ghz"] == pytest.approx((4e9 - spread) / 1e9, abs=0.02)
     assert printed["band_high_ghz"] == pytest.approx((4e9 + spread) / 1e9, abs=0.02)
-    assert printed["energy_pj"] == pytest.approx(1e12 * VDD * supply_charge(40e-12, 3e-4, 2e-12, 299.8e-9), rel=1e-3)
+    assert printed["energy_pj"] == pytest.approx(1e12 * VDD * supply_charge(40e-12, 0.0, 2e-12, 34.8e-9), rel=1e-3)
     assert printed["nandb_width_ps"] == pytest.approx(120, abs=1)
     assert printed["drvg_width_ps"] == pytest.approx(2.3548 * 45, rel=0.01)
     assert printed["drvg_peak_pct"] == pytest.approx(100 * 1.9 / supply_at_peak, rel=1e-3)
@@ -594,7 +594,7 @@ def test_one_pulse_garbled_input_fails(tmp_path, capsys, garble):
     if garble == "no_clock":
         vectors["ck"] = np.zeros_like(t)
     elif garble == "clock_moves":
-        vectors["ck"] = trapezoid(t, ONE_EDGE, 50e-9, edge=100e-12) + trapezoid(t, ONE_EDGE + 100e-9, 50e-9, edge=100e-12)
+        vectors["ck"] = trapezoid(t, ONE_EDGE, 10e-9, edge=100e-12) + trapezoid(t, ONE_EDGE + 20e-9, 10e-9, edge=100e-12)
     elif garble == "data_low":
         vectors["data"] = np.zeros_like(t)
     elif garble == "no_drvg_pulse":
@@ -602,7 +602,7 @@ def test_one_pulse_garbled_input_fails(tmp_path, capsys, garble):
     elif garble == "supply_zero":
         vectors["vdd_pin"] = np.zeros_like(t)
     else:
-        end = 20e-9 if garble == "short_run" else 200e-9
+        end = 20e-9 if garble == "short_run" else 36e-9
         vectors = {name: values[t < end] for name, values in vectors.items()}
     assert run_one_pulse(tmp_path, vectors, capsys) == (1, {})
 
