@@ -69,7 +69,7 @@ plots: layout
 	  --model $(MODEL_JSON) --efficiency 0.15 --out doc
 
 CROSSING_CORNERS := ff_low_hot sf fs ss_cap_low ff_cap_high
-CROSSING_BENCHES := pulse sleep filter
+CROSSING_BENCHES := pulse sleep filter one_pulse
 
 # outside CI: one bench a worker, since signoff sim empties its bench's run folder
 crossings: layout

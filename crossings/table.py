@@ -5,6 +5,7 @@ from pathlib import Path
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), (.+?) on the (\w+): (.*) at (\w+)$")
 FOOTER = "Not a sign-off."
+DRIVE = ("drvg_peak_pct", "drvg_width_ps", "nandb_width_ps", "switch_ds_v", "switch_dg_v", "vpp")
 
 
 def read(path):
@@ -53,13 +54,23 @@ def main(folder, out):
         "| corner | row | state | figure |",
         "|---|---|---|---|",
     ]
-    figure_lines = []
+    figure_lines, drive_lines = [], []
     for path in runs:
         figures, rows = read(path)
         for (bench, corner), text in figures.items():
             figure_lines.append(f"| {corner} | {bench} | {text} |")
+            if bench == "one_pulse":
+                values = dict(item.split("=") for item in text.split(", "))
+                drive_lines.append("| " + " | ".join([corner] + [values[key] for key in DRIVE]) + " |")
         for name, state, _, value, corner in rows:
             lines.append(f"| {corner} | {name} | {state} | {value} |")
+    if not drive_lines:
+        raise SystemExit(f"no one_pulse runs in {folder}")
+    lines += ["", "## Drive chain", "",
+              "From the one-pulse testbench. The DRVG peak is a share of the internal supply at the peak's instant.", "",
+              "| corner | DRVG peak (%) | DRVG width (ps) | NANDB width (ps) | switch drain-source (V) | switch drain-gate (V) | swing (Vpp) |",
+              "|---|---|---|---|---|---|---|"]
+    lines += drive_lines
     lines += ["", "## Figures", "", "| corner | bench | figures |", "|---|---|---|"]
     lines += figure_lines
     Path(out).write_text("\n".join(lines) + "\n")
