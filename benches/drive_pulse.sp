@@ -17,8 +17,8 @@ xckdn ckd ck_bar 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 cwckd ckd 0 20f
 
 xsw pm pmb vvdd vgnd vdd_pin 0 switches
-xcomb ckd nandb vvdd vgnd vdd_pin 0 combiner
-xdrv nandb ckd drvg mid drain fout vdd_pin 0 driver
+xcomb ckd nandb delay2 vvdd vgnd vdd_pin 0 combiner
+xdrv nandb delay2 ckd drvg mid drain fout vdd_pin 0 driver
 xflt drain fout rfout vdd_pin 0 filter
 rload rfout 0 50
 

@@ -13,8 +13,8 @@ vck ck_source 0 0
 rck ck_source ckd 50
 
 xsw pm pmb vvdd vgnd vdd_rest 0 switches
-xcomb ckd nandb vvdd vgnd vdd_rest 0 combiner
-xdrv nandb ckd drvg mid drain fout vdd_driver 0 driver
+xcomb ckd nandb delay2 vvdd vgnd vdd_rest 0 combiner
+xdrv nandb delay2 ckd drvg mid drain fout vdd_driver 0 driver
 xflt drain fout rfout vdd_driver 0 filter
 rload rfout 0 50
 

@@ -17,7 +17,7 @@ rdata data_source DATA 50
 
 xpm CK DATA WAKE PM PMB CKD DONE vdd_pm 0 pm
 xsw PM PMB VVDD VGND vdd_sw 0 switches
-xcomb CKD NANDB VVDD VGND vdd_load 0 combiner
+xcomb CKD NANDB DELAY2 VVDD VGND vdd_load 0 combiner
 
 * driver inputs: the not-CKD inverter and the gating NOR
 xckdn ckd_bar CKD 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -32,7 +32,7 @@ vnandb nandb_source 0 {vdd}
 rnandb nandb_source nandb 50
 vckd ckd_source 0 0
 rckd ckd_source ckd 50
-xdrv nandb ckd drvg mid drain fout vdd_pin 0 driver
+xdrv nandb nandb ckd drvg mid drain fout vdd_pin 0 driver
 xflt drain fout rfout vdd_pin 0 filter
 rload rfout 0 50
 

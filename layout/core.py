@@ -150,6 +150,64 @@ def dummy(c, kind, x, y, width, gate):
     return d
 
 
+def stack(c, x, y, width, units):
+    """Two nfets in series on one diffusion, columns source, middle, drain, middle, ... so that each
+    finger pair shares its middle node. The top device's gates meet on a poly bar above, the bottom
+    device's on a bar below; buses: source low, middle in the centre, drain high."""
+    sd, length = 0.29, 0.15
+    pitch = length + sd
+    gates = 4 * units
+    span = gates * length + (gates + 1) * sd
+    c.rect("diff", x, y, x + span, y + width)
+    c.rect("nsdm", x - 0.125, y - 0.125, x + span + 0.125, y + width + 0.125)
+
+    columns = [x + k * pitch + sd / 2 for k in range(gates + 1)]
+    for cx in columns:
+        c.cuts("licon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.17)
+        c.rect("li", cx - 0.085, y, cx + 0.085, y + width)
+        c.cuts("mcon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.19)
+        c.rect("met1", cx - 0.115, y, cx + 0.115, y + width)
+    bus = 0.32
+    d = Device()
+    sources, drains, middles = columns[0::4], columns[2::4], columns[1::2]
+    d.source = (sources[0] - 0.16, y + 0.05, sources[-1] + 0.16, y + 0.05 + bus)
+    d.drain = (drains[0] - 0.16, y + width - 0.05 - bus, drains[-1] + 0.16, y + width - 0.05)
+    d.middle = (middles[0] - 0.16, y + (width - bus) / 2, middles[-1] + 0.16, y + (width + bus) / 2)
+    for taps, box in ((sources, d.source), (drains, d.drain), (middles, d.middle)):
+        for cx in taps:
+            c.via("met1", (cx - 0.16, box[1], cx + 0.16, box[3]))
+        c.rect("met2", *box)
+
+    # bars kept 0.22 um clear of the other device's finger ends
+    lower, upper = [], []
+    for k in range(gates):
+        g = x + sd + k * pitch
+        if k % 4 in (0, 3):
+            lower.append(g)
+            c.rect("poly", g, y - 0.8, g + length, y + width + 0.13)
+        else:
+            upper.append(g)
+            c.rect("poly", g, y - 0.13, g + length, y + width + 0.8)
+    d.pads = []
+    for fingers, (b0, b1), left in ((upper, (y + width + 0.35, y + width + 0.8), 0.6),
+                                    (lower, (y - 0.8, y - 0.35), 1.2)):
+        c.rect("poly", fingers[0] - 0.1, b0, fingers[-1] + length + 0.1, b1)
+        cy = (b0 + b1) / 2
+        contacts = [g + length / 2 for g in fingers[::3]]
+        for gx in contacts:
+            c.rect("licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+            c.rect("npc", gx - 0.185, cy - 0.185, gx + 0.185, cy + 0.185)
+            c.rect("li", gx - 0.165, cy - 0.165, gx + 0.165, cy + 0.165)
+            c.rect("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+        d.pads.append((x - left, cy - 0.16, contacts[-1] + 0.16, cy + 0.16))
+    for pad in d.pads:
+        c.rect("met1", *pad)
+    d.top_pad, d.bottom_pad = d.pads
+    d.x0, d.x1, d.y0, d.y1, d.span = x, x + span, y, y + width, span
+    d.drains = drains
+    return d
+
+
 def tap_strip(c, kind, x0, x1, y0, y1):
     """Substrate (ptap) or n-well (ntap) tie, contacted up to met1."""
     c.rect("tap", x0, y0, x1, y1)
@@ -175,6 +233,7 @@ B_CAP = 1.1     # side of the b-path capacitor, as in the combiner's schematic
 GAP = 2.0       # n diffusion top to p diffusion bottom in a row pair
 SPACE = 1.2     # between the columns of a row pair
 TRACKS = (0.5, 1.0, 1.5)  # met2 tracks above the tallest n diffusion
+TRIM_ROOM = 6.0
 
 
 class Pair:
@@ -290,36 +349,57 @@ def draw(path):
         tap_strip(c, "ptap", x_stack, cascode[2].x1, y0, y1)
         c.rect("hvi", x_stack - 0.6, y0 - 0.4, cascode[2].x1 + 0.6, y1 + 0.4)
         c.rect("met1", 0.0, y0, x_stack, y1)
-    switch = mos(c, "nfet", 99.18, 71.5, 10.0, 0.15, 110, "bottom", bus=0.5, both=True)
 
-    # driver row pair: not-ckd, nor, taper
-    drive = Pair(c, 5.0, 81.85, 6.0, 5.0)
+    # driver row pair: not-ckd, the start nor and stages, the stop nand and stages, the drive nand, the output stage
+    drive = Pair(c, 5.0, 81.85, 8.0, 8.0)
     ckb = drive.column(("nfet", 6.0, 0.15, 2), ("pfet", 1.0, 0.15, 1))
-    nor_a = drive.column(("nfet", 1.0, 0.15, 1), ("pfet", 5.0, 0.18, 15))
+    nor_a = drive.column(("nfet", 1.0, 0.15, 1), ("pfet", 5.0, 0.18, 12))
     nor_b = drive.column(("nfet", 5.0, 0.15, 1), ("pfet", 5.0, 0.15, 8))
-    taper = [drive.column(("nfet", 5.0, 0.15, 6), ("pfet", 5.0, 0.15, 9)),
-             drive.column(("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.18, 27)),
-             drive.column(("nfet", 5.0, 0.15, 26), ("pfet", 5.0, 0.15, 100)),
-             drive.column(("nfet", 5.0, 0.15, 160), ("pfet", 5.0, 0.18, 170))]
+    start = [drive.column(("nfet", 5.0, 0.15, 7), ("pfet", 5.0, 0.15, 9)),
+             drive.column(("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.18, 27))]
+    stop_b = drive.column(("nfet", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1))
+    stop_a = drive.column(("nfet", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1))
+    stop = [drive.column(("nfet", 5.0, 0.15, 2), ("pfet", 5.0, 0.18, 10)),
+            drive.column(("nfet", 8.0, 0.15, 19), ("pfet", 5.0, 0.15, 6))]
+
+    # drive nand: the series pair on one diffusion under its two pfets, the stop pfet first
+    drive.x += 0.6
+    nand = Device()
+    nand.n = stack(c, drive.x, drive.yn + 0.7, 7.3, 23)
+    nand.p = mos(c, "pfet", drive.x, drive.ytop - 8.0, 8.0, 0.15, 44, "bottom")
+    hold = mos(c, "pfet", nand.p.x1 + 1.2, drive.ytop - 5.0, 5.0, 0.15, 2, "bottom")
+    nand.x0, nand.x1, nand.gate_x = drive.x, max(nand.n.x1, hold.x1), drive.x - 0.44
+    drive.x = nand.x1 + SPACE
+    last = drive.column(("nfet", 8.0, 0.15, 44), ("pfet", 8.0, 0.18, 106))
     width = drive.right
     drive.ties(0.0, width)
     drive.rail("n", 0.0, width, True)
     drive.rail("p", 2.0, width, True)
-    for col in [ckb, nor_a, nor_b] + taper:
+    for col in [ckb, nor_a, nor_b] + start + [stop_b] + stop + [last]:
         drive.plane(col.n, "n")
-        if col is not nor_b:
-            drive.plane(col.p, "p")
+    for col in [ckb, nor_a] + start + [stop_b, stop_a] + stop + [nand, last]:
+        drive.plane(col.p, "p")
+    drive.plane(nand.n, "n")
+    drive.plane(hold, "p")
+
+    # class-c switch centred under the output stage
+    fingers = 92
+    x_switch = snap(last.x0 + (last.p.span - fingers * 0.44 - 0.29) / 2)
+    switch = mos(c, "nfet", x_switch, 71.5, 10.0, 0.15, fingers, "bottom", bus=0.5, both=True)
 
     # combiner row pair: switches, then the a and b paths between dummies, then the nand
     logic = Pair(c, 5.0, drive.ytop + 2.25, 4.5, 5.0)
-    switches = logic.column(("nfet", 4.0, 0.15, 9), ("pfet", 5.0, 0.25, 18), gate=False)
+    switches = logic.column(("nfet", 4.0, 0.15, 12), ("pfet", 5.0, 0.25, 24), gate=False)
     ends = [logic.column("dummy", "dummy")]
     chain = [logic.column(("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
              logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.0, 0.15, 4)),
              logic.column(("lvt", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
-             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 3.6, 0.15, 1)),
+             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 4.25, 0.15, 2)),
              logic.column(("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
     ends.append(logic.column("dummy", "dummy"))
+
+    # room beside the b path for the pulse-width trim's switches, its capacitors above the row
+    logic.x += TRIM_ROOM
     nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 2.75, 0.15, 4))
     nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 1.5, 0.15, 1))
     end = logic.right
@@ -397,17 +477,78 @@ def draw(path):
     drive.link(ckb, nor_a)
     zigzag(c, nor_a.p.drain, nor_b.p.source, nor_a.x1 + 0.36)
 
-    # nor output to the taper, and the taper on track 0
+    # nor output to the start stages on track 0
     xn = nor_a.n.drains[-1]
     drive.stub(nor_a, xn, 0, "n")
     drive.stub(nor_b, nor_b.n.drains[-1])
-    drive.route(0, xn, taper[0].gate_x)
-    drive.land(taper[0], 0)
-    for here, after in zip(taper, taper[1:]):
-        drive.link(here, after)
+    drive.route(0, xn, start[0].gate_x)
+    drive.land(start[0], 0)
+    drive.link(start[0], start[1])
+
+    # stop nand, its output on track 2 as the combiner's nand, then the stop stages
+    zigzag(c, stop_b.n.drain, stop_a.n.source, stop_b.x1 + 0.36)
+    drive.stub(stop_b, stop_b.p.drains[-1], 2, "p")
+    drive.route(2, stop_b.p.drains[-1], min(stop_a.n.drains[-1], stop_a.p.drains[-1]))
+    drive.link(stop_a, stop[0])
+    drive.link(stop[0], stop[1])
+
+    # ckd to the stop nand over met4, from the not-ckd inverter's strap
+    y_ck = drive.yp + 2.75
+    for x in (ckb.gate_x, stop_b.gate_x):
+        c.via("met3", (x - 0.25, y_ck - 0.25, x + 0.25, y_ck + 0.25))
+    c.rect("met4", ckb.gate_x - 0.25, y_ck - 0.25, stop_b.gate_x + 0.25, y_ck + 0.25)
+    drive.land(stop_b, 1, "met3")
+    c.strap("met3", stop_b.gate_x, drive.tracks[1], y_ck, 0.5)
+
+    # delay2 from the b path to the stop nand over met4 in the gap between the row pairs
+    y_d2 = drive.ytop + 1.1
+    x_d2 = chain[4].gate_x
+    landing(c, x_d2, logic.tracks[0])
+    c.strap("met3", x_d2, y_d2, logic.tracks[0], 0.5)
+    for x in (x_d2, stop_a.gate_x):
+        c.via("met3", (x - 0.25, y_d2 - 0.25, x + 0.25, y_d2 + 0.25))
+    c.rect("met4", x_d2 - 0.25, y_d2 - 0.25, stop_a.gate_x + 0.25, y_d2 + 0.25)
+    drive.land(stop_a, 1, "met3")
+    c.strap("met3", stop_a.gate_x, drive.tracks[1], y_d2, 0.5)
+
+    # stopb to the lower bar of the series pair and to the stop pfet, by a jumper left of the pair
+    x_sb = min(stop[1].n.drains[-1], stop[1].p.drains[-1])
+    x_jump = nand.x0 - 1.04
+    drive.stub(stop[1], x_sb)
+    drive.route(0, x_sb, x_jump)
+    c.via("met1", (x_jump - 0.16, drive.tracks[0] - 0.16, x_jump + 0.16, drive.tracks[0] + 0.16))
+    c.rect("met1", x_jump - 0.16, nand.n.bottom_pad[1], x_jump + 0.16, nand.p.pad[3])
+    c.rect("met1", nand.x0 - 1.2, nand.p.pad[1], nand.x0, nand.p.pad[3])
+
+    # t2 over met4 to the upper bar of the series pair and to the holding pfet
+    x_t2 = min(start[1].n.drains[-1], start[1].p.drains[-1])
+    x_hold = hold.x0 - 0.44
+    y_t2 = drive.yp + 1.5
+    drive.stub(start[1], x_t2)
+    # the holding pfet's jumper lands on track 2, clear of the upper bar's pad below track 1
+    for x, track in ((x_t2, 1), (nand.gate_x, 1), (x_hold, 2)):
+        landing(c, x, drive.tracks[track])
+        c.strap("met3", x, drive.tracks[track], y_t2, 0.5)
+        c.via("met3", (x - 0.25, y_t2 - 0.25, x + 0.25, y_t2 + 0.25))
+    c.rect("met4", x_t2 - 0.25, y_t2 - 0.25, x_hold + 0.25, y_t2 + 0.25)
+    c.via("met1", (nand.gate_x - 0.16, drive.tracks[1] - 0.16, nand.gate_x + 0.16, drive.tracks[1] + 0.16))
+    c.via("met1", (x_hold - 0.16, drive.tracks[2] - 0.16, x_hold + 0.16, drive.tracks[2] + 0.16))
+    c.rect("met1", nand.x0 - 0.6, nand.n.top_pad[1], nand.x0 - 0.28, drive.tracks[1] + 0.16)
+    c.rect("met1", hold.x0 - 0.6, drive.tracks[2] - 0.16, hold.x0 - 0.28, hold.pad[3])
+
+    # t3: the pair's drains up to the pfets' drains, and past them up to track 0 and on to the output stage
+    over = [x for x in nand.n.drains[::3] if nand.p.x0 + 0.3 < x < nand.p.x1 - 0.3]
+    beyond = [x for x in nand.n.drains[::3] if x > hold.x1 + 0.5]
+    for x in over:
+        drive.stub(nand, x)
+    x_hold_drain = hold.drains[-1]
+    c.rect("met2", x_hold_drain - 0.16, nand.n.drain[1], x_hold_drain + 0.16, hold.drain[3])
+    for x in beyond:
+        drive.stub(nand, x, 0, "n")
+    drive.route(0, beyond[0], last.gate_x)
+    drive.land(last, 0)
 
     # drvg: stubs of the last stage onto track 1, straps down to the switch's gate
-    last = taper[-1]
     drops = [x for x in drain_straps if switch.x0 + 1.5 < x < switch.x1 - 1.5]
     xs = [x for x in last.n.drains[::9] if min(abs(x - d) for d in drops) > 0.7]
     for x in xs:

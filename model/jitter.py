@@ -38,7 +38,7 @@ NETS = {
     "ckd": "xdut.ckd",
     "buffer": "xdut.xcore.xcombiner.ckd_bar",
     "edge_a": "xdut.xcore.xcombiner.edge_a",
-    "delay2": "xdut.xcore.xcombiner.delay2",
+    "delay2": "xdut.xcore.delay2",
     "nandb": "xdut.xcore.nandb",
     "nor": "xdut.xcore.xdriver.nor",
     "t1": "xdut.xcore.xdriver.t1",
@@ -73,8 +73,9 @@ STAGES = (
     ("nor", "nor", +1, "nandb", DRIVING, None),
     ("t1", "t1", -1, "nor", DRIVING, None),
     ("t2", "t2", +1, "t1", DRIVING, None),
-    ("t3", "t3", -1, "t2", DRIVING, None),
-    ("drvg", "drvg", +1, "t3", {key: share for key, share in DRIVING.items() if key != "drvg"}, None),
+    # the drive nand's stop input is held as before the stop, with delay2 low
+    ("t3", "t3", -1, "t2", {**DRIVING, "delay2": 0.0}, None),
+    ("drvg", "drvg", +1, "t3", {**{key: share for key, share in DRIVING.items() if key != "drvg"}, "delay2": 0.0}, None),
 )
 
 COARSE_STEPS = 36

@@ -1,4 +1,4 @@
-.subckt combiner CKD NANDB VVDD VGND VDD VSS
+.subckt combiner CKD NANDB DELAY2 VVDD VGND VDD VSS
 
 * input buffer
 XMN0 ckd_bar CKD VGND VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 34 ps into 10 fF at tt, lvt delay table
@@ -13,10 +13,10 @@ XMP1 edge_a ckd_bar VVDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as
 XMN2 delay1 edge_a VGND VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized with the drawn core, nandb 122 ps at tt in the pulse bench
 XMP2 delay1 edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1 delay1 VGND sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ to VGND so the falling node draws nothing from the rails, cut from 1.6 um once the drawn wiring loaded delay1
-XMN3 delay2 delay1 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP3 delay2 delay1 VVDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ weak, so the b path's delay moves alike at ff and ss, nandb 125 ps at tt with the drawn core
-XMN4 edge_b delay2 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives edge_b's 4.5 fF of drawn wiring, lvt delay table
-XMP4 edge_b delay2 VVDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN3 DELAY2 delay1 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMP3 DELAY2 delay1 VVDD VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=1.233 as=2.465 pd=9.08 ps=18.16 $ weak, so the b path's delay moves alike at ff and ss, and strong enough for the stop gate's added 6 um
+XMN4 edge_b DELAY2 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives edge_b's 4.5 fF of drawn wiring, lvt delay table
+XMP4 edge_b DELAY2 VVDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * nand
 * A wider edge_b pfet shortens nandb more at ss than at ff, which lets the taper fire at ff with 1.62 V without widening drvg at ss. It draws nandb's charge from VVDD faster, so it stops at 11 um (20 um gave 7% rail bounce).

@@ -4,6 +4,6 @@
 
 .subckt core PM PMB CKD DRAIN FOUT VDD VSS
 xswitches PM PMB VVDD VGND VDD VSS switches
-xcombiner CKD NANDB VVDD VGND VDD VSS combiner
-xdriver NANDB CKD DRVG MID DRAIN FOUT VDD VSS driver
+xcombiner CKD NANDB DELAY2 VVDD VGND VDD VSS combiner
+xdriver NANDB DELAY2 CKD DRVG MID DRAIN FOUT VDD VSS driver
 .ends core
