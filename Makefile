@@ -71,12 +71,12 @@ plots: layout
 CROSSING_CORNERS := ff_low_hot sf fs ss_cap_low ff_cap_high
 CROSSING_BENCHES := pulse sleep filter one_pulse
 
-# outside CI: one bench a worker, since signoff sim empties its bench's run folder
+# outside CI: one bench a worker, since signoff sim empties its bench's run folder; nominal runs, the mismatch rows stay in CI
 crossings: layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
-	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.txt 2>&1; \
+	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench-$$corner.txt 2>&1; \
 	    done ) & \
 	done; wait
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.md

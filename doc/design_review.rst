@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the four rows after them come from the first-cut schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. The rows from DR8 on were added after the first cut, and their figures come from the revised netlists with the drawn core extracted (CI on commit 1ab459b), with ngspice's truncation tolerance at 1 as in every simulation since the model was added, unless the row names another run. The model's agreement and the jitter are model figures. A figure that misses its limit is marked missed.
+The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the four rows after them come from the first-cut schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. The rows from DR8 on were added after the first cut, and the figures of DR8 to DR20 come from the second release's netlists with the drawn core extracted (CI on commit 35b0193), with ngspice's truncation tolerance at 1 as in every simulation since the model was added. The rows marked Change keep the figures of the run they name, or of the first release's CI run on commit 1ab459b. The model's agreement and the jitter are model figures. A figure that misses its limit is marked missed.
 
 .. list-table::
    :header-rows: 1
@@ -70,27 +70,27 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - B path of one LVT stage falling into a MIM on VGND, short A path to NANDB's falling edge, a four-stage taper sized with it
      - pulse.drvg_width_ps and pulse.nandb_width_ps at every corner, pulse.energy_pj at tt
-     - DRVG 114 ps (167, 164, 84 and 86 ps at ss_cold, ss_hot, ff_hot, ff_cold), 75.5 pJ (pulse, extracted core); 109 ps at tt and 163 ps at ss_cold in the core testbench
+     - DRVG 117 ps (160, 167, 89 and 90 ps at ss_cold, ss_hot, ff_hot, ff_cold), 76.4 pJ (pulse, extracted core); 111 ps at tt and 155 ps at ss_cold and ss_hot in the core testbench
    * - DR9: always-on pfets leaked at the minimum length, 7.49 uA asleep at ff_hot
      - serious
      - every always-on pfet that is off asleep at 0.18 um or longer; the header at 0.25 um, the NOR's CKB pfet and the wide taper pfets at 0.18 um because 0.25 um lost the pulse at 1.62 V
      - sleep.current_ua at ff_hot
-     - 0.071 uA at ff_hot (sleep, extracted core)
+     - 0.093 uA at ff_hot (sleep, extracted core)
    * - DR10: the internal supply rang from 1.35 to 2.5 V
      - serious
      - 283 pF of thin-oxide MOS bypass with 126 pF damped behind 0.4 ohm, in its own cell at L1's supply end
      - project rows supply_dip and supply_overshoot at every corner
-     - dip 6.0%, overshoot 4.2% (at most 6.4% and 4.5% over the corners, pulse, extracted core)
+     - dip 5.68%, overshoot 3.96% (at most 5.93% and 4.07% over the corners, pulse, extracted core)
    * - DR11: the wait did not track the header (rail margin 739 ps at ss_cold, 287 ps at ff_hot)
      - serious
      - a res_high_po resistor discharging a MIM capacitor in parallel with the PM path, sensed near an nfet's threshold
      - pulse.rail_margin_ps at every corner
-     - 205 ps (119 to 272 ps over the corners, pulse, extracted core)
+     - 211 ps (145 to 280 ps over the corners, pulse, extracted core)
    * - DR12: the worst corners for swing and stress were outside CI
      - serious
      - ss_hot and ff_cold are locked corners
      - every row at all five corners
-     - swing 0.941 Vpp at ss_hot, cascode 4.33 V at ff_cold (pulse, extracted core)
+     - swing 0.865 Vpp at ss_hot, cascode 4.29 V at ff_cold (pulse, extracted core)
    * - DR13: the output still rang 2 ns after its peak at ss_hot
      - serious
      - the short drive of DR8
@@ -100,12 +100,12 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - wake latch set directly by CK, footer turned on before the header, short A path
      - pulse.delay_ns at ss_cold
-     - 1.42 ns, 1.77 ns at ss_cold against the 1.8 ns target (pulse, extracted core)
+     - 1.39 ns, 1.70 ns at ss_cold against the 1.8 ns target, both to the envelope's peak (pulse, extracted core)
    * - DR15: the class-C device was overstressed, 2.33 V at ff_cold
      - serious
      - thick-oxide nfet_g5v0d10v5 cascode with its gate at VDD over the thin-oxide switch
      - project rows device_stress (thin switch at most 1.98 V) and cascode_stress (at most 5.0 V)
-     - switch 1.82 V, cascode 3.75 V (at most 1.96 V and 4.33 V at ff_cold, pulse, extracted core)
+     - switch 1.80 V, cascode 3.64 V (at most 1.96 V and 4.29 V at ff_cold, pulse, extracted core)
    * - Change: the wait has no replica of the header, since every replica or detector in series with the RC spread 2.0 to 2.3 times over the corners
      - moderate
      - the rails settle within 42 to 89 ps over the corners, and the RC wait alone holds the margin
@@ -156,3 +156,48 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - the NAND's pfets trim NANDB where the taper could not without widening DRVG at ss_cold; energy at tt rises from 70.2 to 75.5 pJ
      - make crossings (outside CI), pulse testbench at every corner, core testbench
      - 0.851 Vpp at the crossing; thin switch 1.96 V at ff_cold, DRVG 163 ps at ss_cold in the core testbench (pulse and core testbenches, extracted core)
+   * - DR16: the 1.90 V stress target cannot hold across gate and source together with full height at 1.98 V, where 97% of the supply is 1.92 V
+     - serious
+     - the 1.90 V target applies to drain to source and drain to gate, printed as their own figures; gate to source is DRVG, bounded by the internal supply, under the 1.98 V row
+     - one_pulse.switch_ds_v and one_pulse.switch_dg_v at every corner (stretch rows, the design target), device_stress (1.98 V) on the pulse testbench
+     - drain to source 1.58 V, drain to gate 1.61 V (at most 1.79 and 1.81 V at ff_hot, one-pulse), all three terminals 1.80 V (1.96 V at ff_cold, pulse, extracted core)
+   * - DR17: trim codes that narrow the pulse by 10% steps fall below the taper's width cliff, and a testbench that prints only widths passes a runt
+     - serious
+     - the split drive chain has no stage that carries a pulse narrower than T3's, and the trim's narrowing steps are 5% down to -20%, each code held to full height and 0.8 Vpp
+     - drive_height at every corner and drive_height_fast_low and swing_fast_low over 30 samples here; the trim testbench with its lowest DRVG peak and swing comes with the trim, which is not built yet
+     - DRVG 103.8% of the internal supply (100.7% at ff_hot), 100.7 to 102.6% over the 30 samples at ff with 1.62 V and 70 C (one-pulse, extracted core)
+   * - DR18: a 2% band margin at both edges is already taken by the MIM corner, about 6% from cap low to cap high
+     - serious
+     - no band target beyond the margin of the first release; the trim is the lever for centring the band on a die
+     - band rows at every corner
+     - 3.30 to 4.76 GHz; 3.14 GHz at ss_hot and 4.85 GHz at ff_hot; 4.94 GHz at ff with 1.62 V and 70 C (pulse and one-pulse, extracted core)
+   * - DR19: the extraction is capacitance only, so the drain tank's loop inductance through the straps and the bypass is left out
+     - serious
+     - the top layout script is to estimate the loop's inductance from its geometry and put it in series with L1; the rest of the macro is not drawn yet, so the estimate and its row are open
+     - not covered yet; comes with the drawn macro
+     - none
+   * - DR20: 30 mismatch samples of the 3.5 us pulse testbench and the later modes' runs push CI past 30 minutes
+     - moderate
+     - the mismatch rows at the fast low-supply crossing run on a 40 ns one-pulse testbench at a 5 ps step, about 6 s a sample
+     - the wall time of bash .ci/run on a fresh clone
+     - 13 min 9 s on 8 cores for all of CI
+   * - Change: at ff with 1.62 V and 70 C the single taper passed the combiner's pulse only above its width cliff (DRVG 94 ps at 97.3% of the internal supply, 0.852 Vpp), so mismatch in the combiner decided the swing row
+     - serious
+     - the drive chain is split into a start path (NOR, two stages) and a stop path (a NAND of DELAY2 and CKD, two stages) that meet in a drive NAND at T3, the class-C switch cut from 1100 to 920 um, the core drawn again
+     - swing_fast_low and drive_height_fast_low over 30 samples, drive_height at every corner, make crossings, doc/failures.md
+     - 0.917 to 0.976 Vpp and 100.7 to 102.6% over the 30 samples, the swing moving 0.37% for each picosecond of NANDB (one-pulse, extracted core)
+   * - Change: the stop NAND's input on DELAY2 and the stronger B-path pfet raised VVDD's sag to 5.05% at ff_hot
+     - serious
+     - header from 90 to 120 um and footer from 36 to 48 um
+     - rail_bounce and rail_settling at every corner
+     - 3.52% (at most 3.80% at ff_hot), rail margin 145 ps at ff_hot (pulse, extracted core)
+   * - Change: the pulse testbench counted energy to 30 ns after CK, inside the supply's ring with the bypass, 2.3 pJ under the whole pulse's charge
+     - moderate
+     - energy counted to 300 ns after CK, and the measurement fails when CK moves inside a one's window
+     - energy at tt against the model's Eap, tests/test_measure.py
+     - 76.36 pJ against the model's 76.23 pJ (pulse and model testbenches, extracted core)
+   * - Change: the delay was taken at the largest sample of RFOUT, which jumped by up to 0.13 ns between two nearly equal lobes
+     - moderate
+     - the delay and the pattern check's tail window come from the peak of the envelope, the magnitude of the analytic signal
+     - delay at every corner, tests/test_measure.py (two equal lobes, garbled input)
+     - 1.39 ns (pulse, extracted core)

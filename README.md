@@ -9,34 +9,44 @@ The design uses multi-threshold power management. Only the timing-critical edge 
                  | CKD                                                      |
                  |     core +-----------------------------------------------v----------------+
                  +--------->| switches (header, footer) --VVDD, VGND--> combiner (LVT, MIM)   |
-                            |                                            | NANDB              |
-                            | driver: NOR(NANDB, not CKD), taper, thin switch + thick cascode,|
-                            | C1                                                              |
+                            |                                   NANDB, DELAY2 |               |
+                            | driver: start NOR(NANDB, not CKD) and two stages,               |
+                            |         stop NAND(DELAY2, CKD) and two stages,                  |
+                            |         drive NAND of both, output stage, thin switch +         |
+                            |         thick cascode, C1                                       |
                             +---------------------------------+-------------------------------+
                                                               | DRAIN, FOUT
   VDD -- bypass (MOS bank, damped branch)          filter (L1, Bessel-Thomson ladder, Q 12) --> RFOUT (50 Ω)
 ```
 
+The drive pulse is started and ended by two separate always-on paths. The start path carries NANDB's falling edge through a NOR gated by not-CKD and two stages. The stop path carries the rise of DELAY2, the combiner's B path one stage before its falling edge, through a NAND gated by CKD and two stages. A NAND of the two makes T3, so only T3 and DRVG carry the pulse's width, and DRVG reaches the internal supply at every corner while its width follows the combiner's B path.
+
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 1ab459b, which took 10 min 18 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. Both configurations ended SIGNOFF PASS. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the model and the plots.
+The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 35b0193, which took 13 min 9 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. Both configurations ended SIGNOFF PASS. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the model and the plots.
 
 | row (testbench) | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | pattern errors (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| swing (pulse, Vpp) | at least 0.8 | 1.29 | 1.04 | 0.941 | 1.23 | 1.46 |
-| -10 dB band (pulse, GHz) | inside 3.1 to 5.0 | 3.30 to 4.74 | 3.13 to 4.67 | 3.14 to 4.68 | 3.46 to 4.85 | 3.44 to 4.77 |
-| -10 dB width (pulse, GHz) | at least 0.5 | 1.44 | 1.53 | 1.54 | 1.37 | 1.32 |
-| energy a pulse (pulse, pJ) | at most 80 at tt | 75.5 | | | | |
-| sleep current (sleep, uA) | at most 1 at ff_hot | | | | 0.071 | |
-| CK to output peak (pulse, ns) | at most 2 | 1.42 | 1.77 | 1.76 | 1.22 | 1.18 |
-| rail margin (pulse, ps) | at least 100 | 205 | 272 | 253 | 119 | 169 |
-| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0069 | | | | |
-| model against three 100 kb/s periods (model, %) | at most 12 | 0.31 | 1.08 | 0.86 | 2.39 | 0.22 |
-| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.313 | 0.446 | 0.478 | 0.224 | 0.212 |
-| swing at tt (pulse, Vpp) | at least 1.2, stretch | 1.29 | | | | |
+| swing (pulse, Vpp) | at least 0.8 | 1.23 | 0.942 | 0.865 | 1.21 | 1.43 |
+| -10 dB band (pulse, GHz) | inside 3.1 to 5.0 | 3.30 to 4.76 | 3.15 to 4.69 | 3.14 to 4.68 | 3.46 to 4.85 | 3.44 to 4.78 |
+| -10 dB width (pulse, GHz) | at least 0.5 | 1.45 | 1.53 | 1.54 | 1.37 | 1.32 |
+| energy a pulse, to 300 ns after CK (pulse, pJ) | at most 80 at tt | 76.4 | | | | |
+| sleep current (sleep, uA) | at most 1 at ff_hot | | | | 0.093 | |
+| CK to output envelope peak (pulse, ns) | at most 2 | 1.39 | 1.70 | 1.69 | 1.20 | 1.17 |
+| rail margin (pulse, ps) | at least 100 | 211 | 280 | 257 | 145 | 175 |
+| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0063 | | | | |
+| model against three 100 kb/s periods (model, %) | at most 12 | 0.22 | 1.03 | 0.70 | 1.41 | 0.08 |
+| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.319 | 0.458 | 0.491 | 0.230 | 0.218 |
+| swing at tt (pulse, Vpp) | at least 1.2, stretch | 1.23 | | | | |
+| DRVG peak against the internal supply (one_pulse, %) | at least 97, project | 103.8 | 105.4 | 105.4 | 100.7 | 102.9 |
+| swing at ff, 1.62 V, 70 C, 30 samples (one_pulse, Vpp) | at least 0.8, project | | | | 0.917 to 0.976 | |
+| DRVG peak at ff, 1.62 V, 70 C, 30 samples (one_pulse, %) | at least 97, project | | | | 100.7 to 102.6 | |
+| thin switch drain to source (one_pulse, V) | at most 1.90, design target | 1.58 | 1.36 | 1.39 | 1.79 | 1.76 |
+| thin switch drain to gate (one_pulse, V) | at most 1.90, design target | 1.61 | 1.46 | 1.43 | 1.81 | 1.77 |
+| energy a pulse (pulse, pJ) | at most 76 at tt, design target | 76.4 (missed) | | | | |
 
-The project's own rows (rail bounce, device stress, supply dip and overshoot, power-up, sampling) and the drive pulse's widths are in doc/datasheet.md. The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen, covers 18,940 um² and holds its DRVG pulse within 55 to 170 ps at every corner (109 to 163 ps). The crossings of the ranges (`make crossings`, outside CI) meet every row that binds there, and signoff/pending is empty.
+Across the 30 samples at ff with 1.62 V and 70 C the swing moves by 0.37% for each picosecond of NANDB width (least-squares slope over the samples, NANDB 109.7 to 113.3 ps). The energy misses its 76 pJ design target by 0.36 pJ, and doc/failures.md records the three attempts. The project's other rows (rail bounce, device stress, supply dip and overshoot, power-up, sampling) and the drive pulse's widths are in doc/datasheet.md. The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen, covers 19,751 um² and holds its DRVG pulse within 55 to 170 ps at every corner (85 to 155 ps). The crossings of the ranges (`make crossings`, outside CI) are in doc/crossings.md, and signoff/pending is empty.
 
 ## Ports
 
@@ -50,9 +60,9 @@ The project's own rows (rail bounce, device stress, supply dip and overshoot, po
 
 ## Drawn core
 
-layout/core.py draws the core in one cell of 167 by 113 um. Two row pairs carry the logic: the switches and the combiner on top, with its A and B paths side by side in one orientation between dummy fingers, then not-CKD, the NOR and the four-stage taper, whose last stage feeds DRVG straps straight down to the class-C switch. The switch's sources are strapped at both ends of its fingers, the far strap reaching the substrate rail on metal 3, with MID in the middle. The thick-oxide cascode is three rows of 20 um fingers, with substrate ties inside the thick-oxide marker between the rows, and its MID and DRAIN straps alternate on metal 3 across the rows. C1 sits at the lower left, and the left edge carries the VSS and VDD straps. The left part of the lower half is unused, since the taper sets the width. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
+layout/core.py draws the core in one cell of 167 by 118 um. Two row pairs carry the logic. The upper pair holds the switches and the combiner, with its A and B paths side by side in one orientation between dummy fingers, and 6 um of room after them for the pulse-width trim's switches. The lower pair holds not-CKD, the start NOR and stages, the stop NAND and stages, the drive NAND and the output stage, whose drains feed DRVG straps straight down to the class-C switch centred under it. The drive NAND's series pair is drawn on one diffusion (source, middle, drain, middle), so that every finger of the lower device shares its middle node with a finger of the upper one. DELAY2 reaches the stop NAND over metal 4 in the gap between the two row pairs. The switch's sources are strapped at both ends of its fingers, the far strap reaching the substrate rail on metal 3, with MID in the middle. The thick-oxide cascode is three rows of 20 um fingers, with substrate ties inside the thick-oxide marker between the rows, and its MID and DRAIN straps alternate on metal 3 across the rows. C1 sits at the lower left, and the left edge carries the VSS and VDD straps. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
 
-Wiring adds 1.4 pF to DRAIN, 1.0 pF of it to MID through the cascode's interleaved finger columns, and 0.3 pF to DRVG. The filter's drain capacitor and the drive chain were sized again for the extracted core (doc/failures.md).
+Wiring adds 1.4 pF to DRAIN, 1.0 pF of it to MID through the cascode's interleaved finger columns, and 0.30 pF to DRVG. The filter's drain capacitor and the drive chain were sized on the extracted core (doc/failures.md).
 
 ## Tools
 
@@ -62,11 +72,11 @@ The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3, and `signoff
 
 | command | what it does |
 |---|---|
-| `make` | builds the sizing tables and the core's layout, then runs the whole macro's testbenches at tt side by side, one a worker (pulse, one-pulse, pattern, sleep, filter, power-up, sampling, width, model and jitter), keeps each one's output in build/typical/BENCH.txt and prints one table of their rows as signoff judged them; a testbench that fails to run makes it fail |
+| `make` | builds the sizing tables and the core's layout, then runs the whole macro's testbenches at tt side by side, one a worker (pulse, one-pulse, pattern, sleep, filter, power-up, sampling, width, model and jitter), keeps each one's output in build/typical/BENCH.txt and prints one table of their rows as signoff judged them; a testbench that fails to run makes it fail. Rows that CI judges at ff with 1.62 V appear at tt with 1.62 V there, since `signoff sim` runs every row at the corner it is given |
 | `make check` | runs the tests, builds the sizing tables and the core's layout, runs `signoff run` on every configuration in signoff/, then prints signoff/pending (what `.ci/run` calls) |
 | `make plots` | runs the pulse testbench at tt and the model testbench at tt, ss_hot and ff_hot, then writes the datasheet's plots in doc/ with model/plots.py |
 | `make tables` | the gm/ID, leakage and inverter delay tables of sizing/, from ngspice sweeps at every corner, in build/tables |
-| `make crossings` | runs the pulse, sleep and filter testbenches at the crossings of the ranges (outside CI) and writes doc/crossings.md |
+| `make crossings` | runs the pulse, sleep, filter and one-pulse testbenches once each at the crossings of the ranges, without mismatch (outside CI), and writes doc/crossings.md |
 | `make layout` | draws the core (build/gds/core.gds), extracts it with `signoff extract` and merges its fingers (build/extracted/core_merged.spice) |
 | `make doc/core_layout.png` | renders the core's GDS with KLayout |
 

@@ -2,7 +2,7 @@
 
 mamut-edge is a power-gated impulse-UWB transmitter macro for the uplink of a remotely powered RFID tag, on SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C). Each rising edge of CK samples DATA. A one wakes the pulse path, which sends one pulse in the 3.1 to 5 GHz band into the 50 Ω antenna port and then puts itself back to sleep without waiting for CK to fall. A zero leaves the macro asleep, and only the flip-flop's clock input switches.
 
-The pulse path uses multi-threshold power management. Only the edge combiner, which sets the width of the drive pulse, uses low-threshold devices (nfet_01v8_lvt), and it runs from virtual rails (VVDD, VGND) that a header and a footer connect only while a pulse is made. The power manager, the switches and the driver are always powered and use nfet_01v8 and pfet_01v8, with every pfet that is off asleep drawn longer than the minimum. The driver is a thin-oxide class-C switch under a thick-oxide cascode, whose drain current kicks a third-order Bessel-Thomson band-pass ladder.
+The pulse path uses multi-threshold power management. Only the edge combiner, which sets the width of the drive pulse, uses low-threshold devices (nfet_01v8_lvt), and it runs from virtual rails (VVDD, VGND) that a header and a footer connect only while a pulse is made. The power manager, the switches and the driver are always powered and use nfet_01v8 and pfet_01v8, with every pfet that is off asleep drawn longer than the minimum. The driver starts and ends its gate pulse DRVG from two separate always-on paths, so that DRVG reaches the internal supply at every corner while its width follows the combiner. DRVG drives a thin-oxide class-C switch under a thick-oxide cascode, whose drain current kicks a third-order Bessel-Thomson band-pass ladder.
 
 ## Block diagram
 
@@ -11,9 +11,11 @@ The pulse path uses multi-threshold power management. Only the edge combiner, wh
                  | CKD                                                      |
                  |     core +-----------------------------------------------v----------------+
                  +--------->| switches (header, footer) --VVDD, VGND--> combiner (LVT, MIM)   |
-                            |                                            | NANDB              |
-                            | driver: NOR(NANDB, not CKD), taper, thin switch + thick cascode,|
-                            | C1                                                              |
+                            |                                   NANDB, DELAY2 |               |
+                            | driver: start NOR(NANDB, not CKD) and two stages,               |
+                            |         stop NAND(DELAY2, CKD) and two stages,                  |
+                            |         drive NAND of both, output stage, thin switch +         |
+                            |         thick cascode, C1                                       |
                             +---------------------------------+-------------------------------+
                                                               | DRAIN, FOUT
   VDD -- bypass (MOS bank, damped branch)          filter (L1, Bessel-Thomson ladder, Q 12) --> RFOUT (50 Ω)
@@ -31,7 +33,7 @@ The core (switches, combiner and driver with C1) is drawn and extracted. The pow
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and every ground |
 
-The inner nets WAKE, PM, PMB, CKD, DONE, VVDD, VGND, NANDB, DRVG and DRAIN keep these names in every netlist.
+The inner nets WAKE, PM, PMB, CKD, DONE, VVDD, VGND, NANDB, DELAY2, DRVG and DRAIN keep these names in every netlist.
 
 ## Operating conditions
 
@@ -51,21 +53,21 @@ The inner nets WAKE, PM, PMB, CKD, DONE, VVDD, VGND, NANDB, DRVG and DRAIN keep 
 
 1. CK rises with DATA high. The wake latch sets WAKE, PM falls and PMB rises, and the header and footer bring VVDD and VGND to the rails.
 2. A res_high_po resistor discharging a MIM capacitor raises CKD a fixed wait after WAKE, so the rails have settled before the edge enters the combiner.
-3. The combiner's short A path and its MIM-loaded B path meet in a NAND, whose low pulse NANDB is shaped by the always-on NOR of NANDB and not-CKD and a four-stage taper into the drive pulse DRVG.
+3. The combiner's short A path and its MIM-loaded B path meet in a NAND, whose low pulse is NANDB. NANDB's falling edge runs through the always-on NOR of NANDB and not-CKD and two start stages to T2. DELAY2, the B path's node one stage before its falling edge, rises at the end of the pulse and runs through the stop NAND of DELAY2 and CKD and two stop stages to STOPB. A drive NAND of T2 and STOPB makes T3, which falls with T2 and rises with STOPB, and the output stage inverts T3 into DRVG. Only T3 and DRVG carry the pulse's width, so DRVG reaches the internal supply even where the drive chain is slow against the pulse, as at ff with 1.62 V.
 4. The class-C switch conducts for the width of DRVG, and the ladder rings the pulse out into RFOUT.
 5. DONE, a slow-rising tap of CKD, clears WAKE. CKD falls, then PM rises and PMB falls, and the combiner sleeps.
 
-Crossings of VDD/2 after CK at tt, from the pulse testbench with the extracted core (`make plots` with the netlists of commit 1ab459b, the first one of the bits 0 1 1 0):
+Crossings of VDD/2 after CK at tt, from the pulse testbench with the extracted core (`make plots` with the netlists of commit 35b0193, the first one of the bits 0 1 1 0):
 
 | event | WAKE up | PM down | CKD up | NANDB down | NANDB up | DRVG up | DRVG down | DONE up | WAKE down | CKD down | DONE down | PM up |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ns | 0.104 | 0.141 | 0.420 | 0.565 | 0.690 | 0.839 | 0.953 | 1.526 | 2.049 | 2.332 | 2.491 | 2.555 |
+| ns | 0.104 | 0.145 | 0.430 | 0.582 | 0.700 | 0.784 | 0.901 | 1.542 | 2.061 | 2.352 | 2.515 | 2.625 |
 
 Every state of the flip-flops at power-up reaches sleep within 20 ns without a clock edge and sends at most one pulse (power-up testbench, below).
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 1ab459b (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
+Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
 
 | corner | process | VDD | temperature | res, cap |
 |---|---|---|---|---|
@@ -78,37 +80,43 @@ Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in t
 | row (testbench) | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | pattern errors, 64 bits at 1 Mb/s (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| swing on 50 Ω (pulse, Vpp) | at least 0.8 | 1.29 | 1.04 | 0.941 | 1.23 | 1.46 |
-| -10 dB low edge (pulse, GHz) | at least 3.1 | 3.30 | 3.13 | 3.14 | 3.46 | 3.44 |
-| -10 dB high edge (pulse, GHz) | at most 5.0 | 4.74 | 4.67 | 4.68 | 4.85 | 4.77 |
-| -10 dB width (pulse, GHz) | at least 0.5 | 1.44 | 1.53 | 1.54 | 1.37 | 1.32 |
-| energy a pulse (pulse, pJ) | at most 80 at tt | 75.5 | | | | |
-| sleep current (sleep, µA) | at most 1 at ff_hot | | | | 0.071 | |
-| CK to output peak (pulse, ns) | at most 2 | 1.42 | 1.77 | 1.76 | 1.22 | 1.18 |
-| rail margin (pulse, ps) | at least 100 | 205 | 272 | 253 | 119 | 169 |
-| NANDB width σ/mean, 30 mismatch samples (width) | at most 0.10 at tt | 0.0069 | | | | |
-| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.313 | 0.446 | 0.478 | 0.224 | 0.212 |
-| swing at tt (pulse, Vpp) | at least 1.2, stretch | 1.29 | | | | |
-| model against three 100 kb/s periods (model, %) | at most 12 | 0.31 | 1.08 | 0.86 | 2.39 | 0.22 |
-| rail bounce (pulse, % of VDD) | at most 5 | 4.27 | 3.80 | 4.07 | 4.49 | 4.37 |
-| thin-oxide switch stress (pulse, V) | at most 1.98 | 1.82 | 1.69 | 1.67 | 1.92 | 1.96 |
-| thick-oxide cascode stress (pulse, V) | at most 5.0 | 3.75 | 3.14 | 2.98 | 3.98 | 4.33 |
+| swing on 50 Ω (pulse, Vpp) | at least 0.8 | 1.23 | 0.942 | 0.865 | 1.21 | 1.43 |
+| -10 dB low edge (pulse, GHz) | at least 3.1 | 3.30 | 3.15 | 3.14 | 3.46 | 3.44 |
+| -10 dB high edge (pulse, GHz) | at most 5.0 | 4.76 | 4.69 | 4.68 | 4.85 | 4.78 |
+| -10 dB width (pulse, GHz) | at least 0.5 | 1.45 | 1.53 | 1.54 | 1.37 | 1.32 |
+| energy a pulse, to 300 ns after CK (pulse, pJ) | at most 80 at tt | 76.4 | | | | |
+| sleep current (sleep, µA) | at most 1 at ff_hot | | | | 0.093 | |
+| CK to the output envelope's peak (pulse, ns) | at most 2 | 1.39 | 1.70 | 1.69 | 1.20 | 1.17 |
+| rail margin (pulse, ps) | at least 100 | 211 | 280 | 257 | 145 | 175 |
+| NANDB width σ/mean, 30 mismatch samples (width) | at most 0.10 at tt | 0.0063 | | | | |
+| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.319 | 0.458 | 0.491 | 0.230 | 0.218 |
+| swing at tt (pulse, Vpp) | at least 1.2, stretch | 1.23 | | | | |
+| model against three 100 kb/s periods (model, %) | at most 12 | 0.22 | 1.03 | 0.70 | 1.41 | 0.08 |
+| rail bounce (pulse, % of VDD) | at most 5 | 3.52 | 3.14 | 3.30 | 3.80 | 3.79 |
+| thin-oxide switch stress, any two terminals (pulse, V) | at most 1.98 | 1.80 | 1.65 | 1.65 | 1.94 | 1.96 |
+| thick-oxide cascode stress (pulse, V) | at most 5.0 | 3.64 | 3.03 | 2.88 | 3.92 | 4.29 |
 | DRVG before CKD rises (pulse, % of VDD) | at most 10 | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0000 |
-| supply dip (pulse, %) | at most 10 | 6.00 | 6.38 | 5.99 | 5.48 | 6.16 |
-| supply overshoot (pulse, %) | at most 5 | 4.20 | 4.47 | 4.24 | 3.93 | 4.39 |
+| supply dip (pulse, %) | at most 10 | 5.68 | 5.64 | 5.61 | 5.28 | 5.93 |
+| supply overshoot (pulse, %) | at most 5 | 3.96 | 3.94 | 3.99 | 3.61 | 4.07 |
 | power-up states not asleep (pm_powerup) | 0 | 0 | 0 | 0 | 0 | 0 |
-| power-up return to sleep (pm_powerup, ns) | at most 20 | 10.1 | 11.8 | 11.2 | 10.0 | 10.0 |
+| power-up return to sleep (pm_powerup, ns) | at most 20 | 10.2 | 12.0 | 11.3 | 10.0 | 10.0 |
 | wrong wakes at 150 ps setup, 250 ps hold (pm_timing) | 0 | 0 | 0 | 0 | 0 | 0 |
+| DRVG peak against the internal supply (one_pulse, %) | at least 97 | 103.8 | 105.4 | 105.4 | 100.7 | 102.9 |
+| DRVG peak at ff, 1.62 V, 70 C, 30 mismatch samples (one_pulse, %) | at least 97 | | | | 100.7 to 102.6 | |
+| swing at ff, 1.62 V, 70 C, 30 mismatch samples (one_pulse, Vpp) | at least 0.8 | | | | 0.917 to 0.976 | |
+| thin switch drain to source (one_pulse, V) | at most 1.90, design target | 1.58 | 1.36 | 1.39 | 1.79 | 1.76 |
+| thin switch drain to gate (one_pulse, V) | at most 1.90, design target | 1.61 | 1.46 | 1.43 | 1.81 | 1.77 |
+| energy a pulse (pulse, pJ) | at most 76 at tt, design target | 76.4, missed | | | | |
 
-The rows from rail bounce down are the project's own. The drive pulse itself, from the same pulse runs:
+The rows from rail bounce down are the project's own, and the last three are design targets that gate nothing (stretch rows). The two rows at ff with 1.62 V and 70 C run the one-pulse testbench, one CK edge from the DC sleep point over 40 ns at a 5 ps step, at that crossing of the specified ranges, since signoff runs a row at a supply other than its corner's. The DRVG peak is DRVG's largest value over the internal supply (the VDD pin behind its 1 nH and 0.2 Ω) at the same instant, so it reads over 100% where DRVG rides above a dipping supply. Across the 30 samples the swing moves by 0.37% for each picosecond of NANDB width (least-squares slope, NANDB 109.7 to 113.3 ps, swing 0.917 to 0.976 Vpp). The drive pulse itself, from the same pulse runs:
 
 | figure (pulse) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| NANDB width (ps) | 124 | 185 | 175 | 92 | 95 |
-| DRVG width at half height (ps) | 114 | 167 | 164 | 84 | 86 |
-| drain peak (V) | 3.75 | 3.14 | 2.98 | 3.98 | 4.33 |
+| NANDB width (ps) | 119 | 175 | 166 | 88 | 90 |
+| DRVG width at half height (ps) | 117 | 160 | 167 | 89 | 90 |
+| drain peak (V) | 3.64 | 3.03 | 2.88 | 3.92 | 4.29 |
 
-The drain rings up to 4.33 V at ff_cold. The thick-oxide cascode (nfet_g5v0d10v5, rated 5 V) takes it, and the thin-oxide switch below sees at most 1.96 V, 20 mV under its rating. The core alone, driving the filter from one CKD edge in signoff/core.toml, gives DRVG widths of 109, 163, 150, 80 and 82 ps at the five corners (core testbench, extracted core, same run), against the project's row of 55 to 170 ps. At tt the DRVG pulse is 114 ps in the pulse testbench, over the design's 85 to 105 ps target, because the combiner was resized to hold the pulse at the low-supply fast crossing (below).
+The drain rings up to 4.29 V at ff_cold. The thick-oxide cascode (nfet_g5v0d10v5, rated 5 V) takes it, and the thin-oxide switch below sees at most 1.79 V from drain to source and 1.81 V from drain to gate, under the 1.90 V design target. Across gate and source it sees DRVG itself, 1.96 V at ff_cold, which is bounded by the internal supply and held under the 1.98 V row. The core alone, driving the filter from one CKD edge in signoff/core.toml, gives DRVG widths of 111, 155, 155, 85 and 85 ps at the five corners (core testbench, extracted core, same run), against the project's row of 55 to 170 ps.
 
 ## Power
 
@@ -124,35 +132,35 @@ The testbench then runs the whole macro for three 100 kb/s periods with the bits
 
 | model figure (model testbench, same run) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Eap (pJ) | 77.6 | 66.8 | 64.4 | 85.0 | 96.7 |
-| of which the power manager (pJ) | 2.04 | 1.61 | 1.67 | 2.54 | 2.45 |
-| E_ck (fJ) | 78.6 | 63.2 | 65.6 | 98.8 | 93.5 |
-| P_sleep (nW) | 1.11 | 0.149 | 5.84 | 93.0 | 2.41 |
-| model at 100 kb/s, bits 1 0 1 (µW) | 5.18 | 4.46 | 4.30 | 5.77 | 6.46 |
-| whole macro at 100 kb/s, bits 1 0 1 (µW) | 5.20 | 4.51 | 4.27 | 5.91 | 6.44 |
-| error (%) | 0.31 | 1.08 | 0.86 | 2.39 | 0.22 |
+| Eap (pJ) | 76.2 | 61.4 | 62.7 | 85.8 | 96.1 |
+| of which the power manager (pJ) | 2.31 | 1.81 | 1.88 | 2.88 | 2.78 |
+| E_ck (fJ) | 78.5 | 63.2 | 65.6 | 98.7 | 93.5 |
+| P_sleep (nW) | 0.976 | 0.170 | 4.88 | 137 | 2.65 |
+| model at 100 kb/s, bits 1 0 1 (µW) | 5.09 | 4.10 | 4.19 | 5.87 | 6.42 |
+| whole macro at 100 kb/s, bits 1 0 1 (µW) | 5.10 | 4.14 | 4.16 | 5.95 | 6.42 |
+| error (%) | 0.22 | 1.03 | 0.70 | 1.41 | 0.08 |
 
-The model's energy of a one matches the whole macro's first pulse within 200 ns of CK (77.7 against 77.8 pJ at tt). Two effects set the rest of the error. The supply current keeps settling for microseconds after a pulse, which adds about 0.7 pJ a pulse outside the core run's window. A pulse that follows 20 µs of sleep also starts with the virtual rails not fully discharged, which costs 1.2 pJ less at tt, 2.9 pJ less at ss_hot and 2.7 pJ more at ff_hot than the first pulse from the DC sleep point. The model's P_sleep is taken at the DC sleep point, 47 nA at ff_hot, while the sleep testbench, which takes the worst of four states held 5 µs after a one or a zero with CK high or low, gives 0.071 µA there.
+The energy of a pulse divides at tt into 2.31 pJ for the power manager, 27.6 pJ for the core's own supply (the drive chain, the combiner and the switches) and 46.3 pJ for the drain current through L1. The last two come from a hand run of the model testbench's core deck at tt with L1's supply end metered apart, over the same 200 ns window. The pulse testbench, which counts the whole macro's supply charge to 300 ns after CK, reads 76.36 pJ against the model's 76.23 pJ. The model's P_sleep is taken at the DC sleep point, 69 nA at ff_hot, while the sleep testbench, which takes the worst of four states held 5 µs after a one or a zero with CK high or low, gives 0.093 µA there.
 
 ![Mean power against rate](power_rate.png)
 
-With every bit a one, the model gives 79 nW at 1 kb/s and 0.78 mW at 10 Mb/s at tt. At ff_hot the sleep power exceeds the pulses' below 1.1 kb/s.
+With every bit a one, the model gives 77 nW at 1 kb/s and 0.76 mW at 10 Mb/s at tt. At ff_hot the sleep power exceeds the pulses' below 1.6 kb/s.
 
 ![Rate against range](rate_range.png)
 
-With 0 dBi antennas, a 915 MHz downlink at 4 W EIRP and 15% harvester efficiency, the harvested power pays for 52 kb/s of ones at 10 m in free space (model, tt). The efficiency is a parameter of `python3 -m model.plots`.
+With 0 dBi antennas, a 915 MHz downlink at 4 W EIRP and 15% harvester efficiency, the harvested power pays for 53 kb/s of ones at 10 m in free space (model, tt). The efficiency is a parameter of `python3 -m model.plots`.
 
 ## Pulse
 
 ![Pulse and spectrum](pulse_spectrum.png)
 
-The pulse above is RFOUT from the pulse testbench at tt with the extracted core, 1.29 Vpp with its -10 dB band from 3.30 to 4.74 GHz over 10 ns from the CK edge. The model's pulse, the current into the ladder through C1 passed through the ladder's transimpedance from an AC run, gives at the five corners:
+The pulse above is RFOUT from the pulse testbench at tt with the extracted core, 1.23 Vpp with its -10 dB band from 3.30 to 4.76 GHz over 10 ns from the CK edge. The model's pulse, the current into the ladder through C1 passed through the ladder's transimpedance from an AC run, gives at the five corners:
 
 | model pulse (model testbench, same run) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| swing (Vpp) | 1.28 | 1.03 | 0.937 | 1.22 | 1.46 |
-| -10 dB band (GHz) | 3.30 to 4.75 | 3.14 to 4.68 | 3.14 to 4.68 | 3.47 to 4.86 | 3.44 to 4.77 |
-| CK to output peak (ns) | 1.42 | 1.76 | 1.76 | 1.22 | 1.18 |
+| swing (Vpp) | 1.23 | 0.939 | 0.865 | 1.20 | 1.43 |
+| -10 dB band (GHz) | 3.31 to 4.76 | 3.16 to 4.70 | 3.15 to 4.69 | 3.47 to 4.86 | 3.45 to 4.78 |
+| CK to the output envelope's peak (ns) | 1.39 | 1.70 | 1.69 | 1.20 | 1.17 |
 
 ## Jitter
 
@@ -160,14 +168,14 @@ The jitter of the pulse against CK is a model estimate from .noise, because ngsp
 
 | jitter, model estimate from .noise (jitter testbench, same run, ps rms) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| total | 0.313 | 0.446 | 0.478 | 0.224 | 0.212 |
+| total | 0.319 | 0.458 | 0.491 | 0.230 | 0.218 |
 | largest stage, the wait's sense inverter | 0.164 | 0.285 | 0.283 | 0.113 | 0.101 |
 
-The power manager gives about four fifths of the total power, most of it from its slow edges in the wait. The estimate is pessimistic, because a stage held at its switching point counts all of its low-frequency noise. The master latch and the class-C stack are held in these runs and add no noise, and the ladder's noise adds to the pulse's amplitude, not its timing.
+The power manager gives about four fifths of the total power, most of it from its slow edges in the wait. The stages are those of DRVG's leading edge, through the start path. The stop path sets the pulse's end and width, not its timing, and is not in the sum. The estimate is pessimistic, because a stage held at its switching point counts all of its low-frequency noise. The master latch and the class-C stack are held in these runs and add no noise, and the ladder's noise adds to the pulse's amplitude, not its timing.
 
 ## Area
 
-The drawn core covers 18,940 µm² (core.area_um2, signoff/core.toml in the same run), 167 by 113 µm.
+The drawn core covers 19,751 µm² (core.area_um2, signoff/core.toml in the same run), 167 by 118 µm.
 
 ![Core layout](core_layout.png)
 
@@ -175,8 +183,9 @@ The whole macro is estimated at about 0.12 mm² without the three inductors: the
 
 ## Not met or not measured
 
-- The crossings of the ranges (`make crossings`, extracted core, outside CI) meet every row that binds there (doc/crossings.md). The energy is 82.0 pJ at sf and 87.1 pJ at ff with 1.98 V, 70 C and cap high, over 80 pJ, but the specification sets energy at tt only.
-- Some rows hold with little to spare: the thin switch's stress at ff_cold (1.96 V against 1.98 V), the low band edge at ss_cold (3.13 GHz against 3.1 GHz), the core's DRVG width at ss_cold (163 ps against 170 ps) and the energy at tt (75.5 pJ against 80 pJ).
-- The rail margin at ff_hot is 119 ps, over the 100 ps limit but under the design's 150 ps target.
-- The power manager, the bypass and the filter are not drawn. The inductors are lumped models, and nothing in this release checks an inductor's layout, coupling or self-resonance.
-- Mismatch is run at tt only (width testbench, 30 samples). The other rows are run with one mismatch draw.
+- The energy at tt is 76.36 pJ, under the 80 pJ limit but 0.36 pJ over the 76 pJ design target (doc/failures.md gives the three attempts). A narrower pulse would meet it at the cost of the margin at ff with 1.62 V and 70 C.
+- At the crossing of ss, 1.62 V and 0 C with cap low, the one-pulse testbench's -10 dB high edge is 5.025 GHz, 0.5% over 5.0 GHz, while the pulse testbench gives 4.99 GHz there (`make crossings`, doc/crossings.md). It is listed in signoff/pending. Every other row that binds at the crossings is met.
+- The energy is 80.8 pJ at sf and 88.6 pJ at ff with 1.98 V, 70 C and cap high (`make crossings`), over 80 pJ, but the specification sets energy at tt only.
+- Some rows hold with little to spare: the thin switch across gate and source at ff_cold (1.96 V against 1.98 V, which is DRVG itself at full height), the low band edge at ss_hot (3.14 GHz against 3.1 GHz) and the swing at ss_hot (0.865 Vpp against 0.8 Vpp).
+- The power manager, the bypass and the filter are not drawn. The inductors are lumped models, and nothing in this release checks an inductor's layout, coupling or self-resonance, or the drain tank's loop inductance through the core's straps.
+- Mismatch is run at tt (width testbench, 30 samples) and at ff with 1.62 V and 70 C (one-pulse testbench, 30 samples). The other rows are run with one mismatch draw.

@@ -115,3 +115,34 @@ A header drawn at 0.15 um instead of 0.25 um was meant as the planted fault that
 ## Jitter testbench: bistable latch and slow DC points
 Sweeping CK at tt to find the flip-flop's switching point gave 16 crossings of wake_bar, because the master latch is bistable with CK high and the sweep flipped it. The jitter testbench holds master high, as DATA leaves it. At ff_cold every DC point of the noise runs needed gmin or source stepping, since the kit's ff model at 0 C fails plain Newton for fully-on nfet_01v8 with 5 um fingers, and the testbench took 582 s there. Holding DRVG low in the stages before its own and a coarse then fine sweep of 36 and 10 points brought it to 117 s.
 
+
+## Pulse energy counted inside the supply's ring
+The pulse testbench counted each pulse's supply charge to 30 ns after CK, which ends inside the 20 ns ring of the supply connection with the bypass, and left out the bypass's recharge after it. The count moves by about ±3 pJ up to 70 ns and settles by 300 ns: 75.48, 77.24, 77.60, 77.75 and 77.83 pJ at 30, 50, 100, 200 and 300 ns at tt (pulse testbench, extracted core of the first release). The window now runs to 300 ns after the edge, and the measurement fails when CK moves inside a one's sleep or energy window. It then agrees with the model's Eap within 0.3%.
+
+## One-pulse testbench run to 300 ns
+The one-pulse testbench was first run to 310 ns so that its energy, too, counted the whole ring, which took 44 s a run instead of 6 s, too long for 30 mismatch samples in CI. It runs to 40 ns and counts its energy to 35 ns after CK, so its energy_pj is a one-pulse figure that reads up to 3 pJ off, and the energy row stays on the pulse testbench.
+
+## Delay and pattern tail on the largest sample
+The delay was the time of the largest |RFOUT|, which jumped by up to 0.13 ns between two nearly equal lobes and moved the pattern check's tail window with it. Both now take the peak of the envelope (magnitude of the analytic signal). Linear interpolation between ngspice's uneven points rippled the envelope's flat top by about 0.5%, which moved its largest sample by up to 20 ps, so the peak is placed by a parabola through the top 5% of the envelope. A pattern check that looked only after the peak missed a first pulse followed by a larger one, so it now requires silence on both sides of the peak.
+
+## Drive chain on the slope of its width cliff at ff, 1.62 V, 70 C (three attempts, closed by a new chain)
+With the first release's taper, the one-pulse testbench at ff with 1.62 V and 70 C (extracted core) gave a 119 ps NANDB, DRVG 94 ps wide at 97.3% of the internal supply and 0.852 Vpp. A probe of the chain showed T3 falling for 120 ps through its 130 um nfet into the last stage's 1650 um, so DRVG was still rising when T3's strong trailing edge ended it. A NANDB 3 ps longer (the b path's MIM from 0.7 to 1.5 um) made DRVG 5 ps longer and the swing 7% higher. What was tried, each in the one-pulse testbench at the five corners and that crossing, on the extracted core with its wiring kept and the sizes changed in the netlist:
+1. T3's nfet at 260 um: full height everywhere (105% at the crossing, 1.10 Vpp), but DRVG 148 ps at tt and 210 ps at ss_cold, and 96.6 pJ at tt.
+2. The same with a faster b path, so that DRVG came back to about 115 ps at tt: below a NANDB of about 95 ps at the crossing the NOR and T2 peaked under 90% and the pulse died (0.005 Vpp). Two more inverters after the NOR of the first release's taper gave 79% at the crossing.
+3. Two coordinate searches, about 60 evaluations, over the NOR's and the taper's widths and the b path's pfet, on energy at tt with costs on DRVG's height, DRVG's width at ss and ff and the swing's change for a NANDB 3 ps shorter at the crossing. They found no sizing with full height there under 80 pJ: the search started from the first attempt, and each step toward less energy brought the swing's change to 3 to 6% a picosecond.
+
+A single chain carries the pulse through every stage, and its heavy stages can only pass a pulse that is long against their own edges. The drive chain is now split. The NOR and two start stages carry a wide pulse whose leading edge starts DRVG. A stop gate, a NAND of the b path's DELAY2 and CKD, and two stop stages carry the stop edge as a step. A drive NAND of T2 and STOPB makes T3, so only T3 and DRVG carry the pulse's width, and that width follows the b path. The class-C switch went from 1100 to 920 um, because the full-height drive passes 0.8 Vpp at ss_hot with less width.
+
+## Rail bounce from the stop gate's input
+The stop gate's input and the wiring that brings DELAY2 down to the driver row, with the b path's pfet widened from 3.6 to 9.5 um, raised VVDD's sag while NANDB switches to 5.05% at ff_hot (pulse testbench, extracted core), over the 5% row. The header went from 90 to 120 um and the footer from 36 to 48 um, which gave 3.80% at ff_hot and raised the rail margin there from 116 to 145 ps.
+
+## Energy at tt against the crossing's margin (three attempts, target missed by 0.36 pJ)
+The design target of 76 pJ at tt trades against the width at ff with 1.62 V and 70 C, because both follow the b path. Each attempt in the pulse testbench at tt and the one-pulse testbench's 30 mismatch samples at the crossing, extracted core:
+1. The b path's pfet at 9.5 um: 74.5 pJ, but the worst sample reached only 0.816 Vpp and 97.7%.
+2. At 9.0 um (sizes changed in the extracted netlist): 75.5 pJ in the one-pulse testbench's 35 ns, the worst sample 0.861 Vpp and 99.0%, and the swing moved 0.92% for each picosecond of NANDB across the samples.
+3. Weaker trailing devices in the start stages (T2's nfet 20 um, T1's pfet 15 um) to save their gate charge: T2 stayed high past the stop and held the drive NAND's series node, so T3 rose late and DRVG widened to 141 ps at tt (87 pJ).
+
+The kept pfet is 8.5 um: 76.36 pJ at tt, with 0.917 Vpp and 100.7% in the worst of the 30 samples at the crossing.
+
+## Drawn core: series pair of the drive NAND
+Drawn as two columns joined by one zigzag, as the combiner's small NAND is, the drive NAND's series node would have carried T3's whole discharge along 23 um of 0.32 um met2 buses, which a capacitance-only extraction does not show. The pair is drawn on one diffusion instead, source, middle, drain, middle, so that each finger of the lower device shares its middle node with a finger of the upper one, with the lower bar's pad brought up by a jumper left of the pair. The first draw had two DRC errors: the holding pfet's jumper came 0.105 um from the upper bar's pad under track 1 (met1.2), and DELAY2's strap came 0.24 um from NANDB's (met3.2). The jumper lands on track 2, and DELAY2 crosses to the stop gate on met4 in the gap between the two row pairs.
