@@ -69,6 +69,24 @@ class Device:
     pass
 
 
+def contact_columns(c, columns, y, width):
+    """Source and drain columns contacted from diffusion up to met1."""
+    for cx in columns:
+        c.cuts("licon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.17)
+        c.rect("li", cx - 0.085, y, cx + 0.085, y + width)
+        c.cuts("mcon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.19)
+        c.rect("met1", cx - 0.115, y, cx + 0.115, y + width)
+
+
+def gate_contacts(c, xs, cy):
+    """Poly contacts up to li along a gate bar."""
+    for gx in xs:
+        c.rect("licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+        c.rect("npc", gx - 0.185, cy - 0.185, gx + 0.185, cy + 0.185)
+        c.rect("li", gx - 0.165, cy - 0.165, gx + 0.165, cy + 0.165)
+        c.rect("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+
+
 def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32, both=False):
     """Finger array along x from (x, y). Sources face away from the gate, drains face it,
     or with both, sources strapped at both ends of the fingers and drains in the middle."""
@@ -87,11 +105,7 @@ def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32, both=False)
 
     # source and drain columns
     columns = [x + k * pitch + sd / 2 for k in range(fingers + 1)]
-    for cx in columns:
-        c.cuts("licon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.17)
-        c.rect("li", cx - 0.085, y, cx + 0.085, y + width)
-        c.cuts("mcon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.19)
-        c.rect("met1", cx - 0.115, y, cx + 0.115, y + width)
+    contact_columns(c, columns, y, width)
 
     # buses on met2
     low = (y + 0.05, y + 0.05 + bus)
@@ -122,11 +136,7 @@ def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32, both=False)
     step = max(1, int(1.5 / pitch))
     contacts = [g + length / 2 for g in gates[::step]]
     cy = (b0 + b1) / 2 + (0.06 if gate == "top" else -0.06)
-    for gx in contacts:
-        c.rect("licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
-        c.rect("npc", gx - 0.185, cy - 0.185, gx + 0.185, cy + 0.185)
-        c.rect("li", gx - 0.165, cy - 0.165, gx + 0.165, cy + 0.165)
-        c.rect("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+    gate_contacts(c, contacts, cy)
 
     d.x0, d.x1, d.y0, d.y1, d.span = x, x + span, y, y + width, span
     d.sources, d.drains = sources, drains
@@ -162,11 +172,7 @@ def stack(c, x, y, width, units):
     c.rect("nsdm", x - 0.125, y - 0.125, x + span + 0.125, y + width + 0.125)
 
     columns = [x + k * pitch + sd / 2 for k in range(gates + 1)]
-    for cx in columns:
-        c.cuts("licon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.17)
-        c.rect("li", cx - 0.085, y, cx + 0.085, y + width)
-        c.cuts("mcon", cx - 0.085, y + 0.08, cx + 0.085, y + width - 0.08, 0.17, 0.19)
-        c.rect("met1", cx - 0.115, y, cx + 0.115, y + width)
+    contact_columns(c, columns, y, width)
     bus = 0.32
     d = Device()
     sources, drains, middles = columns[0::4], columns[2::4], columns[1::2]
@@ -194,11 +200,7 @@ def stack(c, x, y, width, units):
         c.rect("poly", fingers[0] - 0.1, b0, fingers[-1] + length + 0.1, b1)
         cy = (b0 + b1) / 2
         contacts = [g + length / 2 for g in fingers[::3]]
-        for gx in contacts:
-            c.rect("licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
-            c.rect("npc", gx - 0.185, cy - 0.185, gx + 0.185, cy + 0.185)
-            c.rect("li", gx - 0.165, cy - 0.165, gx + 0.165, cy + 0.165)
-            c.rect("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+        gate_contacts(c, contacts, cy)
         d.pads.append((x - left, cy - 0.16, contacts[-1] + 0.16, cy + 0.16))
     for pad in d.pads:
         c.rect("met1", *pad)
