@@ -133,7 +133,7 @@ def one_pulse(vectors, vdd):
         "energy_pj": 1e12 * energy,
         "nandb_width_ps": 1e12 * figures.low_pulse_width(t, vectors["nandb"], vdd / 2, edge, edge + 10e-9, "NANDB"),
         "drvg_width_ps": 1e12 * figures.high_pulse_fwhm(t, vectors["drvg"], edge, edge + 10e-9, "DRVG"),
-        # against the internal supply at the peak's instant, the rail that the last taper stage pulls to
+        # against the internal supply at the peak's instant, the rail that the output stage pulls to
         "drvg_peak_pct": 100 * float(drvg[peak] / supply[peak]),
         "switch_ds_v": float(np.abs(figures.window(t, vectors["switch_ds"], edge, stop)[1]).max()),
         "switch_dg_v": float(np.abs(figures.window(t, vectors["switch_dg"], edge, stop)[1]).max()),

@@ -51,11 +51,13 @@ NETS = {
 
 # held nets, as a share of VDD
 # The master latch is held high, as DATA left it, because with CK high it is bistable and a
-# sweep can flip it. DRVG is held low until its own stage, as the taper holds it, because the
-# wide taper nfet at zero drain voltage makes ngspice step its sources at every ff_cold DC point.
+# sweep can flip it. DRVG is held low until its own stage, as the output stage holds it, because the
+# wide output nfet at zero drain voltage makes ngspice step its sources at every ff_cold DC point.
 ASLEEP = {"master": 1.0, "wake": 0.0, "drvg": 0.0}
 AWAKE = {"master": 1.0, "wake_bar": 0.0, "wake": 1.0, "drvg": 0.0}
 DRIVING = {**AWAKE, "ckd": 1.0}
+# delay2 low, as before the stop: edge_b and STOPB are still high
+BEFORE_STOP = {**DRIVING, "delay2": 0.0}
 
 # name, output, its edge in a wake, input (None: a current into the output), held nets, bias level
 # The wait's ramp is biased at the sense inverter's trip level by a DC current, because a
@@ -69,13 +71,12 @@ STAGES = (
     ("ckd", "ckd", +1, "ckd_bar", AWAKE, None),
     ("buffer", "buffer", -1, "ckd", AWAKE, None),
     ("edge_a", "edge_a", +1, "buffer", DRIVING, None),
-    ("nand", "nandb", -1, "edge_a", {**DRIVING, "delay2": 0.0}, None),  # edge_b still high
+    ("nand", "nandb", -1, "edge_a", BEFORE_STOP, None),
     ("nor", "nor", +1, "nandb", DRIVING, None),
     ("t1", "t1", -1, "nor", DRIVING, None),
     ("t2", "t2", +1, "t1", DRIVING, None),
-    # the drive nand's stop input is held as before the stop, with delay2 low
-    ("t3", "t3", -1, "t2", {**DRIVING, "delay2": 0.0}, None),
-    ("drvg", "drvg", +1, "t3", {**{key: share for key, share in DRIVING.items() if key != "drvg"}, "delay2": 0.0}, None),
+    ("t3", "t3", -1, "t2", BEFORE_STOP, None),
+    ("drvg", "drvg", +1, "t3", {key: share for key, share in BEFORE_STOP.items() if key != "drvg"}, None),
 )
 
 COARSE_STEPS = 36
