@@ -35,7 +35,7 @@ build/gds/core.gds: layout/core.py | build/setup.done
 	$(PYTHON) layout/core.py $@
 
 # Magic writes a device a finger; the merged netlist simulates like the schematic's nf devices
-build/extracted/core_merged.spice: build/gds/core.gds layout/merge.py spice/core.sp spice/switches.sp spice/combiner.sp spice/driver.sp
+build/extracted/core_merged.spice: build/gds/core.gds layout/merge.py spice/core.sp spice/switches.sp spice/combiner.sp spice/driver.sp spice/trim.sp
 	$(SIGNOFF) extract signoff/core.toml core --to build/extracted
 	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 

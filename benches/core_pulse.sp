@@ -20,7 +20,13 @@ rck ck_source ck_bar 50
 xckdp ckd ck_bar vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xckdn ckd ck_bar 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xcore pm pmb ckd drain fout vdd_pin 0 core
+xcore pm pmb ckd trim0 trim1 trim2 drain fout vdd_pin 0 core
+
+* trim pins tied low, code 000
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
 xflt drain fout rfout vdd_pin 0 filter
 rload rfout 0 50
 

@@ -18,7 +18,14 @@ cwckd ckd 0 20f
 
 xsw pm pmb vvdd vgnd vdd_pin 0 switches
 xcomb ckd nandb delay2 vvdd vgnd vdd_pin 0 combiner
-xdrv nandb delay2 ckd drvg mid drain fout vdd_pin 0 driver
+xdrv nandb delay2 ckd drvg mid drain fout tail vdd_pin 0 driver
+xtrim trim0 trim1 trim2 tail vdd_pin 0 trim
+
+* trim pins tied low, code 000
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
 xflt drain fout rfout vdd_pin 0 filter
 rload rfout 0 50
 

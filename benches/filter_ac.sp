@@ -9,7 +9,13 @@ RPMB PMB_SRC PMB 50
 VCKD CKD_SRC 0 0
 RCKD CKD_SRC CKD 50
 
-XCORE PM PMB CKD DRAIN FOUT VDD 0 core
+XCORE PM PMB CKD trim0 trim1 trim2 DRAIN FOUT VDD 0 core
+
+* trim pins tied low, code 000
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
 XFLT DRAIN FOUT RFOUT VDD 0 filter
 RLOAD RFOUT 0 50
 
@@ -17,7 +23,7 @@ RLOAD RFOUT 0 50
 IDRIVE DRAIN 0 DC 0 AC 1
 
 * sleeping core alone, for its own share of the drain capacitance
-XCOREC PM PMB CKD DRAINC FOUTC VDD 0 core
+XCOREC PM PMB CKD trim0 trim1 trim2 DRAINC FOUTC VDD 0 core
 VDRAINC DRAINC 0 DC {vdd} AC 1
 RFOUTC FOUTC 0 1G
 

@@ -16,7 +16,12 @@ vdata data_source 0 {vdd}
 rdata data_source data 50
 xpm ck data wake pm pmb ckd done vdd_pm 0 pm
 
-xcore pm pmb ckd drain fout_core vdd_pin 0 core
+xcore pm pmb ckd trim0 trim1 trim2 drain fout_core vdd_pin 0 core
+
+* trim pins tied low, code 000
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
 
 * current into the ladder through C1
 vdrive fout_core fout 0

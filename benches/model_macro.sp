@@ -14,7 +14,13 @@ rck ck_source ck 50
 vdata data_source 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 16u 0 16.0001u {vdd} 26u {vdd} 26.0001u 0)
 rdata data_source data 50
 
-xdut ck data rfout vdd_pin 0 mamut_edge
+xdut ck data trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
+
+* trim pins tied low, code 000
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
 rload rfout 0 50
 
 .control

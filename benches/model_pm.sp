@@ -17,7 +17,13 @@ vdata data_source 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0)
 rdata data_source data 50
 
 xpm ck data wake pm pmb ckd done vdd_pm 0 pm
-xcore pm pmb ckd drain fout vdd_pin 0 core
+xcore pm pmb ckd trim0 trim1 trim2 drain fout vdd_pin 0 core
+
+* trim pins tied low, code 000
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
 xbyp vdd_pin 0 bypass
 xflt drain fout rfout vdd_pin 0 filter
 rload rfout 0 50

@@ -12,7 +12,16 @@ rck ck_source ck 50
 vdata data_source 0 {vdd}
 rdata data_source data 50
 
-xdut ck data rfout vdd_pin 0 mamut_edge
+xdut ck data trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
+
+* trim pins through their resistors, code 000 unless the trim testbench sets the bits
+.param trim_bit0=0 trim_bit1=0 trim_bit2=0
+vtrim0 trim0_level 0 {trim_bit0*vdd}
+vtrim1 trim1_level 0 {trim_bit1*vdd}
+vtrim2 trim2_level 0 {trim_bit2*vdd}
+rtrim0 trim0_level trim0 1k
+rtrim1 trim1_level trim1 1k
+rtrim2 trim2_level trim2 1k
 rload rfout 0 50
 
 .control

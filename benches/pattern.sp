@@ -12,7 +12,13 @@ vck ck_source 0 pulse(0 {vdd} 0.5u 100p 100p 0.4999u 1u)
 rck ck_source ck 50
 rdata data_source data 50
 
-xdut ck data rfout vdd_pin 0 mamut_edge
+xdut ck data trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
+
+* trim pins tied low, code 000
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
 rload rfout 0 50
 
 .control

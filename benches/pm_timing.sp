@@ -24,7 +24,13 @@ rdata data_source DATA 50
 
 xpm CK DATA WAKE PM PMB CKD DONE vdd_pm 0 pm
 * switches, combiner and driver, with the ladder as the driver's load
-xcore PM PMB CKD DRAIN FOUT vdd_load 0 core
+xcore PM PMB CKD trim0 trim1 trim2 DRAIN FOUT vdd_load 0 core
+
+* trim pins tied low, code 000
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+
 xflt DRAIN FOUT RFOUT vdd_load 0 filter
 rload RFOUT 0 50
 

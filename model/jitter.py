@@ -176,7 +176,7 @@ def find_net(nets, path, source="the netlist"):
 
 def resolve(netlist_path):
     text = Path(netlist_path).read_text() + "\n" + MACRO.read_text()
-    nets = flat_nets(subcircuits(text), "mamut_edge", "xdut", ["ck", "data", "rfout", "vdd", "0"])
+    nets = flat_nets(subcircuits(text), "mamut_edge", "xdut", ["ck", "data", "trim0", "trim1", "trim2", "rfout", "vdd", "0"])
     return {key: find_net(nets, path, netlist_path) for key, path in NETS.items()}
 
 
@@ -299,7 +299,8 @@ def total_noise(totals):
 def deck(title, env, fixture, control):
     # ngspice refuses .noise under option klu, so every deck names the sparse solver
     lines = [title, f".include {env['header']}", f".include {env['netlist']}", f".include {MACRO}",
-             ".option sparse", "xdut ck data rfout vdd 0 mamut_edge", "rload rfout 0 50"]
+             ".option sparse", "xdut ck data trim0 trim1 trim2 rfout vdd 0 mamut_edge", "rload rfout 0 50",
+             "rtrim0 trim0 0 1k", "rtrim1 trim1 0 1k", "rtrim2 trim2 0 1k"]
     lines += fixture + [".control", "set num_threads=1", "set filetype=binary"] + control + [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -11,7 +11,7 @@ XMP1 edge_a ckd_bar VVDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as
 * edge b
 * The loaded node falls through an lvt nfet because a pfet charging it spread the width 2.4 times between ff_hot and ss_cold.
 XMN2 delay1 edge_a VGND VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized with the drawn core, nandb 122 ps at tt in the pulse bench
-XMP2 delay1 edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 delay1 edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ precharges delay1 after the wake, 2 um left edge_b low until 33 ps before edge_a rose at ff with 1.62 V
 XC1 delay1 VGND sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ to VGND so the falling node draws nothing from the rails, cut from 1.6 um once the drawn wiring loaded delay1
 XMN3 DELAY2 delay1 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMP3 DELAY2 delay1 VVDD VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=1.233 as=2.465 pd=9.08 ps=18.16 $ weak, so the b path's delay moves alike at ff and ss, and strong enough for the stop gate's added 6 um

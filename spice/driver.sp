@@ -1,4 +1,4 @@
-.subckt driver NANDB DELAY2 CKD DRVG MID DRAIN FOUT VDD VSS
+.subckt driver NANDB DELAY2 CKD DRVG MID DRAIN FOUT TAIL VDD VSS
 
 * not-CKD
 XMCKN CKB CKD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ skewed low so CKB is down before NANDB falls, 452 uA/um at tt, gm/ID table
@@ -20,23 +20,24 @@ XMT2N T2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 p
 
 * stop gate, end of the drive pulse
 * DELAY2 rises one stage before edge_b falls, so the stop path is as long as the start path and
-* the pulse width follows the combiner's b path over the corners.
-XMSGN1 STOPG DELAY2 STOPM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, the b path's weak pfet charges its gate
-XMSGN2 STOPM CKD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gates the floating combiner off in sleep
+* the pulse width follows the combiner's b path over the corners. The trim's array below TAIL sets
+* how fast STOPG falls, so the trim moves the end of DRVG alone and NANDB keeps its width.
+XMSGN1 STOPG DELAY2 STOPM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the array's conductance at code 000, so the array sets the fall
+XMSGN2 STOPM CKD TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gates the floating combiner off in sleep
 XMSGP1 STOPG DELAY2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no drain-source voltage in sleep
 XMSGP2 STOPG CKD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds STOPG high in sleep
 
 * stop stages
 XMSAN STOPA STOPG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ not timed
 XMSAP STOPA STOPG VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ off in sleep, 0.18 um, leading edge into 182 um
-XMSBN STOPB STOPA VSS VSS sky130_fd_pr__nfet_01v8 w=152 l=0.15 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8 $ leading edge into the drive nand's 688 um, fan-out 4.5
+XMSBN STOPB STOPA VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ leading edge into the drive nand's 784 um, fan-out 3.9
 XMSBP STOPB STOPA VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ on in sleep, not timed
 
 * drive nand: T3 falls with T2 and rises with STOPB, so no stage carries a pulse narrower than T3's
 XMDN1 T3 T2 DRVM VSS sky130_fd_pr__nfet_01v8 w=335.8 l=0.15 nf=46 ad=48.69 as=48.69 pd=349.1 ps=349.1 $ drawn on one diffusion with XMDN2, each middle node shared by a finger of both, T3 down within the pulse at ff with 1.62 V
 XMDN2 DRVM STOPB VSS VSS sky130_fd_pr__nfet_01v8 w=335.8 l=0.15 nf=46 ad=48.69 as=50.81 pd=349.1 ps=364.3 $ on before the pulse, as XMDN1
 XMDP1 T3 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ holds T3 high in sleep, on in sleep
-XMDP2 T3 STOPB VDD VDD sky130_fd_pr__pfet_01v8 w=352 l=0.15 nf=44 ad=51.04 as=53.36 pd=364.8 ps=381.3 $ ends the pulse, no drain-source voltage in sleep so 0.15 um leaks nothing
+XMDP2 T3 STOPB VDD VDD sky130_fd_pr__pfet_01v8 w=448 l=0.15 nf=56 ad=64.96 as=67.28 pd=464.2 ps=480.8 $ ends the pulse sharply, DRVG at full height at code 100 at ff_hot (95.8% with 352 um), no drain-source voltage in sleep so 0.15 um leaks nothing
 
 * output stage
 XMT4P DRVG T3 VDD VDD sky130_fd_pr__pfet_01v8 w=848 l=0.18 nf=106 ad=123 as=125.3 pd=878.7 ps=895.3 $ off in sleep, 0.18 um, DRVG at full height within a 100 ps T3 pulse at ff with 1.62 V

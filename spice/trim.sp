@@ -1,0 +1,63 @@
+.subckt trim TRIM0 TRIM1 TRIM2 TAIL VDD VSS
+
+* sign
+XMSN sign_n TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XMSP sign_n TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.18 um for leakage, leakage table
+
+* thermometer decode, on_k high for every code at or below k
+* Each gate is one stage from the pins, so no code passes through a wrong state for longer than one gate delay.
+XMP2A on_p2 sign_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2B on_p2 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2C on_p2 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2A on_p2 sign_n p2_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2B p2_mid TRIM0 p2_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2C p2_low TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMP1A on_p1 sign_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1B on_p1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1A on_p1 sign_n p1_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1B p1_mid TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMP0A on_0 sign_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP0B on_0 TRIM0 p0_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP0C p0_mid TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN0A on_0 sign_n p0_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN0B p0_low TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN0C p0_low TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMM1N on_m1 sign_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM1P on_m1 sign_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMM2NA on_m2 sign_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM2NB on_m2 TRIM0 m2_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM2NC m2_low TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM2PA on_m2 sign_n m2_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM2PB m2_mid TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM2PC m2_mid TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMM3NA on_m3 sign_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM3NB on_m3 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM3PA on_m3 sign_n m3_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM3PB m3_mid TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMM4NA on_m4 sign_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM4NB on_m4 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM4NC on_m4 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM4PA on_m4 sign_n m4_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM4PB m4_mid TRIM0 m4_low VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMM4PC m4_low TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tail of the stop gate
+* The pulse ends when this array lets STOPG fall, so its conductance sets the width. Code 011 keeps the
+* base alone and code 100 adds every leg. The legs are sized for steps of 10% and 5% of the width at tt
+* (one-pulse bench), the base for +30% at code 011.
+XMTB TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3.22 l=0.2 nf=1 ad=0.9338 as=0.9338 pd=7.02 ps=7.02 $ always on
+XMTP2 TAIL on_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.535 l=0.2 nf=1 ad=0.1552 as=0.1552 pd=1.65 ps=1.65 $ off at 011
+XMTP1 TAIL on_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.645 l=0.2 nf=1 ad=0.1871 as=0.1871 pd=1.87 ps=1.87 $ off at 010 and 011
+XMT0 TAIL on_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.795 l=0.2 nf=1 ad=0.2306 as=0.2306 pd=2.17 ps=2.17 $ off at 001 to 011
+XMTM1 TAIL on_m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.2 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ on at 111 to 100
+XMTM2 TAIL on_m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.2 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ on at 110 to 100
+XMTM3 TAIL on_m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ on at 101 and 100
+XMTM4 TAIL on_m4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.2 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ on at 100
+
+.ends trim
