@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/mamut_edge.toml
 # longest first, so that the short ones fill in behind them
-BENCHES := pattern jitter width model one_pulse pulse pm_powerup pm_timing sleep filter
+BENCHES := pattern jitter width model trim trim_setup one_pulse pulse pm_powerup pm_timing sleep filter
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup tables typical check test clean crossings layout plots
@@ -72,13 +72,17 @@ CROSSING_CORNERS := ff_low_hot sf fs ss_cap_low ff_cap_high
 CROSSING_BENCHES := pulse sleep filter one_pulse
 
 # outside CI: one bench a worker, since signoff sim empties its bench's run folder; nominal runs, the mismatch rows stay in CI
+# the trim sweep runs at ff and ss with 1.62 V and 70 C, and the sleep testbench at every code at ff_hot
 crossings: layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
 	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench-$$corner.txt 2>&1; \
 	    done ) & \
-	done; wait
+	done; \
+	$(SIGNOFF) sim crossings/crossings.toml trim --corner ff_low_hot,ss_hot --samples 0 > build/crossings/trim-low_supply.txt 2>&1 & \
+	$(SIGNOFF) sim crossings/crossings.toml trim_sleep --corner ff_hot --samples 0 > build/crossings/trim_sleep-ff_hot.txt 2>&1 & \
+	wait
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.md
 
 check: setup test tables layout

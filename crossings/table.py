@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), (.+?) on the (\w+): (.*) at (\w+)$")
 FOOTER = "Not a sign-off."
+RUNS = Path("build/signoff/crossings.sim")
 DRIVE = ("drvg_peak_pct", "drvg_width_ps", "nandb_width_ps", "switch_ds_v", "switch_dg_v", "vpp")
 
 
@@ -25,6 +27,29 @@ def read(path):
     if not figures:
         raise SystemExit(f"{path}: no figures")
     return figures, rows
+
+
+def trim_lines(sweep_corners, sleep_corners):
+    """Each code's figures from the trim runs' own records."""
+    lines = []
+    if sweep_corners:
+        lines += ["", "## Trim", "",
+                  "From the trim testbench (`measure/trim.py`, the one-pulse deck at each code). Widths and peaks are DRVG's.", "",
+                  "| corner | code | width (ps) | peak (%) | swing (Vpp) | band (GHz) | energy (pJ) |",
+                  "|---|---|---|---|---|---|---|"]
+    for corner in sweep_corners:
+        path = RUNS.with_name("crossings.sim.trim") / "spec" / "trim" / corner / "trim_sweep.json"
+        for code, figures in json.loads(path.read_text())["codes"].items():
+            lines.append(f"| {corner} | {code} | {figures['drvg_width_ps']:.1f} | {figures['drvg_peak_pct']:.1f} | "
+                         f"{figures['vpp']:.3f} | {figures['band_low_ghz']:.2f} to {figures['band_high_ghz']:.2f} | "
+                         f"{figures['energy_pj']:.1f} |")
+    for corner in sleep_corners:
+        path = RUNS.with_name("crossings.sim.trim_sleep") / "spec" / "trim_sleep" / corner / "trim_sleep.json"
+        currents = json.loads(path.read_text())["current_ua"]
+        lines += ["", f"Sleep current at each code at {corner} (`measure/trim.py sleep`, the sleep deck):", "",
+                  "| code | " + " | ".join(currents) + " |", "|---|" + "---|" * len(currents),
+                  "| sleep (nA) | " + " | ".join(f"{1000 * value:.1f}" for value in currents.values()) + " |"]
+    return lines
 
 
 def main(folder, out):
@@ -54,10 +79,11 @@ def main(folder, out):
         "| corner | row | state | figure |",
         "|---|---|---|---|",
     ]
-    figure_lines, drive_lines = [], []
+    figure_lines, drive_lines, seen = [], [], set()
     for path in runs:
         figures, rows = read(path)
         for (bench, corner), text in figures.items():
+            seen.add((bench, corner))
             figure_lines.append(f"| {corner} | {bench} | {text} |")
             if bench == "one_pulse":
                 values = dict(item.split("=") for item in text.split(", "))
@@ -71,6 +97,8 @@ def main(folder, out):
               "| corner | DRVG peak (%) | DRVG width (ps) | NANDB width (ps) | switch drain-source (V) | switch drain-gate (V) | swing (Vpp) |",
               "|---|---|---|---|---|---|---|"]
     lines += drive_lines
+    lines += trim_lines(sorted(corner for bench, corner in seen if bench == "trim"),
+                        sorted(corner for bench, corner in seen if bench == "trim_sleep"))
     lines += ["", "## Figures", "", "| corner | bench | figures |", "|---|---|---|"]
     lines += figure_lines
     Path(out).write_text("\n".join(lines) + "\n")

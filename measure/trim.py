@@ -13,6 +13,7 @@ from .figures import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "one_pulse.sp"
+SLEEP_DECK = ROOT / "benches" / "sleep.sp"
 MACRO = ROOT / "spice" / "mamut_edge.sp"
 
 # two's complement, narrowest first
@@ -68,6 +69,24 @@ def moving_deck(template, header, netlist, raw_name, before, after, when, vdd, r
         stop = bits(after)[f"trim_bit{index}"] * vdd
         levels.append(f"pwl(0 {start:g} {when:.6g} {start:g} {when + ramp:.6g} {stop:g})")
     return deck(template, header, netlist, raw_name, levels)
+
+
+def tied_deck(template, header, netlist, raw_name, code, vdd):
+    """A deck whose TRIM pins are tied low through resistors, driven instead to code through the same resistors."""
+    include = ".include $ROOT/spice/mamut_edge.sp"
+    if include not in template:
+        raise MeasureError("deck: the macro's include line is missing")
+    text = template.replace(include, f".include {header}\n.include {netlist}\n.include {MACRO}")
+    for index in range(3):
+        line = f"rtrim{index} trim{index} 0 1k"
+        if text.count(line) != 1:
+            raise MeasureError(f"deck: no single tie of TRIM{index}")
+        level = bits(code)[f"trim_bit{index}"] * vdd
+        text = text.replace(line, f"vtrim{index} trim{index}_level 0 {level:g}\nrtrim{index} trim{index}_level trim{index} 1k")
+    written = re.findall(r"^write (\S+\.raw)", text, re.MULTILINE)
+    if len(written) != 1:
+        raise MeasureError("deck: no single raw file written")
+    return text.replace(f"write {written[0]}", f"write {raw_name}")
 
 
 def clock_edge(template):
@@ -176,9 +195,20 @@ def run_setup(folder, vdd, header, netlist):
     return settled, moved
 
 
+def run_sleep(folder, vdd, header, netlist):
+    template = SLEEP_DECK.read_text()
+    currents = {}
+    for code in CODES:
+        name = f"sleep_{code}"
+        spice.simulate(folder, name, tied_deck(template, header, netlist, f"{name}.raw", code, vdd))
+        vectors = bench.load(os.path.join(folder, f"{name}.raw"), bench.NEEDS["sleep"])
+        currents[code] = bench.sleep(vectors, vdd)["current_ua"]
+    return currents
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.trim")
-    parser.add_argument("what", choices=["sweep", "setup"])
+    parser.add_argument("what", choices=["sweep", "setup", "sleep"])
     args = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -193,6 +223,11 @@ def main(argv=None):
             results = run_sweep(folder, vdd, header, netlist)
             figures = sweep_figures(results)
             record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "codes": results}
+        elif args.what == "sleep":
+            currents = run_sleep(folder, vdd, header, netlist)
+            figures = {"current_max_ua": max(currents.values()),
+                       "current_spread_ua": max(currents.values()) - min(currents.values())}
+            record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "current_ua": currents}
         else:
             settled, moved = run_setup(folder, vdd, header, netlist)
             figures = {"setup_ns": setup_time(settled, moved)}

@@ -118,3 +118,14 @@ def test_setup_fails_when_no_offset_holds_or_a_run_is_missing():
     del runs[("011", "100", 1.0)]
     with pytest.raises(MeasureError):
         trim.setup_time(settled, runs)
+
+
+def test_tied_deck_drives_each_pin_through_its_resistor():
+    template = trim.SLEEP_DECK.read_text()
+    text = trim.tied_deck(template, "/h", "/n", "sleep_110.raw", "110", 1.62)
+    assert "vtrim0 trim0_level 0 0\nrtrim0 trim0_level trim0 1k" in text
+    assert "vtrim1 trim1_level 0 1.62\nrtrim1 trim1_level trim1 1k" in text
+    assert "vtrim2 trim2_level 0 1.62\n" in text
+    assert "write sleep_110.raw" in text
+    with pytest.raises(MeasureError):
+        trim.tied_deck(template.replace("rtrim2 trim2 0 1k", ""), "/h", "/n", "x.raw", "000", 1.8)

@@ -146,3 +146,20 @@ The kept pfet is 8.5 um: 76.36 pJ at tt, with 0.917 Vpp and 100.7% in the worst 
 
 ## Drawn core: series pair of the drive NAND
 Drawn as two columns joined by one zigzag, as the combiner's small NAND is, the drive NAND's series node would have carried T3's whole discharge along 23 um of 0.32 um met2 buses, which a capacitance-only extraction does not show. The pair is drawn on one diffusion instead, source, middle, drain, middle, so that each finger of the lower device shares its middle node with a finger of the upper one, with the lower bar's pad brought up by a jumper left of the pair. The first draw had two DRC errors: the holding pfet's jumper came 0.105 um from the upper bar's pad under track 1 (met1.2), and DELAY2's strap came 0.24 um from NANDB's (met3.2). The jumper lands on track 2, and DELAY2 crosses to the stop gate on met4 in the gap between the two row pairs.
+
+## Trim on the combiner's b path narrows the start path into its runt
+The trim was first tried on the b path itself, by scaling the pull-down of delay1 and the pull-up of DELAY2 together, in the one-pulse testbench on the extracted core of the second release with the sizes changed in the netlist. Both ends of NANDB's pulse then moved, and NANDB also feeds the start path. At 1.5 times the nominal strength NANDB was 103 ps at tt and DRVG 89 ps at 96.6% of the internal supply, and with the pull-downs behind a switched tail (9 um and 18 um devices) a 100 ps NANDB left the NOR at 77% and DRVG at 76 ps and 88%. Switched capacitance on delay1 failed the other way (below). The trim now sits under the stop gate, as an array of switched nfets between the stop NAND's tail and VSS, so a code moves only the end of DRVG. NANDB and the start path keep their width at every code.
+
+## delay1 precharged late after the wake
+The b path's delay1 is precharged through XMP2 only once VVDD is up, and at ff with 1.62 V and 70 C VVDD settles about 180 ps before CKD rises. With XMP2 at 2 um, edge_b was within 5% of VVDD only 33 ps before edge_a rose (one-pulse testbench, extracted core), so the race trimmed the pulse: 16 fF more on delay1 gave a shorter DRVG (94 ps, 95% and 0.788 Vpp) and 32 fF lost the pulse. XMP2 is now 6 um, which settles edge_b 121 ps before edge_a at that crossing. The pulse there is no longer cut by the race, so DRVG went from 113 to 130 ps and the swing from 0.955 to 1.034 Vpp. At tt the added drain moves DRVG by 3 ps.
+
+## Narrowest trim code at ff_hot
+With the array under the stop gate alone, code 100 gave DRVG 70 ps at 96.2% of the internal supply at ff_hot (one-pulse testbench, extracted core with the netlist changed): STOPB fell before T3 had reached the bottom, and T3's pull-up, 352 um, ended it softly. STOPB's nfet is now 200 um and the drive NAND's STOPB pfet 448 um, so the end is sharper, and code 100 gives 68 ps at 97.7% there.
+
+## Swing at ss_hot at the ends of the trim range (three attempts, unmet)
+At ss_hot the swing peaks at the nominal width, 0.874 Vpp at 170 ps, and falls on both sides: the ladder holds 0.8 Vpp only between about 0.84 and 1.21 times that width, while the trim covers 0.80 to 1.26 times it there. Each attempt in the one-pulse testbench on the extracted core, with the netlist changed:
+1. The trim on the b path: runts at the narrow codes before the swing could be judged (above).
+2. The array under the stop gate: 0.744 Vpp at code 011 (+26%) and 0.794 Vpp at code 100 (-19%).
+3. A sharper stop (STOPB 200 um, pull-up 448 um): 0.765 and 0.784 Vpp. A class-C switch of 1100 um with a 1000 um output pfet on top gave 0.879 Vpp at code 100 but 0.754 Vpp at code 011, and 84.8 pJ at tt, over the 80 pJ row.
+
+A longer pulse at ss_hot keeps the switch on into the ladder's ringing, so more drive does not help the wide end, and only a trim whose range shrinks at ss would. The row stays open in signoff/pending with its best figure.
