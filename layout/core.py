@@ -1,4 +1,4 @@
-"""Draws the core (switches, combiner, driver with C1) on SKY130 layers: python3 layout/core.py OUT.gds"""
+"""Draws the core (switches, combiner, driver with C1, trim) on SKY130 layers: python3 layout/core.py OUT.gds"""
 
 import sys
 
@@ -65,6 +65,20 @@ class Canvas:
         self.rect(layer, x - width / 2, y0, x + width / 2, y1)
 
 
+class Mirror(Canvas):
+    """Draws upside down about y = axis, so that a row pair can hang below another's substrate tie."""
+
+    def __init__(self, cell, axis):
+        super().__init__(cell)
+        self.axis = axis
+
+    def y(self, value):
+        return 2 * self.axis - value
+
+    def rect(self, layer, x0, y0, x1, y1):
+        super().rect(layer, x0, self.y(y0), x1, self.y(y1))
+
+
 class Device:
     pass
 
@@ -115,16 +129,18 @@ def mos(c, kind, x, y, width, length, fingers, gate="top", bus=0.32, both=False)
     if both:
         drain_y = (y + (width - bus) / 2, y + (width + bus) / 2)
     sources, drains = columns[0::2], columns[1::2]
+    # a finger too narrow for one bus over the other has them side by side, on slimmer pads
+    half = 0.13 if width < 2 * bus + 0.14 else 0.16
     d = Device()
-    d.source = (sources[0] - 0.16, source_y[0], sources[-1] + 0.16, source_y[1])
-    d.drain = (drains[0] - 0.16, drain_y[0], drains[-1] + 0.16, drain_y[1])
+    d.source = (sources[0] - half, source_y[0], sources[-1] + half, source_y[1])
+    d.drain = (drains[0] - half, drain_y[0], drains[-1] + half, drain_y[1])
     buses = [(sources, d.source), (drains, d.drain)]
     if both:
-        d.far_source = (sources[0] - 0.16, far_y[0], sources[-1] + 0.16, far_y[1])
+        d.far_source = (sources[0] - half, far_y[0], sources[-1] + half, far_y[1])
         buses.append((sources, d.far_source))
     for taps, box in buses:
         for cx in taps:
-            c.via("met1", (cx - 0.16, box[1], cx + 0.16, box[3]))
+            c.via("met1", (cx - half, box[1], cx + half, box[3]))
         c.rect("met2", *box)
 
     # gates joined by a poly bar, contacted along it on a met1 pad
@@ -235,7 +251,6 @@ B_CAP = 1.1     # side of the b-path capacitor, as in the combiner's schematic
 GAP = 2.0       # n diffusion top to p diffusion bottom in a row pair
 SPACE = 1.2     # between the columns of a row pair
 TRACKS = (0.5, 1.0, 1.5)  # met2 tracks above the tallest n diffusion
-TRIM_ROOM = 6.0
 
 
 class Pair:
@@ -297,6 +312,14 @@ class Pair:
         self.land(after, track)
         return x
 
+    def gather(self, cols, side, x):
+        """Drains of parallel devices to a track, 0 over the nfets or 2 under the pfets, and along it to x."""
+        track = 0 if side == "n" else 2
+        xs = [(col.n if side == "n" else col.p).drains[-1] for col in cols]
+        for col, xd in zip(cols, xs):
+            self.stub(col, xd, track, side)
+        self.route(track, min(xs + [x]), max(xs + [x]))
+
     def ties(self, x0, x1):
         tap_strip(self.c, "ptap", x0, x1, *self.n_tie)
         tap_strip(self.c, "ntap", x0 + 2.0, x1, *self.p_tie)
@@ -328,11 +351,19 @@ def landing(c, x, y, top="met3"):
         c.via("met3", (x - 0.25, y - 0.25, x + 0.25, y + 0.25))
 
 
+def bar(c, y, xs, track, left=None):
+    """One net on met4 at y, with met3 straps down to landings on a track at xs."""
+    for x in xs:
+        c.strap("met3", x, track, y, 0.5)
+        c.via("met3", (x - 0.25, y - 0.25, x + 0.25, y + 0.25))
+    c.rect("met4", min(xs) - 0.25 if left is None else left, y - 0.25, max(xs) + 0.25, y + 0.25)
+
+
 def zigzag(c, upper, lower, x):
     """Joins the right end of one bus to the left end of a bus at another height, through x."""
-    c.rect("met2", upper[2] - 0.3, upper[1], x + 0.16, upper[3])
+    c.rect("met2", max(upper[0], upper[2] - 0.3), upper[1], x + 0.16, upper[3])
     c.rect("met2", x - 0.16, min(upper[1], lower[1]), x + 0.16, max(upper[3], lower[3]))
-    c.rect("met2", x - 0.16, lower[1], lower[0] + 0.3, lower[3])
+    c.rect("met2", x - 0.16, lower[1], min(lower[2], lower[0] + 0.3), lower[3])
 
 
 def draw(path):
@@ -359,16 +390,16 @@ def draw(path):
     nor_b = drive.column(("nfet", 5.0, 0.15, 1), ("pfet", 5.0, 0.15, 8))
     start = [drive.column(("nfet", 5.0, 0.15, 7), ("pfet", 5.0, 0.15, 9)),
              drive.column(("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.18, 27))]
-    stop_b = drive.column(("nfet", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1))
-    stop_a = drive.column(("nfet", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1))
+    stop_b = drive.column(("nfet", 4.0, 0.15, 2), ("pfet", 2.0, 0.15, 1))
+    stop_a = drive.column(("nfet", 4.0, 0.15, 2), ("pfet", 2.0, 0.15, 1))
     stop = [drive.column(("nfet", 5.0, 0.15, 2), ("pfet", 5.0, 0.18, 10)),
-            drive.column(("nfet", 8.0, 0.15, 19), ("pfet", 5.0, 0.15, 6))]
+            drive.column(("nfet", 8.0, 0.15, 25), ("pfet", 5.0, 0.15, 6))]
 
     # drive nand: the series pair on one diffusion under its two pfets, the stop pfet first
     drive.x += 0.6
     nand = Device()
     nand.n = stack(c, drive.x, drive.yn + 0.7, 7.3, 23)
-    nand.p = mos(c, "pfet", drive.x, drive.ytop - 8.0, 8.0, 0.15, 44, "bottom")
+    nand.p = mos(c, "pfet", drive.x, drive.ytop - 8.0, 8.0, 0.15, 56, "bottom")
     hold = mos(c, "pfet", nand.p.x1 + 1.2, drive.ytop - 5.0, 5.0, 0.15, 2, "bottom")
     nand.x0, nand.x1, nand.gate_x = drive.x, max(nand.n.x1, hold.x1), drive.x - 0.44
     drive.x = nand.x1 + SPACE
@@ -377,7 +408,7 @@ def draw(path):
     drive.ties(0.0, width)
     drive.rail("n", 0.0, width, True)
     drive.rail("p", 2.0, width, True)
-    for col in [ckb, nor_a, nor_b] + start + [stop_b] + stop + [last]:
+    for col in [ckb, nor_a, nor_b] + start + stop + [last]:
         drive.plane(col.n, "n")
     for col in [ckb, nor_a] + start + [stop_b, stop_a] + stop + [nand, last]:
         drive.plane(col.p, "p")
@@ -395,13 +426,10 @@ def draw(path):
     ends = [logic.column("dummy", "dummy")]
     chain = [logic.column(("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
              logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.0, 0.15, 4)),
-             logic.column(("lvt", 4.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
+             logic.column(("lvt", 4.0, 0.15, 1), ("pfet", 3.0, 0.15, 2)),
              logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 4.25, 0.15, 2)),
              logic.column(("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
     ends.append(logic.column("dummy", "dummy"))
-
-    # room beside the b path for the pulse-width trim's switches, its capacitors above the row
-    logic.x += TRIM_ROOM
     nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 2.75, 0.15, 4))
     nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 1.5, 0.15, 1))
     end = logic.right
@@ -513,6 +541,97 @@ def draw(path):
     drive.land(stop_a, 1, "met3")
     c.strap("met3", stop_a.gate_x, drive.tracks[1], y_d2, 0.5)
 
+    # pulse-width trim on the always-on rails: a row pair hung upside down from the driver's substrate tie,
+    # its tail array under the stop nand and its decode on either side, positive codes left, negative right
+    flip = Mirror(c.cell, drive.y)
+    # a leg spans 0.78 um with its drain column 0.635 um in, an input column 0.76 um: the fourth leg, the base,
+    # has its drain under the stop nand's sources, and the nine columns of the positive codes end at the legs
+    x_legs = stop_b.n.drains[0] - 0.635 - 3 * (0.78 + SPACE)
+    trim = Pair(flip, x_legs - 9 * (0.76 + SPACE), drive.y, 3.22, 0.42)
+    minimum = (("nfet", 0.42, 0.15, 1), ("pfet", 0.42, 0.18, 1))
+    sign = trim.column(*minimum)
+    p2 = [trim.column(*minimum) for _ in range(3)]
+    p1 = [trim.column(*minimum) for _ in range(2)]
+    zero = [trim.column(*minimum) for _ in range(3)]
+
+    # legs in the decode's order, the always-on base in the middle
+    legs = []
+    for size in (0.535, 0.645, 0.795, 3.22, 0.55, 0.64, 0.8, 1.06):
+        leg = Device()
+        leg.n = mos(flip, "nfet", trim.x, trim.yn, size, 0.2, 1, "top")
+        leg.gate_x = trim.x - 0.44
+        trim.x = leg.n.x1 + SPACE
+        legs.append(leg)
+    base = legs[3]
+    driven = legs[:3] + legs[4:]
+
+    m1 = trim.column(*minimum)
+    m2 = [trim.column(*minimum) for _ in range(3)]
+    m3 = [trim.column(*minimum) for _ in range(2)]
+    m4 = [trim.column(*minimum) for _ in range(3)]
+    trim_end = trim.right
+    trim.ties(0.0, trim_end)
+    trim.rail("n", 0.0, trim_end, True)
+    trim.rail("p", 2.0, trim_end, True)
+    for col in [sign, p2[0], p1[0], zero[0], zero[1], m1, m2[0], m2[2], m3[0], m3[1]] + m4 + legs:
+        trim.plane(col.n, "n")
+    for col in [sign] + p2 + p1 + [zero[0], zero[2], m1, m2[0], m2[1], m3[0], m4[0]]:
+        trim.plane(col.p, "p")
+
+    # series nodes
+    for here, after in ((p2[0], p2[1]), (p2[1], p2[2]), (p1[0], p1[1]), (zero[1], zero[2]), (m2[0], m2[1])):
+        zigzag(flip, here.n.drain, after.n.source, here.x1 + 0.36)
+    for here, after in ((zero[0], zero[1]), (m2[1], m2[2]), (m3[0], m3[1]), (m4[0], m4[1]), (m4[1], m4[2])):
+        zigzag(flip, here.p.drain, after.p.source, here.x1 + 0.36)
+
+    # outputs on full stubs, parallel drains gathered onto them or onto each other
+    outputs = [sign, p2[2], p1[1], zero[2], m1, m2[2], m3[1], m4[2]]
+    x_out = {col: min(col.n.drains[-1], col.p.drains[-1]) for col in outputs}
+    for col in outputs:
+        trim.stub(col, x_out[col])
+        landing(flip, x_out[col], trim.tracks[1])
+    trim.gather(p2[:2], "p", x_out[p2[2]])
+    trim.gather(p1[:1], "p", x_out[p1[1]])
+    trim.gather(zero[1:2], "p", x_out[zero[2]])
+    trim.gather(zero[:2], "n", zero[1].n.drains[-1])
+    trim.gather(m2[:2], "p", m2[1].p.drains[-1])
+    trim.gather(m2[1:2], "n", x_out[m2[2]])
+    trim.gather(m3[:1], "n", x_out[m3[1]])
+    trim.gather(m4[:2], "n", x_out[m4[2]])
+
+    # decode outputs to the legs' gates, the base leg's gate up to the n-well tie
+    for leg in driven:
+        flip.rect("met1", leg.gate_x - 0.16, leg.n.pad[1], leg.gate_x + 0.16, trim.tracks[1] + 0.16)
+        trim.land(leg, 1, "met3")
+    flip.rect("met1", base.gate_x - 0.16, base.n.pad[1], base.gate_x + 0.16, trim.p_tie[1])
+
+    # one met4 bar a net, across the trim from the pins at the left edge
+    inputs = {"TRIM1": [p2[0], p1[0], zero[0], m2[0], m3[0], m4[0]], "TRIM0": [p2[1], zero[1], m2[1], m4[1]],
+              "TRIM2": [sign], "sign_n": [p2[2], p1[1], zero[2], m1, m2[2], m3[1], m4[2]]}
+    for cols in inputs.values():
+        for col in cols:
+            trim.land(col, 1, "met3")
+    y_bars = [trim.yn + 0.7 + 0.9 * k for k in range(11)]
+    for y, col, leg in zip(y_bars, outputs[1:], driven):
+        bar(flip, y, [x_out[col], leg.gate_x], trim.tracks[1])
+    bar(flip, y_bars[7], [x_out[sign]] + [col.gate_x for col in inputs["sign_n"]], trim.tracks[1])
+    y_pins = {}
+    for y, name in zip(y_bars[8:], ("TRIM0", "TRIM1", "TRIM2")):
+        bar(flip, y, [col.gate_x for col in inputs[name]], trim.tracks[1], 0.0)
+        y_pins[name] = flip.y(y)
+
+    # tail: the legs' drains on a met2 bus past the narrow legs, then up on met3 to the stop nand's sources
+    y_bus = trim.yn + 0.8
+    for leg in legs:
+        x = leg.n.drains[0]
+        flip.rect("met2", x - 0.16, y_bus, x + 0.16, (leg.n.drain[1] + leg.n.drain[3]) / 2)
+    flip.rect("met2", legs[0].n.drains[0] - 0.16, y_bus - 0.16, legs[-1].n.drains[0] + 0.16, y_bus + 0.16)
+    x_tail = base.n.drains[0]
+    y_tail = (stop_b.n.source[1] + stop_b.n.source[3]) / 2
+    landing(flip, x_tail, y_bus)
+    landing(c, x_tail, y_tail)
+    c.strap("met3", x_tail, flip.y(y_bus), y_tail, 0.5)
+
     # stopb to the lower bar of the series pair and to the stop pfet, by a jumper left of the pair
     x_sb = min(stop[1].n.drains[-1], stop[1].p.drains[-1])
     x_jump = nand.x0 - 1.04
@@ -604,7 +723,7 @@ def draw(path):
         c.stack("met1", "met3", 0.8, (y0 + y1) / 2)
     for y in (drive.y + 0.3, logic.y + 0.3):
         c.stack("met2", "met3", 0.8, y)
-    for y in (drive.ytop + 0.65, logic.ytop + 0.65):
+    for y in (flip.y(trim.ytop + 0.65), drive.ytop + 0.65, logic.ytop + 0.65):
         c.stack("met2", "met3", 2.6, y)
     for row in cascode:
         c.stack("met1", "met3", 2.6, row.gate_y)
@@ -619,6 +738,8 @@ def draw(path):
     c.label("met3", "FOUT", 7.0, 0.3)
     c.label("met3", "VDD", 2.6, logic.ytop + 0.65)
     c.label("met3", "VSS", 0.8, -1.1)
+    for name, y in sorted(y_pins.items()):
+        c.label("met4", name, 0.2, y)
 
     lib.write_gds(path)
 

@@ -60,7 +60,7 @@ Across the 30 samples at ff with 1.62 V and 70 C the swing moves by 0.37% for ea
 
 ## Drawn core
 
-layout/core.py draws the core in one cell of 167 by 118 um. Two row pairs carry the logic. The upper pair holds the switches and the combiner, with its A and B paths side by side in one orientation between dummy fingers, and 6 um of room after them for the pulse-width trim's switches. The lower pair holds not-CKD, the start NOR and stages, the stop NAND and stages, the drive NAND and the output stage, whose drains feed DRVG straps straight down to the class-C switch centred under it. The drive NAND's series pair is drawn on one diffusion (source, middle, drain, middle), so that every finger of the lower device shares its middle node with a finger of the upper one. DELAY2 reaches the stop NAND over metal 4 in the gap between the two row pairs. The switch's sources are strapped at both ends of its fingers, the far strap reaching the substrate rail on metal 3, with MID in the middle. The thick-oxide cascode is three rows of 20 um fingers, with substrate ties inside the thick-oxide marker between the rows, and its MID and DRAIN straps alternate on metal 3 across the rows. C1 sits at the lower left, and the left edge carries the VSS and VDD straps. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
+layout/core.py draws the core in one cell of 167 by 118 um. Three row pairs carry the logic. The upper pair holds the switches and the combiner, with its A and B paths side by side in one orientation between dummy fingers. The lower pair holds not-CKD, the start NOR and stages, the stop NAND and stages, the drive NAND and the output stage, whose drains feed DRVG straps straight down to the class-C switch centred under it. The drive NAND's series pair is drawn on one diffusion (source, middle, drain, middle), so that every finger of the lower device shares its middle node with a finger of the upper one. DELAY2 reaches the stop NAND over metal 4 in the gap between the two row pairs. The pulse-width trim is the third, drawn upside down below the lower pair and sharing its substrate tie. Its eight legs sit right under the stop NAND, whose sources drop 3 um on metal 3 to a 14 um bus over the legs' drains, and its decode lies on either side of them, the gates of the positive codes to the left and those of the negative codes to the right. Each input and output of the decode runs on its own metal 4 bar, and TRIM0 to TRIM2 reach the left edge that way. The switch's sources are strapped at both ends of its fingers, the far strap reaching the substrate rail on metal 3, with MID in the middle. The thick-oxide cascode is three rows of 20 um fingers, with substrate ties inside the thick-oxide marker between the rows, and its MID and DRAIN straps alternate on metal 3 across the rows. C1 sits at the lower left, and the left edge carries the VSS and VDD straps. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
 
 Wiring adds 1.4 pF to DRAIN, 1.0 pF of it to MID through the cascode's interleaved finger columns, and 0.30 pF to DRVG. The filter's drain capacitor and the drive chain were sized on the extracted core (doc/failures.md).
 
