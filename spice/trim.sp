@@ -5,7 +5,6 @@ XMSN sign_n TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 XMSP sign_n TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.18 um for leakage, leakage table
 
 * thermometer decode, on_k high for every code at or below k
-* Each gate is one stage from the pins, so no code passes through a wrong state for longer than one gate delay.
 XMP2A on_p2 sign_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2B on_p2 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2C on_p2 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,8 +50,8 @@ XMM4PC m4_low TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218
 * The pulse ends when this array lets STOPG fall, so its conductance sets the width. Code 011 keeps the
 * base alone and code 100 adds every leg. The legs are sized for steps of 10% and 5% of the width at tt
 * (one-pulse bench), the base for +30% at code 011.
-XMTB TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3.22 l=0.2 nf=1 ad=0.9338 as=0.9338 pd=7.02 ps=7.02 $ always on
-XMTP2 TAIL on_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.535 l=0.2 nf=1 ad=0.1552 as=0.1552 pd=1.65 ps=1.65 $ off at 011
+XMTB TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3.165 l=0.2 nf=1 ad=0.9179 as=0.9179 pd=6.91 ps=6.91 $ always on
+XMTP2 TAIL on_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.59 l=0.2 nf=1 ad=0.1711 as=0.1711 pd=1.76 ps=1.76 $ off at 011
 XMTP1 TAIL on_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.645 l=0.2 nf=1 ad=0.1871 as=0.1871 pd=1.87 ps=1.87 $ off at 010 and 011
 XMT0 TAIL on_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.795 l=0.2 nf=1 ad=0.2306 as=0.2306 pd=2.17 ps=2.17 $ off at 001 to 011
 XMTM1 TAIL on_m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.2 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ on at 111 to 100
