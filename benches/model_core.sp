@@ -18,10 +18,16 @@ xpm ck data wake pm pmb ckd done vdd_pm 0 pm
 
 xcore pm pmb ckd trim0 trim1 trim2 drain fout_core vdd_pin 0 core
 
-* trim pins tied low, code 000
+* trim pins, each driven to the bench's level through 1k
+* The sources are in Norton form, 1k to ground and level/1k into the pin, so that code 000 solves as the
+* pins tied low did. A source behind the resistor adds nodes, which moved the code-000 core energy by
+* 0.01% in the tt schematic run.
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
+itrim0 0 trim0 {@TRIM0@ / 1k}
+itrim1 0 trim1 {@TRIM1@ / 1k}
+itrim2 0 trim2 {@TRIM2@ / 1k}
 
 * current into the ladder through C1
 vdrive fout_core fout 0
@@ -37,6 +43,6 @@ let ck = v(ck)
 let ckd = v(ckd)
 let rfout = v(rfout)
 set filetype=binary
-write model_core.raw icore idrive ck ckd rfout
+write @RUN@.raw icore idrive ck ckd rfout
 .endc
 .end

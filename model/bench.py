@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure import figures, raw
+from measure import figures, raw, trim
 from measure.bench import load
 from measure.figures import MeasureError
 
@@ -37,9 +37,16 @@ def write_deck(name, tokens):
     return text
 
 
-def simulate(name, folder, tokens):
-    spice.simulate(folder, f"model_{name}", write_deck(name, tokens))
-    return os.path.join(folder, f"model_{name}.raw")
+def simulate(name, folder, tokens, run_name=None):
+    run_name = run_name or f"model_{name}"
+    spice.simulate(folder, run_name, write_deck(name, dict(tokens, RUN=run_name)))
+    return os.path.join(folder, f"{run_name}.raw")
+
+
+def trim_levels(vdd, code=trim.NOMINAL):
+    """Source levels of the core deck's TRIM pins for a code."""
+    levels = trim.bits(code)
+    return {f"TRIM{index}": f"{levels[f'trim_bit{index}'] * vdd:g}" for index in range(3)}
 
 
 # measurements
@@ -119,26 +126,49 @@ def pulse_figures(drive_time, drive_current, frequency, transimpedance):
             "peak": figures.envelope_peak_time(grid, out, 0.0, grid[-1])}
 
 
+def code_figures(pm, cores, frequency, transimpedance):
+    """Each trim code's Eap, sleep current and modelled pulse, from the one pm run and that code's core run."""
+    missing = [code for code in trim.CODES if code not in cores]
+    if missing:
+        raise MeasureError(f"core runs missing for trim codes {', '.join(missing)}")
+    codes = {}
+    for code in trim.CODES:
+        core = cores[code]
+        pulse = pulse_figures(core["drive_time"], core["drive_current"], frequency, transimpedance)
+        codes[code] = {
+            "pulse_energy": pm["one_energy"] + core["energy"] - pm["clock_energy"],
+            "core_energy": core["energy"],
+            "sleep_current": pm["sleep_current"] + core["sleep_current"],
+            "core_sleep_current": core["sleep_current"],
+            "vpp": pulse["vpp"],
+            "band_low": pulse["band_low"],
+            "band_high": pulse["band_high"],
+            "delay": pulse["peak"],
+        }
+    return codes
+
+
 # the bench
 
 def run(folder, vdd, header, netlist):
     tokens = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
 
     pm = pm_run(load(simulate("pm", folder, tokens), ["time", "ck", "data", "ipm", "pm", "ckd"]), vdd)
-    core = core_run(load(simulate("core", folder, tokens), ["time", "icore", "idrive", "ck", "ckd"]), vdd)
+    cores = {}
+    for code in trim.CODES:
+        raw_path = simulate("core", folder, dict(tokens, **trim_levels(vdd, code)), f"model_core_{code}")
+        cores[code] = core_run(load(raw_path, ["time", "icore", "idrive", "ck", "ckd"]), vdd)
     ladder = load(simulate("ladder", folder, tokens), ["frequency", "zt"])
     macro_bits = [1, 0, 1]
     measured, period = macro_power(load(simulate("macro", folder, tokens), ["time", "ck", "data", "isupply"]),
                                    vdd, macro_bits)
 
-    parameters = model.Parameters(
-        vdd=vdd,
-        pulse_energy=pm["one_energy"] + core["energy"] - pm["clock_energy"],
-        clock_energy=pm["clock_energy"],
-        sleep_current=pm["sleep_current"] + core["sleep_current"])
+    codes = code_figures(pm, cores, np.real(ladder["frequency"]), ladder["zt"])
+    record = {"vdd": vdd, "clock_energy": pm["clock_energy"], "codes": codes}
+    parameters = model.trim_parameters(record, trim.NOMINAL)
     rate = sum(macro_bits) / (len(macro_bits) * period)
     predicted = float(model.mean_power(parameters, rate, 1 / period))
-    pulse = pulse_figures(core["drive_time"], core["drive_current"], np.real(ladder["frequency"]), ladder["zt"])
+    nominal = codes[trim.NOMINAL]
 
     return {
         "vdd": vdd,
@@ -146,19 +176,20 @@ def run(folder, vdd, header, netlist):
         "clock_energy": parameters.clock_energy,
         "sleep_current": parameters.sleep_current,
         "pm_sleep_current": pm["sleep_current"],
-        "core_sleep_current": core["sleep_current"],
+        "core_sleep_current": nominal["core_sleep_current"],
         "pm_wake_energy": pm["one_energy"] - pm["clock_energy"],
-        "core_energy": core["energy"],
+        "core_energy": nominal["core_energy"],
         "sequence": pm["times"],
         "rate": rate,
         "clock": 1 / period,
         "power_model": predicted,
         "power_measured": measured,
         "power_error_pct": model.power_error_pct(predicted, measured),
-        "vpp": pulse["vpp"],
-        "band_low": pulse["band_low"],
-        "band_high": pulse["band_high"],
-        "delay": pulse["peak"],
+        "vpp": nominal["vpp"],
+        "band_low": nominal["band_low"],
+        "band_high": nominal["band_high"],
+        "delay": nominal["delay"],
+        "codes": codes,
     }
 
 
@@ -169,6 +200,8 @@ def report(result):
         ("power_model_uw", result["power_model"] * 1e6),
         ("power_measured_uw", result["power_measured"] * 1e6),
         ("eap_pj", result["pulse_energy"] * 1e12),
+        ("eap_wide_pj", result["codes"]["011"]["pulse_energy"] * 1e12),
+        ("eap_narrow_pj", result["codes"]["100"]["pulse_energy"] * 1e12),
         ("eck_fj", result["clock_energy"] * 1e15),
         ("p_sleep_nw", result["sleep_current"] * result["vdd"] * 1e9),
         ("pm_wake_pj", result["pm_wake_energy"] * 1e12),

@@ -32,6 +32,24 @@ def power_error_pct(model, measured):
     return 100.0 * abs(model - measured) / measured
 
 
+# trim
+
+def trim_parameters(record, code):
+    """Parameters at one TRIM code from a model bench record: that code's Eap and sleep current, E_ck shared."""
+    codes = record.get("codes")
+    entry = codes.get(code) if isinstance(codes, dict) else None
+    if not isinstance(entry, dict):
+        raise ValueError(f"no model data for trim code {code!r}")
+    values = {"vdd": record.get("vdd"), "pulse_energy": entry.get("pulse_energy"),
+              "clock_energy": record.get("clock_energy"), "sleep_current": entry.get("sleep_current")}
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"trim code {code}: {key} = {value!r} is not a number")
+    if values["vdd"] <= 0 or values["pulse_energy"] <= 0 or values["clock_energy"] < 0 or values["sleep_current"] < 0:
+        raise ValueError(f"trim code {code}: a supply, energy or current of the wrong sign")
+    return Parameters(**values)
+
+
 # link
 
 def received_power(distance, eirp=4.0, frequency=915e6, gain=1.0):

@@ -36,6 +36,50 @@ def test_power_error_needs_a_measurement():
         model.power_error_pct(1.0, float("nan"))
 
 
+def trim_record(narrow=60e-12, wide=100e-12):
+    return {"vdd": 1.8, "clock_energy": 0.2e-12,
+            "codes": {"100": {"pulse_energy": narrow, "sleep_current": 0.4e-6},
+                      "011": {"pulse_energy": wide, "sleep_current": 0.6e-6}}}
+
+
+def test_trim_parameters_follow_the_code_in_either_order():
+    record = trim_record()
+    for order in (["100", "011"], ["011", "100"]):
+        read = {code: model.trim_parameters(record, code) for code in order}
+        assert read["100"].pulse_energy == pytest.approx(60e-12)
+        assert read["011"].pulse_energy == pytest.approx(100e-12)
+        assert read["100"].sleep_power == pytest.approx(1.8 * 0.4e-6)
+        assert read["011"].clock_energy == pytest.approx(0.2e-12)
+        assert model.mean_power(read["011"], 1e6, 2e6) == pytest.approx(100e-6 + 0.4e-6 + 1.08e-6)
+        assert model.mean_power(read["100"], 1e6, 2e6) == pytest.approx(60e-6 + 0.4e-6 + 0.72e-6)
+
+
+def test_trim_parameters_of_a_missing_code_fail():
+    for code in ("000", "3", ""):
+        with pytest.raises(ValueError):
+            model.trim_parameters(trim_record(), code)
+    with pytest.raises(ValueError):
+        model.trim_parameters({"vdd": 1.8, "clock_energy": 0.2e-12}, "100")
+
+
+def test_garbled_trim_entries_fail():
+    for energy in ("60p", float("nan"), None, True, -60e-12):
+        with pytest.raises(ValueError):
+            model.trim_parameters(trim_record(narrow=energy), "100")
+    record = trim_record()
+    del record["codes"]["011"]["sleep_current"]
+    with pytest.raises(ValueError):
+        model.trim_parameters(record, "011")
+    record = trim_record()
+    record["codes"]["100"] = 60e-12
+    with pytest.raises(ValueError):
+        model.trim_parameters(record, "100")
+    record = trim_record()
+    record["codes"] = [record["codes"]["100"]]
+    with pytest.raises(ValueError):
+        model.trim_parameters(record, "100")
+
+
 def test_friis_at_one_wavelength_over_four_pi():
     wavelength = model.LIGHT_SPEED / 915e6
     assert model.received_power(wavelength / (4 * math.pi)) == pytest.approx(4.0)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from measure import trim
 from measure.figures import MeasureError
 from model import bench
 
@@ -134,6 +135,84 @@ def test_pulse_figures_through_a_flat_ladder():
     assert result["band_low"] < 4e9 < result["band_high"]
     assert 4e9 - result["band_low"] == pytest.approx(result["band_high"] - 4e9, rel=0.05)
     assert result["peak"] == pytest.approx(1.5e-9, abs=3e-12)
+
+
+def drive(amplitude):
+    t = np.linspace(-1e-9, 30e-9, 31001)
+    return t, amplitude * np.sin(2 * np.pi * 4e9 * t) * np.exp(-((t - 1.5e-9) / 0.3e-9) ** 2)
+
+
+def cores(changes):
+    """Every code's core at 40 pJ, 5 mA and 20 nA asleep, code 100 at 25 nA, changes at (energy, amplitude)."""
+    result = {}
+    for code in trim.CODES:
+        energy, amplitude = changes.get(code, (40e-12, 5e-3))
+        t, current = drive(amplitude)
+        result[code] = {"energy": energy, "sleep_current": 20e-9 if code != "100" else 25e-9,
+                        "drive_time": t, "drive_current": current}
+    return result
+
+
+PM = {"one_energy": 3e-12, "clock_energy": 0.1e-12, "sleep_current": 10e-9}
+FLAT = np.linspace(10e6, 50e9, 5000)
+
+
+def test_code_figures_follow_each_code_in_either_order():
+    small, large = (30e-12, 2.5e-3), (50e-12, 10e-3)
+    for narrow, wide in ((small, large), (large, small)):
+        codes = bench.code_figures(PM, cores({"100": narrow, "011": wide}), FLAT, np.full(FLAT.size, 50.0 + 0j))
+        assert list(codes) == trim.CODES
+        assert codes["100"]["pulse_energy"] == pytest.approx(2.9e-12 + narrow[0])
+        assert codes["011"]["pulse_energy"] == pytest.approx(2.9e-12 + wide[0])
+        assert codes["000"]["pulse_energy"] == pytest.approx(2.9e-12 + 40e-12)
+        assert codes["011"]["core_energy"] == pytest.approx(wide[0])
+        assert codes["100"]["sleep_current"] == pytest.approx(35e-9)
+        assert codes["000"]["sleep_current"] == pytest.approx(30e-9)
+        assert codes["100"]["vpp"] / codes["000"]["vpp"] == pytest.approx(narrow[1] / 5e-3, rel=1e-6)
+        assert codes["011"]["vpp"] / codes["000"]["vpp"] == pytest.approx(wide[1] / 5e-3, rel=1e-6)
+        _, current = drive(5e-3)
+        assert codes["000"]["vpp"] == pytest.approx(50 * (current.max() - current.min()), rel=0.02)
+        assert codes["011"]["band_low"] < 4e9 < codes["011"]["band_high"]
+        assert codes["100"]["delay"] == pytest.approx(1.5e-9, abs=3e-12)
+
+
+def test_code_figures_need_every_code():
+    runs = cores({})
+    del runs["110"]
+    with pytest.raises(MeasureError):
+        bench.code_figures(PM, runs, FLAT, np.full(FLAT.size, 50.0 + 0j))
+
+
+def test_trim_levels_of_each_pin():
+    assert bench.trim_levels(1.8, "101") == {"TRIM0": "1.8", "TRIM1": "0", "TRIM2": "1.8"}
+    assert bench.trim_levels(1.8, "011") == {"TRIM0": "1.8", "TRIM1": "1.8", "TRIM2": "0"}
+    assert bench.trim_levels(1.62) == {"TRIM0": "0", "TRIM1": "0", "TRIM2": "0"}
+    with pytest.raises(MeasureError):
+        bench.trim_levels(1.8, "3")
+
+
+def test_core_deck_drives_each_trim_pin_through_1k():
+    tokens = {"HEADER": "/h", "NETLIST": "/n", "ROOT": "/r", "RUN": "model_core_110"}
+    text = bench.write_deck("core", dict(tokens, **bench.trim_levels(1.8, "110")))
+    assert "itrim0 0 trim0 {0 / 1k}\n" in text
+    assert "itrim1 0 trim1 {1.8 / 1k}\n" in text
+    assert "itrim2 0 trim2 {1.8 / 1k}\n" in text
+    for index in range(3):
+        assert f"rtrim{index} trim{index} 0 1k\n" in text
+    assert "write model_core_110.raw " in text
+    with pytest.raises(bench.RunError):
+        bench.write_deck("core", tokens)
+
+
+def test_report_gives_both_ends_of_the_trim_range():
+    result = {key: 1.0 for key in ("power_error_pct", "power_model", "power_measured", "pulse_energy",
+                                   "clock_energy", "sleep_current", "vdd", "pm_wake_energy", "core_energy",
+                                   "pm_sleep_current", "core_sleep_current", "vpp", "band_low", "band_high", "delay")}
+    result["sequence"] = {"ckd_rise": 1.0, "pm_rise": 1.0}
+    result["codes"] = {"100": {"pulse_energy": 60e-12}, "011": {"pulse_energy": 100e-12}}
+    figures = dict(bench.report(result))
+    assert figures["eap_wide_pj"] == pytest.approx(100)
+    assert figures["eap_narrow_pj"] == pytest.approx(60)
 
 
 def test_unfilled_token_fails():
