@@ -137,6 +137,8 @@ def one_pulse(vectors, vdd):
         "drvg_peak_pct": 100 * float(drvg[peak] / supply[peak]),
         "switch_ds_v": float(np.abs(figures.window(t, vectors["switch_ds"], edge, stop)[1]).max()),
         "switch_dg_v": float(np.abs(figures.window(t, vectors["switch_dg"], edge, stop)[1]).max()),
+        # DRVG over VSS is the switch's gate to source
+        "switch_gs_v": float(drvg.max()),
     }
 
 

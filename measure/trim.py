@@ -19,10 +19,12 @@ MACRO = ROOT / "spice" / "mamut_edge.sp"
 # two's complement, narrowest first
 CODES = ["100", "101", "110", "111", "000", "001", "010", "011"]
 NOMINAL = "000"
+# the thin-oxide switch's terminal pairs
+STRESS = ("switch_gs_v", "switch_ds_v", "switch_dg_v")
 
 # the largest change of the array, in both directions, against its settled width
 SETUP_MOVES = (("100", "011"), ("011", "100"))
-SETUP_OFFSETS_NS = (1.0, 0.5, 0.25, 0.0)
+SETUP_OFFSETS_NS = (3.0, 2.0, 1.5, 1.0, 0.5, 0.0)
 # within a fifth of the narrowing step
 SETUP_TOLERANCE = 0.01
 
@@ -113,7 +115,7 @@ def sweep_figures(results):
     if missing:
         raise MeasureError(f"trim sweep: codes missing: {', '.join(missing)}")
     for code in CODES:
-        for key in ("drvg_width_ps", "drvg_peak_pct", "vpp"):
+        for key in ("drvg_width_ps", "drvg_peak_pct", "vpp", *STRESS):
             value = results[code].get(key)
             if value is None or not math.isfinite(value):
                 raise MeasureError(f"trim sweep: code {code} has no {key}")
@@ -131,6 +133,7 @@ def sweep_figures(results):
         "drvg_width_min_ps": min(widths),
         "drvg_peak_min_pct": min(results[code]["drvg_peak_pct"] for code in CODES),
         "vpp_min": min(results[code]["vpp"] for code in CODES),
+        "stress_max_v": max(results[code][key] for code in CODES for key in STRESS),
     }
 
 

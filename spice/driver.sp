@@ -22,7 +22,7 @@ XMT2N T2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 p
 * DELAY2 rises one stage before edge_b falls, so the stop path is as long as the start path and
 * the pulse width follows the combiner's b path over the corners. The trim's array below TAIL sets
 * how fast STOPG falls, so the trim moves the end of DRVG alone and NANDB keeps its width.
-XMSGN1 STOPG DELAY2 STOPM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the array's conductance at code 000, so the array sets the fall
+XMSGN1 STOPG DELAY2 STOPM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about as strong as the array at code 000, so both set STOPG's fall
 XMSGN2 STOPM CKD TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gates the floating combiner off in sleep
 XMSGP1 STOPG DELAY2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no drain-source voltage in sleep
 XMSGP2 STOPG CKD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds STOPG high in sleep

@@ -577,6 +577,7 @@ def test_one_pulse_known_figures(tmp_path, capsys):
     assert printed["drvg_peak_pct"] == pytest.approx(100 * 1.9 / supply_at_peak, rel=1e-3)
     assert printed["switch_ds_v"] == pytest.approx(1.6, rel=1e-3)
     assert printed["switch_dg_v"] == pytest.approx(1.75, rel=1e-3)
+    assert printed["switch_gs_v"] == pytest.approx(1.9, rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["rfout", "isupply", "drvg", "switch_dg"])

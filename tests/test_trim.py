@@ -9,11 +9,13 @@ TEMPLATE = trim.DECK.read_text()
 WIDTHS = [80, 85, 90, 95, 100, 110, 120, 130]
 
 
-def sweep(widths=WIDTHS, vpp=None, peak=None):
+def sweep(widths=WIDTHS, vpp=None, peak=None, gate=None):
     vpp = vpp or [1.0] * 8
     peak = peak or [100.0] * 8
-    return {code: {"drvg_width_ps": w, "drvg_peak_pct": p, "vpp": v}
-            for code, w, p, v in zip(trim.CODES, widths, peak, vpp)}
+    gate = gate or [1.8] * 8
+    return {code: {"drvg_width_ps": w, "drvg_peak_pct": p, "vpp": v, "switch_gs_v": g, "switch_ds_v": 1.5,
+                   "switch_dg_v": 1.6}
+            for code, w, p, v, g in zip(trim.CODES, widths, peak, vpp, gate)}
 
 
 def test_codes_are_twos_complement_from_narrowest():
@@ -107,13 +109,13 @@ def test_setup_is_the_last_offset_that_holds_in_both_directions():
     settled = {"011": 130.0, "100": 80.0}
     assert trim.setup_time(settled, moved()) == 0.0
     assert trim.setup_time(settled, moved((("100", "011"), 0.5))) == 1.0
-    assert trim.setup_time(settled, moved((("011", "100"), 0.25))) == 0.5
+    assert trim.setup_time(settled, moved((("011", "100"), 1.5))) == 2.0
 
 
 def test_setup_fails_when_no_offset_holds_or_a_run_is_missing():
     settled = {"011": 130.0, "100": 80.0}
     with pytest.raises(MeasureError):
-        trim.setup_time(settled, moved((("100", "011"), 1.0)))
+        trim.setup_time(settled, moved((("100", "011"), 3.0)))
     runs = moved()
     del runs[("011", "100", 1.0)]
     with pytest.raises(MeasureError):
@@ -129,3 +131,9 @@ def test_tied_deck_drives_each_pin_through_its_resistor():
     assert "write sleep_110.raw" in text
     with pytest.raises(MeasureError):
         trim.tied_deck(template.replace("rtrim2 trim2 0 1k", ""), "/h", "/n", "x.raw", "000", 1.8)
+
+
+def test_stress_is_the_highest_pair_over_the_codes_in_either_order():
+    assert trim.sweep_figures(sweep(gate=[1.95] + [1.8] * 7))["stress_max_v"] == pytest.approx(1.95)
+    assert trim.sweep_figures(sweep(gate=[1.8] * 7 + [1.95]))["stress_max_v"] == pytest.approx(1.95)
+    assert trim.sweep_figures(sweep(gate=[1.0] * 8))["stress_max_v"] == pytest.approx(1.6)
