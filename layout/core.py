@@ -431,7 +431,7 @@ def draw(path):
              logic.column(("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
     ends.append(logic.column("dummy", "dummy"))
     nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 2.75, 0.15, 4))
-    nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 1.5, 0.15, 1))
+    nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 4.0, 0.15, 1))
     end = logic.right
     split = switches.x1 + 0.4
     logic.ties(0.0, end)

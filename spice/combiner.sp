@@ -22,7 +22,7 @@ XMP4 edge_b DELAY2 VVDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1
 * A wider edge_b pfet shortens nandb more at ss than at ff, which lets the taper fire at ff with 1.62 V without widening drvg at ss. It draws nandb's charge from VVDD faster, so it stops at 11 um (20 um gave 7% rail bounce).
 XMN5 NANDB edge_a stack VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 35 ps falling into 60 fF at tt in drive bench
 XMN6 stack edge_b VGND VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-XMP5 NANDB edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ only holds nandb high at the wake, small to unload nandb
+XMP5 NANDB edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges nandb after the wake once edge_b is up, 1.5 um left it under 90% of VDD at the edge at ff with 1.62 V
 XMP6 NANDB edge_b VVDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=4 ad=1.595 as=2.3925 pd=12.16 ps=18.24 $ ends nandb, rail bounce 4.5% at ff_hot in the pulse bench
 
 .ends combiner

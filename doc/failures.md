@@ -163,3 +163,6 @@ At ss_hot the swing peaks at the nominal width, 0.874 Vpp at 170 ps, and falls o
 3. A sharper stop (STOPB 200 um, pull-up 448 um): 0.765 and 0.784 Vpp. A class-C switch of 1100 um with a 1000 um output pfet on top gave 0.879 Vpp at code 100 but 0.754 Vpp at code 011, and 84.8 pJ at tt, over the 80 pJ row.
 
 A longer pulse at ss_hot keeps the switch on into the ladder's ringing, so more drive does not help the wide end, and only a trim whose range shrinks at ss would. The row stays open in signoff/pending with its best figure.
+
+## NANDB left short of VDD after the wake
+With delay1 precharged faster, edge_b is up early after the wake, which turns off the 11 um edge_b pfet that used to charge NANDB, and leaves NANDB to the 1.5 um edge_a pfet. At ff with 1.62 V and 70 C NANDB was still under 90% of VDD when edge_a rose (`make crossings`, pulse testbench, extracted core), so the pulse testbench could not find NANDB's fall for its rail bounce and failed. The edge_a pfet is now 4 um, and the pulse testbench there gives 1.00 Vpp and 3.81% rail bounce.
