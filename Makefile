@@ -72,7 +72,8 @@ CROSSING_CORNERS := ff_low_hot sf fs ss_cap_low ff_cap_high
 CROSSING_BENCHES := pulse sleep filter one_pulse
 
 # outside CI: one bench a worker, since signoff sim empties its bench's run folder; nominal runs, the mismatch rows stay in CI
-# the trim sweep runs at ff and ss with 1.62 V and 70 C, and the sleep testbench at every code at ff_hot
+# the trim sweep runs at ff and ss with 1.62 V and 70 C, and the sleep testbench at every code at ff_hot; their records are
+# copied out of the run folder, which the next run of the same bench empties
 crossings: layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
@@ -80,8 +81,12 @@ crossings: layout
 	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench-$$corner.txt 2>&1; \
 	    done ) & \
 	done; \
-	$(SIGNOFF) sim crossings/crossings.toml trim --corner ff_low_hot,ss_hot --samples 0 > build/crossings/trim-low_supply.txt 2>&1 & \
-	$(SIGNOFF) sim crossings/crossings.toml trim_sleep --corner ff_hot --samples 0 > build/crossings/trim_sleep-ff_hot.txt 2>&1 & \
+	( for corner in ff_low_hot ss_hot; do \
+	    $(SIGNOFF) sim crossings/crossings.toml trim --corner $$corner --samples 0 > build/crossings/trim-$$corner.txt 2>&1; \
+	    cp build/signoff/crossings.sim.trim/spec/trim/$$corner/trim_sweep.json build/crossings/trim-$$corner.json; \
+	  done ) & \
+	( $(SIGNOFF) sim crossings/crossings.toml trim_sleep --corner ff_hot --samples 0 > build/crossings/trim_sleep-ff_hot.txt 2>&1; \
+	  cp build/signoff/crossings.sim.trim_sleep/spec/trim_sleep/ff_hot/trim_sleep.json build/crossings/trim_sleep-ff_hot.json ) & \
 	wait
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.md
 

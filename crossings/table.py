@@ -6,7 +6,6 @@ from pathlib import Path
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW = re.compile(r"^row (\w+), (.+?) on the (\w+): (.*) at (\w+)$")
 FOOTER = "Not a sign-off."
-RUNS = Path("build/signoff/crossings.sim")
 DRIVE = ("drvg_peak_pct", "drvg_width_ps", "nandb_width_ps", "switch_ds_v", "switch_dg_v", "vpp")
 
 
@@ -29,8 +28,8 @@ def read(path):
     return figures, rows
 
 
-def trim_lines(sweep_corners, sleep_corners):
-    """Each code's figures from the trim runs' own records."""
+def trim_lines(folder, sweep_corners, sleep_corners):
+    """Each code's figures from the trim runs' records, copied beside their printouts."""
     lines = []
     if sweep_corners:
         lines += ["", "## Trim", "",
@@ -38,13 +37,13 @@ def trim_lines(sweep_corners, sleep_corners):
                   "| corner | code | width (ps) | peak (%) | swing (Vpp) | band (GHz) | energy (pJ) |",
                   "|---|---|---|---|---|---|---|"]
     for corner in sweep_corners:
-        path = RUNS.with_name("crossings.sim.trim") / "spec" / "trim" / corner / "trim_sweep.json"
+        path = Path(folder) / f"trim-{corner}.json"
         for code, figures in json.loads(path.read_text())["codes"].items():
             lines.append(f"| {corner} | {code} | {figures['drvg_width_ps']:.1f} | {figures['drvg_peak_pct']:.1f} | "
                          f"{figures['vpp']:.3f} | {figures['band_low_ghz']:.2f} to {figures['band_high_ghz']:.2f} | "
                          f"{figures['energy_pj']:.1f} |")
     for corner in sleep_corners:
-        path = RUNS.with_name("crossings.sim.trim_sleep") / "spec" / "trim_sleep" / corner / "trim_sleep.json"
+        path = Path(folder) / f"trim_sleep-{corner}.json"
         currents = json.loads(path.read_text())["current_ua"]
         lines += ["", f"Sleep current at each code at {corner} (`measure/trim.py sleep`, the sleep deck):", "",
                   "| code | " + " | ".join(currents) + " |", "|---|" + "---|" * len(currents),
@@ -97,7 +96,7 @@ def main(folder, out):
               "| corner | DRVG peak (%) | DRVG width (ps) | NANDB width (ps) | switch drain-source (V) | switch drain-gate (V) | swing (Vpp) |",
               "|---|---|---|---|---|---|---|"]
     lines += drive_lines
-    lines += trim_lines(sorted(corner for bench, corner in seen if bench == "trim"),
+    lines += trim_lines(folder, sorted(corner for bench, corner in seen if bench == "trim"),
                         sorted(corner for bench, corner in seen if bench == "trim_sleep"))
     lines += ["", "## Figures", "", "| corner | bench | figures |", "|---|---|---|"]
     lines += figure_lines

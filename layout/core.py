@@ -547,7 +547,7 @@ def draw(path):
     # a leg spans 0.78 um with its drain column 0.635 um in, an input column 0.76 um: the fourth leg, the base,
     # has its drain under the stop nand's sources, and the nine columns of the positive codes end at the legs
     x_legs = stop_b.n.drains[0] - 0.635 - 3 * (0.78 + SPACE)
-    trim = Pair(flip, x_legs - 9 * (0.76 + SPACE), drive.y, 3.165, 0.42)
+    trim = Pair(flip, x_legs - 9 * (0.76 + SPACE), drive.y, 3.005, 0.42)
     minimum = (("nfet", 0.42, 0.15, 1), ("pfet", 0.42, 0.18, 1))
     sign = trim.column(*minimum)
     p2 = [trim.column(*minimum) for _ in range(3)]
@@ -556,7 +556,7 @@ def draw(path):
 
     # legs in the decode's order, the always-on base in the middle
     legs = []
-    for size in (0.59, 0.645, 0.795, 3.165, 0.55, 0.64, 0.8, 1.06):
+    for size in (0.56, 0.615, 0.755, 3.005, 0.52, 0.61, 0.76, 1.005):
         leg = Device()
         leg.n = mos(flip, "nfet", trim.x, trim.yn, size, 0.2, 1, "top")
         leg.gate_x = trim.x - 0.44

@@ -50,13 +50,13 @@ XMM4PC m4_low TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218
 * The pulse ends when this array lets STOPG fall, so its conductance sets the width. Code 011 keeps the
 * base alone and code 100 adds every leg. The legs are sized for steps of 10% and 5% of the width at tt
 * (one-pulse bench), the base for +30% at code 011.
-XMTB TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3.165 l=0.2 nf=1 ad=0.9179 as=0.9179 pd=6.91 ps=6.91 $ always on
-XMTP2 TAIL on_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.59 l=0.2 nf=1 ad=0.1711 as=0.1711 pd=1.76 ps=1.76 $ off at 011
-XMTP1 TAIL on_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.645 l=0.2 nf=1 ad=0.1871 as=0.1871 pd=1.87 ps=1.87 $ off at 010 and 011
-XMT0 TAIL on_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.795 l=0.2 nf=1 ad=0.2306 as=0.2306 pd=2.17 ps=2.17 $ off at 001 to 011
-XMTM1 TAIL on_m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.2 nf=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ on at 111 to 100
-XMTM2 TAIL on_m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.2 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ on at 110 to 100
-XMTM3 TAIL on_m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ on at 101 and 100
-XMTM4 TAIL on_m4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.2 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ on at 100
+XMTB TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3.005 l=0.2 nf=1 ad=0.8714 as=0.8714 pd=6.59 ps=6.59 $ always on
+XMTP2 TAIL on_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.2 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ off at 011
+XMTP1 TAIL on_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.615 l=0.2 nf=1 ad=0.1783 as=0.1783 pd=1.81 ps=1.81 $ off at 010 and 011
+XMT0 TAIL on_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.755 l=0.2 nf=1 ad=0.2189 as=0.2189 pd=2.09 ps=2.09 $ off at 001 to 011
+XMTM1 TAIL on_m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.2 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ on at 111 to 100
+XMTM2 TAIL on_m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.61 l=0.2 nf=1 ad=0.1769 as=0.1769 pd=1.8 ps=1.8 $ on at 110 to 100
+XMTM3 TAIL on_m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.76 l=0.2 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1 $ on at 101 and 100
+XMTM4 TAIL on_m4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.005 l=0.2 nf=1 ad=0.2914 as=0.2914 pd=2.59 ps=2.59 $ on at 100
 
 .ends trim

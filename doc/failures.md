@@ -165,4 +165,4 @@ At ss_hot the swing peaks at the nominal width, 0.874 Vpp at 170 ps, and falls o
 A longer pulse at ss_hot keeps the switch on into the ladder's ringing, so more drive does not help the wide end, and only a trim whose range shrinks at ss would. The row stays open in signoff/pending with its best figure.
 
 ## NANDB left short of VDD after the wake
-With delay1 precharged faster, edge_b is up early after the wake, which turns off the 11 um edge_b pfet that used to charge NANDB, and leaves NANDB to the 1.5 um edge_a pfet. At ff with 1.62 V and 70 C NANDB was still under 90% of VDD when edge_a rose (`make crossings`, pulse testbench, extracted core), so the pulse testbench could not find NANDB's fall for its rail bounce and failed. The edge_a pfet is now 4 um, and the pulse testbench there gives 1.00 Vpp and 3.81% rail bounce.
+With delay1 precharged faster, edge_b is up early after the wake, which turns off the 11 um edge_b pfet that used to charge NANDB, and leaves NANDB to the 1.5 um edge_a pfet. At ff with 1.62 V and 70 C NANDB was still under 90% of VDD when edge_a rose (`make crossings`, pulse testbench, extracted core), so the pulse testbench could not find NANDB's fall for its rail bounce and failed. The edge_a pfet is now 4 um, and the pulse testbench there gives 1.00 Vpp and 3.81% rail bounce. A NANDB that starts its fall from VDD crosses half of it later, so DRVG started 3 ps later at tt and 9 ps later at ss_hot and at that crossing, and came out narrower by as much. The trim's array went to 0.95 of its widths, which gives DRVG 114.4 ps at tt again (one-pulse testbench at code 000, extracted core).
