@@ -163,8 +163,8 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - drain to source 1.58 V, drain to gate 1.61 V (at most 1.79 and 1.81 V at ff_hot, one-pulse), all three terminals 1.80 V (1.96 V at ff_cold, pulse, extracted core)
    * - DR17: trim codes that narrow the pulse by 10% steps fall below the taper's width cliff, and a testbench that prints only widths passes a runt
      - serious
-     - the split drive chain has no stage that carries a pulse narrower than T3's, and the trim's narrowing steps are 5% down to -20%, each code held to full height and 0.8 Vpp
-     - drive_height at every corner and drive_height_fast_low and swing_fast_low over 30 samples here; the trim testbench with its lowest DRVG peak and swing comes with the trim, which is not built yet
+     - the split drive chain has no stage that carries a pulse narrower than T3's, the trim moves only the end of DRVG (below), and its narrowing steps are 5% down to -20%, each code held to full height and 0.8 Vpp
+     - drive_height at every corner, drive_height_fast_low and swing_fast_low over 30 samples, and the trim testbench's lowest DRVG peak, lowest swing and narrowest width over the eight codes at every corner
      - DRVG 103.8% of the internal supply (100.7% at ff_hot), 100.7 to 102.6% over the 30 samples at ff with 1.62 V and 70 C (one-pulse, extracted core)
    * - DR18: a 2% band margin at both edges is already taken by the MIM corner, about 6% from cap low to cap high
      - serious
@@ -201,3 +201,43 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - the delay and the pattern check's tail window come from the peak of the envelope, the magnitude of the analytic signal
      - delay at every corner, tests/test_measure.py (two equal lobes, garbled input)
      - 1.39 ns (pulse, extracted core)
+   * - Change: a trim on the combiner's b path also narrows NANDB, which feeds the start path, and at 1.5 times the b path's strength NANDB was 103 ps at tt and DRVG 89 ps at 96.6%; with a switched tail under the b path a 100 ps NANDB left the NOR at 77% and DRVG at 76 ps and 88%; switched MIM on delay1 lost the pulse at ff with 1.62 V and 70 C
+     - serious
+     - the trim is an array of nfet_01v8 legs (L 0.2 um) between the stop NAND's tail and VSS, one always on and seven switched by a static thermometer decode of TRIM on VDD and VSS, so a code moves only the end of DRVG and NANDB keeps its width
+     - the trim testbench at every corner, make crossings, the failure notes
+     - @TRIM_TT@
+   * - Change: delay1 was precharged through a 2 um pfet only once VVDD was up, and at ff with 1.62 V and 70 C edge_b settled 33 ps before edge_a rose, so the wake's race trimmed the pulse and 32 fF more on delay1 lost it
+     - serious
+     - the delay1 pfet at 6 um, and NANDB's edge_a pfet at 4 um, since edge_b is now up early and its pfet no longer charges NANDB
+     - make crossings (pulse and one-pulse testbenches at ff with 1.62 V and 70 C), the failure notes
+     - edge_b settled 121 ps before edge_a at that crossing (one-pulse, extracted core with the netlist changed); @NANDB_XING@
+   * - Change: the narrowest trim code gave DRVG 70 ps at 96.2% of the internal supply at ff_hot, because STOPB fell before T3 had reached the bottom and T3's 352 um pull-up ended it softly
+     - serious
+     - STOPB's nfet from 152 to 200 um and the drive NAND's STOPB pfet from 352 to 448 um, for a sharper end
+     - trim_drive_height at every corner
+     - @NARROW_FFHOT@
+   * - Change: at ss_hot the ladder passes 0.8 Vpp only between about 0.84 and 1.21 times the nominal width, narrower than the trim's range there
+     - serious
+     - none found in three attempts (the failure notes); the row stays open in signoff/pending
+     - trim_swing at every corner
+     - @SWING_SSHOT@
+   * - Review of the trim: TRIM's setup was held to 1 ns, but the decode's stacked minimum pfets charge the negative codes' leg gates slowly, and at ss_cold a change from 011 to 100 1 ns before CK gave a DRVG 2.7% wide; the testbench's limit was also its largest offset, so it could only fail with an error
+     - serious
+     - the testbench tries 3, 2, 1.5, 1, 0.5 and 0 ns before CK and its row is 3 ns; the datasheet states a 3 ns setup and no change of TRIM from CK until the macro is asleep again; changes after CK are not run
+     - trim_setup at every corner
+     - @SETUP@
+   * - Review of the trim: the wide codes put 1.983 V on the switch's gate at ff_cold (one-pulse, code 011), and no testbench looked at DRVG's own peak at other codes
+     - moderate
+     - the one-pulse testbench prints DRVG's peak over VSS, and the trim testbench the highest voltage across any two terminals of the switch over the eight codes, as a design target; the specification's row binds at code 000 on the pulse testbench
+     - trim_switch_stress (stretch) and device_stress at every corner
+     - @STRESS@
+   * - Review of the trim: the codes away from 000 cross the specification's limits, Eap 81.6 to 93.0 pJ at codes 001 to 011 at tt (model) and a low band edge of 3.095 GHz at code 011 at ss_cold, and the datasheet showed none of it
+     - moderate
+     - the specification's rows bind at code 000; the datasheet gives each code's width, swing, band and energy and, for each corner, the code that centres the band
+     - the trim testbench's record and the model testbench at every corner
+     - @CODES_TT@
+   * - Review of the trim: the sleep current at each code was not run, while the plan says that no code raises it
+     - minor
+     - make crossings runs the sleep testbench at every code at ff_hot and records it; the decode's leakage differs by code
+     - make crossings, the crossing table
+     - @SLEEP_CODES@

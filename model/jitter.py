@@ -364,7 +364,8 @@ def bias(env, nets, vdd, stage, target, fixed):
     name, output = stage[:2]
     source, unit = input_source(stage, nets)
     low, high = 0.0, CURRENT_SPAN if unit == "A" else vdd
-    for step, points in (("coarse", COARSE_STEPS), ("fine", FINE_STEPS)):
+    # a third pass, since the lvt input buffer's gain turns the fine pass's 10 mV steps into 20 mV at its output
+    for step, points in (("coarse", COARSE_STEPS), ("fine", FINE_STEPS), ("finest", FINE_STEPS)):
         run = f"{name}_{step}"
         text = deck(f"mamut-edge jitter testbench: {name} transfer, {step}", env,
                     dc_fixture(stage, nets, vdd, fixed) + [f"{source} dc {low}"],
