@@ -393,13 +393,13 @@ def draw(path):
     stop_b = drive.column(("nfet", 4.0, 0.15, 2), ("pfet", 2.0, 0.15, 1))
     stop_a = drive.column(("nfet", 4.0, 0.15, 2), ("pfet", 2.0, 0.15, 1))
     stop = [drive.column(("nfet", 5.0, 0.15, 2), ("pfet", 5.0, 0.18, 10)),
-            drive.column(("nfet", 8.0, 0.15, 31), ("pfet", 5.0, 0.15, 6))]
+            drive.column(("nfet", 8.0, 0.15, 25), ("pfet", 5.0, 0.15, 6))]
 
     # drive nand: the series pair on one diffusion under its two pfets, the stop pfet first
     drive.x += 0.6
     nand = Device()
     nand.n = stack(c, drive.x, drive.yn + 0.7, 7.3, 23)
-    nand.p = mos(c, "pfet", drive.x, drive.ytop - 8.0, 8.0, 0.15, 70, "bottom")
+    nand.p = mos(c, "pfet", drive.x, drive.ytop - 8.0, 8.0, 0.15, 56, "bottom")
     hold = mos(c, "pfet", nand.p.x1 + 1.2, drive.ytop - 5.0, 5.0, 0.15, 2, "bottom")
     nand.x0, nand.x1, nand.gate_x = drive.x, max(nand.n.x1, hold.x1), drive.x - 0.44
     drive.x = nand.x1 + SPACE

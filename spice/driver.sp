@@ -30,14 +30,14 @@ XMSGP2 STOPG CKD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * stop stages
 XMSAN STOPA STOPG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ not timed
 XMSAP STOPA STOPG VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ off in sleep, 0.18 um, leading edge into 182 um
-XMSBN STOPB STOPA VSS VSS sky130_fd_pr__nfet_01v8 w=248 l=0.15 nf=31 ad=37.12 as=37.12 pd=265.3 ps=265.3 $ leading edge into the drive nand's 896 um, fan-out 3.6
+XMSBN STOPB STOPA VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ leading edge into the drive nand's 784 um, fan-out 3.9
 XMSBP STOPB STOPA VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ on in sleep, not timed
 
 * drive nand: T3 falls with T2 and rises with STOPB, so no stage carries a pulse narrower than T3's
 XMDN1 T3 T2 DRVM VSS sky130_fd_pr__nfet_01v8 w=335.8 l=0.15 nf=46 ad=48.69 as=48.69 pd=349.1 ps=349.1 $ drawn on one diffusion with XMDN2, each middle node shared by a finger of both, T3 down within the pulse at ff with 1.62 V
 XMDN2 DRVM STOPB VSS VSS sky130_fd_pr__nfet_01v8 w=335.8 l=0.15 nf=46 ad=48.69 as=50.81 pd=349.1 ps=364.3 $ on before the pulse, as XMDN1
 XMDP1 T3 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ holds T3 high in sleep, on in sleep
-XMDP2 T3 STOPB VDD VDD sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=70 ad=81.2 as=83.52 pd=580.3 ps=596.9 $ ends the pulse sharply, DRVG at full height at code 100 at ff_hot (96.1% with 448 um), no drain-source voltage in sleep so 0.15 um leaks nothing
+XMDP2 T3 STOPB VDD VDD sky130_fd_pr__pfet_01v8 w=448 l=0.15 nf=56 ad=64.96 as=67.28 pd=464.2 ps=480.8 $ ends the pulse sharply (95.8% at code 100 at ff_hot with 352 um); 560 um put 1.986 V on the switch's gate at ff_cold, no drain-source voltage in sleep so 0.15 um leaks nothing
 
 * output stage
 XMT4P DRVG T3 VDD VDD sky130_fd_pr__pfet_01v8 w=848 l=0.18 nf=106 ad=123 as=125.3 pd=878.7 ps=895.3 $ off in sleep, 0.18 um, DRVG at full height within a 100 ps T3 pulse at ff with 1.62 V

@@ -153,8 +153,8 @@ The trim was first tried on the b path itself, by scaling the pull-down of delay
 ## delay1 precharged late after the wake
 The b path's delay1 is precharged through XMP2 only once VVDD is up, and at ff with 1.62 V and 70 C VVDD settles about 180 ps before CKD rises. With XMP2 at 2 um, edge_b was within 5% of VVDD only 33 ps before edge_a rose (one-pulse testbench, extracted core), so the race trimmed the pulse: 16 fF more on delay1 gave a shorter DRVG (94 ps, 95% and 0.788 Vpp) and 32 fF lost the pulse. XMP2 is now 6 um, which settles edge_b 121 ps before edge_a at that crossing. The pulse there is no longer cut by the race, so DRVG went from 113 to 130 ps and the swing from 0.955 to 1.034 Vpp. At tt the added drain moves DRVG by 3 ps.
 
-## Narrowest trim code at ff_hot
-With the array under the stop gate alone, code 100 gave DRVG 70 ps at 96.2% of the internal supply at ff_hot (one-pulse testbench, extracted core with the netlist changed): STOPB fell before T3 had reached the bottom, and T3's pull-up, 352 um, ended it softly. STOPB's nfet went to 200 um and the drive NAND's STOPB pfet to 448 um, so the end was sharper, and code 100 gave 68 ps at 97.7% there. Once NANDB was fully precharged (below), the drive started later and the CI run of a2dd28c gave 64.6 ps at 96.1% at ff_hot. STOPB's nfet is now 248 um and the pfet 560 um, which gives 66.4 ps at 98.7% there and adds about 1.5 pJ at tt (one-pulse testbench, extracted core).
+## Narrowest trim code at ff_hot (three attempts, unmet)
+With the array under the stop gate alone, code 100 gave DRVG 70 ps at 96.2% of the internal supply at ff_hot (one-pulse testbench, extracted core with the netlist changed): STOPB fell before T3 had reached the bottom, and T3's pull-up, 352 um, ended it softly. STOPB's nfet went to 200 um and the drive NAND's STOPB pfet to 448 um, so the end was sharper, and code 100 gave 68 ps at 97.7% there. Once NANDB was fully precharged (below), the drive started later and the CI run of a2dd28c gave 64.6 ps at 96.1% at ff_hot. With STOPB's nfet at 248 um and the pfet at 560 um, code 100 gave 66.4 ps at 98.7% there (one-pulse testbench, extracted core), but the sharper drive put 1.986 V on the switch's gate at ff_cold at code 000 in the CI run of 3d0bfb0 (pulse testbench), over the specification's 1.98 V row. That row binds, so the stage is back at 200 um and 448 um, and the narrowest code's height at ff_hot stays open in signoff/pending at 96.1%. The three attempts: 352 um (95.8%), 448 um (97.7% before NANDB's fuller precharge, 96.1% after) and 560 um (98.7%, over the stress row).
 
 ## Swing at ss_hot at the ends of the trim range (three attempts, unmet)
 At ss_hot the swing peaks at the nominal width, 0.874 Vpp at 170 ps, and falls on both sides: the ladder holds 0.8 Vpp only between about 0.84 and 1.21 times that width, while the trim covers 0.80 to 1.26 times it there. Each attempt in the one-pulse testbench on the extracted core, with the netlist changed:
