@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the four rows after them come from the first-cut schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. The rows from DR8 on were added after the first cut, and the figures of DR8 to DR20 come from the second release's netlists with the drawn core extracted (CI on commit 35b0193), with ngspice's truncation tolerance at 1 as in every simulation since the model was added. The rows marked Change keep the figures of the run they name, or of the first release's CI run on commit 1ab459b. The model's agreement and the jitter are model figures. A figure that misses its limit is marked missed.
+The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the four rows after them come from the first-cut schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. The rows from DR8 on were added after the first cut, and the figures of DR8 to DR20 come from the second release's netlists with the drawn core extracted (CI on commit 35b0193), with ngspice's truncation tolerance at 1 as in every simulation since the model was added. The rows after DR20 that concern the trim, and the four marked Review of the trim (worked through the built trim by a reviewer who had no part in it), give the runs they name. The rows marked Change keep the figures of the run they name, or of the first release's CI run on commit 1ab459b. The model's agreement and the jitter are model figures. A figure that misses its limit is marked missed.
 
 .. list-table::
    :header-rows: 1
@@ -205,39 +205,39 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - the trim is an array of nfet_01v8 legs (L 0.2 um) between the stop NAND's tail and VSS, one always on and seven switched by a static thermometer decode of TRIM on VDD and VSS, so a code moves only the end of DRVG and NANDB keeps its width
      - the trim testbench at every corner, make crossings, the failure notes
-     - @TRIM_TT@
+     - DRVG 89.7 to 150.5 ps over the eight codes (-21.6% to +31.6%), lowest peak 100.9%, lowest swing 1.011 Vpp (trim, extracted core, CI run of a2dd28c)
    * - Change: delay1 was precharged through a 2 um pfet only once VVDD was up, and at ff with 1.62 V and 70 C edge_b settled 33 ps before edge_a rose, so the wake's race trimmed the pulse and 32 fF more on delay1 lost it
      - serious
      - the delay1 pfet at 6 um, and NANDB's edge_a pfet at 4 um, since edge_b is now up early and its pfet no longer charges NANDB
      - make crossings (pulse and one-pulse testbenches at ff with 1.62 V and 70 C), the failure notes
-     - edge_b settled 121 ps before edge_a at that crossing (one-pulse, extracted core with the netlist changed); @NANDB_XING@
+     - edge_b settled 121 ps before edge_a at that crossing (one-pulse, extracted core with the netlist changed); 1.00 Vpp and 3.81% rail bounce in the pulse testbench there (make crossings)
    * - Change: the narrowest trim code gave DRVG 70 ps at 96.2% of the internal supply at ff_hot, because STOPB fell before T3 had reached the bottom and T3's 352 um pull-up ended it softly
      - serious
      - STOPB's nfet from 152 to 200 um and the drive NAND's STOPB pfet from 352 to 448 um, for a sharper end
      - trim_drive_height at every corner
-     - @NARROW_FFHOT@
+     - 96.1% at 64.6 ps at ff_hot (trim, CI run of a2dd28c, missed, pending); 248 and 560 um gave 98.7% but 1.986 V across the switch at ff_cold
    * - Change: at ss_hot the ladder passes 0.8 Vpp only between about 0.84 and 1.21 times the nominal width, narrower than the trim's range there
      - serious
      - none found in three attempts (the failure notes); the row stays open in signoff/pending
      - trim_swing at every corner
-     - @SWING_SSHOT@
+     - 0.758 Vpp at code 100 and 0.771 Vpp at code 011 at ss_hot (trim, CI run of a2dd28c, missed, pending); 1.011 Vpp at tt
    * - Review of the trim: TRIM's setup was held to 1 ns, but the decode's stacked minimum pfets charge the negative codes' leg gates slowly, and at ss_cold a change from 011 to 100 1 ns before CK gave a DRVG 2.7% wide; the testbench's limit was also its largest offset, so it could only fail with an error
      - serious
      - the testbench tries 3, 2, 1.5, 1, 0.5 and 0 ns before CK and its row is 3 ns; the datasheet states a 3 ns setup and no change of TRIM from CK until the macro is asleep again; changes after CK are not run
      - trim_setup at every corner
-     - @SETUP@
+     - 1.0 ns at tt, 2.0 ns at ss_cold (trim_setup, CI run of a2dd28c)
    * - Review of the trim: the wide codes put 1.983 V on the switch's gate at ff_cold (one-pulse, code 011), and no testbench looked at DRVG's own peak at other codes
      - moderate
      - the one-pulse testbench prints DRVG's peak over VSS, and the trim testbench the highest voltage across any two terminals of the switch over the eight codes, as a design target; the specification's row binds at code 000 on the pulse testbench
      - trim_switch_stress (stretch) and device_stress at every corner
-     - @STRESS@
+     - 1.838 V at tt; 1.984 V at ff_cold at code 011 (trim, CI run of a2dd28c, design target missed)
    * - Review of the trim: the codes away from 000 cross the specification's limits, Eap 81.6 to 93.0 pJ at codes 001 to 011 at tt (model) and a low band edge of 3.095 GHz at code 011 at ss_cold, and the datasheet showed none of it
      - moderate
      - the specification's rows bind at code 000; the datasheet gives each code's width, swing, band and energy and, for each corner, the code that centres the band
      - the trim testbench's record and the model testbench at every corner
-     - @CODES_TT@
+     - 77.2 pJ at code 000 and 94.2 pJ at code 011 in the one-pulse count (trim, CI run of a2dd28c)
    * - Review of the trim: the sleep current at each code was not run, while the plan says that no code raises it
      - minor
      - make crossings runs the sleep testbench at every code at ff_hot and records it; the decode's leakage differs by code
      - make crossings, the crossing table
-     - @SLEEP_CODES@
+     - 93.6 to 95.6 nA over the codes at ff_hot (make crossings)

@@ -21,32 +21,17 @@ The design uses multi-threshold power management. Only the timing-critical edge 
 
 The drive pulse is started and ended by two separate always-on paths. The start path carries NANDB's falling edge through a NOR gated by not-CKD and two stages. The stop path carries the rise of DELAY2, the combiner's B path one stage before its falling edge, through a NAND gated by CKD and two stages. A NAND of the two makes T3, so only T3 and DRVG carry the pulse's width, and DRVG reaches the internal supply at every corner while its width follows the combiner's B path.
 
+The width of DRVG is trimmed by TRIM[2:0], a static code in two's complement. The stop NAND's tail runs to VSS through eight nfets, one always on and seven switched by a thermometer decode of TRIM on the always-on rails, so a code sets how fast the stop edge leaves the NAND and moves only the end of DRVG, while NANDB and the start path keep their width. Code 000 is the nominal width, and at tt codes 001 to 011 widen DRVG in steps of about 10% to +31% and codes 111 to 100 narrow it in steps of about 5% to -22%. TRIM must be set 3 ns before CK and held until the macro is asleep again. Every testbench ties it low through 1 kΩ, and the specification's rows bind at code 000.
+
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 35b0193, which took 13 min 9 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. Both configurations ended SIGNOFF PASS. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the model and the plots.
+The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 269ef08, which took @CITIME@ on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's @VERDICT@. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's tables, the model and the plots.
 
 | row (testbench) | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| pattern errors (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| swing (pulse, Vpp) | at least 0.8 | 1.23 | 0.942 | 0.865 | 1.21 | 1.43 |
-| -10 dB band (pulse, GHz) | inside 3.1 to 5.0 | 3.30 to 4.76 | 3.15 to 4.69 | 3.14 to 4.68 | 3.46 to 4.85 | 3.44 to 4.78 |
-| -10 dB width (pulse, GHz) | at least 0.5 | 1.45 | 1.53 | 1.54 | 1.37 | 1.32 |
-| energy a pulse, to 300 ns after CK (pulse, pJ) | at most 80 at tt | 76.4 | | | | |
-| sleep current (sleep, uA) | at most 1 at ff_hot | | | | 0.093 | |
-| CK to output envelope peak (pulse, ns) | at most 2 | 1.39 | 1.70 | 1.69 | 1.20 | 1.17 |
-| rail margin (pulse, ps) | at least 100 | 211 | 280 | 257 | 145 | 175 |
-| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0063 | | | | |
-| model against three 100 kb/s periods (model, %) | at most 12 | 0.22 | 1.03 | 0.70 | 1.41 | 0.08 |
-| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.319 | 0.458 | 0.491 | 0.230 | 0.218 |
-| swing at tt (pulse, Vpp) | at least 1.2, stretch | 1.23 | | | | |
-| DRVG peak against the internal supply (one_pulse, %) | at least 97, project | 103.8 | 105.4 | 105.4 | 100.7 | 102.9 |
-| swing at ff, 1.62 V, 70 C, 30 samples (one_pulse, Vpp) | at least 0.8, project | | | | 0.917 to 0.976 | |
-| DRVG peak at ff, 1.62 V, 70 C, 30 samples (one_pulse, %) | at least 97, project | | | | 100.7 to 102.6 | |
-| thin switch drain to source (one_pulse, V) | at most 1.90, design target | 1.58 | 1.36 | 1.39 | 1.79 | 1.76 |
-| thin switch drain to gate (one_pulse, V) | at most 1.90, design target | 1.61 | 1.46 | 1.43 | 1.81 | 1.77 |
-| energy a pulse (pulse, pJ) | at most 76 at tt, design target | 76.4 (missed) | | | | |
+@TABLE@
 
-Across the 30 samples at ff with 1.62 V and 70 C the swing moves by 0.37% for each picosecond of NANDB width (least-squares slope over the samples, NANDB 109.7 to 113.3 ps). The energy misses its 76 pJ design target by 0.36 pJ, and doc/failures.md records the three attempts. The project's other rows (rail bounce, device stress, supply dip and overshoot, power-up, sampling) and the drive pulse's widths are in doc/datasheet.md. The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen, covers 19,751 um² and holds its DRVG pulse within 55 to 170 ps at every corner (85 to 155 ps). The crossings of the ranges (`make crossings`, outside CI) are in doc/crossings.md, and signoff/pending is empty.
+The trim's rows hold at every corner except two, which stay open in signoff/pending after three recorded attempts each (failure notes): at ss_hot the swing drops under 0.8 Vpp at codes 100 and 011, because the ladder passes 0.8 Vpp there only between about 0.84 and 1.21 times the nominal width, and at ff_hot DRVG reaches only 96.1% of the internal supply at code 100, since the sharper stop stage that lifts it puts more than 1.98 V on the switch's gate at ff_cold. The energy misses its 76 pJ design target, and the trim's switch stress at the wide codes at ff_cold its 1.98 V design target (both stretch rows). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 19,751 um². The crossings of the ranges (`make crossings`, outside CI) are in doc/crossings.md.
 
 ## Ports
 
@@ -54,6 +39,7 @@ Across the 30 samples at ff with 1.62 V and 70 C the swing moves by 0.37% for ea
 |---|---|---|
 | CK | input | bit clock, 1 Mb/s nominal, rising edge samples DATA |
 | DATA | input | bit to send, changed on CK's falling edge |
+| TRIM0, TRIM1, TRIM2 | input | pulse-width trim, two's complement with TRIM2 the sign, static; tie low for the nominal width |
 | RFOUT | output | 50 Ω antenna port, AC-coupled |
 | VDD | supply | 1.62 to 1.98 V, through at most 1 nH and 0.2 Ω of supply connection |
 | VSS | ground | substrate and every ground |
@@ -76,7 +62,7 @@ The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3, and `signoff
 | `make check` | runs the tests, builds the sizing tables and the core's layout, runs `signoff run` on every configuration in signoff/, then prints signoff/pending (what `.ci/run` calls) |
 | `make plots` | runs the pulse testbench at tt and the model testbench at tt, ss_hot and ff_hot, then writes the datasheet's plots in doc/ with model/plots.py |
 | `make tables` | the gm/ID, leakage and inverter delay tables of sizing/, from ngspice sweeps at every corner, in build/tables |
-| `make crossings` | runs the pulse, sleep, filter and one-pulse testbenches once each at the crossings of the ranges, without mismatch (outside CI), and writes doc/crossings.md |
+| `make crossings` | runs the pulse, sleep, filter and one-pulse testbenches once each at the crossings of the ranges, the trim testbench at ff and ss with 1.62 V and 70 C and the sleep testbench at every trim code at ff_hot, without mismatch (outside CI), and writes doc/crossings.md |
 | `make layout` | draws the core (build/gds/core.gds), extracts it with `signoff extract` and merges its fingers (build/extracted/core_merged.spice) |
 | `make doc/core_layout.png` | renders the core's GDS with KLayout |
 
@@ -84,7 +70,7 @@ The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3, and `signoff
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block, the core (switches, combiner, driver) in spice/core.sp and the top in spice/mamut_edge.sp |
+| spice/ | one subcircuit a block, the core (switches, combiner, driver, trim) in spice/core.sp and the top in spice/mamut_edge.sp |
 | layout/ | the core's gdstk script, the finger merge for its extracted netlist and the KLayout plot |
 | benches/ | ngspice testbenches, and benches/blocks.toml for the block testbenches, run by hand with `signoff sim benches/blocks.toml BENCH --corner CORNER` |
 | measure/ | Python measurement code that the testbenches run after each simulation |

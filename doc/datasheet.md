@@ -29,6 +29,7 @@ The core (switches, combiner and driver with C1) is drawn and extracted. The pow
 |---|---|---|
 | CK | input | bit clock, rising edge samples DATA |
 | DATA | input | bit to send, changed on CK's falling edge |
+| TRIM0, TRIM1, TRIM2 | input | pulse-width trim, two's complement with TRIM2 the sign, static; tie low for the nominal width |
 | RFOUT | output | 50 Ω antenna port, AC-coupled |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and every ground |
@@ -45,6 +46,7 @@ The inner nets WAKE, PM, PMB, CKD, DONE, VVDD, VGND, NANDB, DELAY2, DRVG and DRA
 | CK rate | 1 Mb/s nominal, 100 kb/s in the model's check |
 | CK high time | at least 2 ns (sampling testbench) |
 | DATA setup and hold | 150 ps before and 250 ps after CK rises (sampling testbench) |
+| TRIM setup and hold | stable from 3 ns before CK rises until the macro is asleep again (trim setup testbench) |
 | load | 50 Ω at RFOUT |
 
 ## Wake and sleep sequence
@@ -67,7 +69,7 @@ Every state of the flip-flops at power-up reaches sleep within 20 ns without a c
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
+This section, the power, pulse and jitter tables and the wake timing below were written for the release before the trim, and their figures are those of that CI run; the trim moved the stop stage, the precharge of delay1 and NANDB's edge_a pfet, and the README's results table gives the rows of the present circuit from the CI run of commit 269ef08, the trim's tables are in the section Pulse-width trim, and these sections have not been rerun. Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
 
 | corner | process | VDD | temperature | res, cap |
 |---|---|---|---|---|
@@ -117,6 +119,46 @@ The rows from rail bounce down are the project's own, and the last three are des
 | drain peak (V) | 3.64 | 3.03 | 2.88 | 3.92 | 4.29 |
 
 The drain rings up to 4.29 V at ff_cold. The thick-oxide cascode (nfet_g5v0d10v5, rated 5 V) takes it, and the thin-oxide switch below sees at most 1.79 V from drain to source and 1.81 V from drain to gate, under the 1.90 V design target. Across gate and source it sees DRVG itself, 1.96 V at ff_cold, which is bounded by the internal supply and held under the 1.98 V row. The core alone, driving the filter from one CKD edge in signoff/core.toml, gives DRVG widths of 111, 155, 155, 85 and 85 ps at the five corners (core testbench, extracted core, same run), against the project's row of 55 to 170 ps.
+
+## Pulse-width trim
+
+TRIM[2:0] sets the width of DRVG, to centre the band on a given die or to trade swing for energy. The stop NAND, NAND(DELAY2, CKD), has its tail on an array of eight nfet_01v8 (L 0.2 um) to VSS. One leg is always on and seven are switched by a static thermometer decode of TRIM on VDD and VSS, each leg on for every code at or below its own. A code thus sets how fast STOPG falls after DELAY2 rises, and moves only the end of DRVG. NANDB and the start path keep their width at every code, so the start path never carries a pulse narrower than the nominal one. Code 000 leaves three of the seven legs off and four on. TRIM must be stable from 3 ns before CK rises until the macro is back asleep (PM high), because the width follows TRIM until the stop edge. The trim setup testbench steps TRIM between 100 and 011 at 3, 2, 1.5, 1, 0.5 and 0 ns before CK and finds the width within 1% of its settled value from 1.0, 2.0, 1.5, 1.0 and 1.0 ns on at tt, ss_cold, ss_hot, ff_hot and ff_cold. Changes after CK were not run.
+
+The tables come from the trim testbench, the one-pulse deck at each code with the core extracted, in the CI run of a2dd28c, whose circuit is that of the release.
+
+| DRVG width (ps) at code | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| 100 | 89.7 | 131.9 | 131.5 | 64.6 | 66.4 |
+| 101 | 96.3 | 141.2 | 141.3 | 69.8 | 70.8 |
+| 110 | 102.5 | 149.9 | 150.3 | 74.6 | 75.0 |
+| 111 | 108.4 | 158.1 | 158.7 | 79.3 | 79.2 |
+| 000 | 114.4 | 166.1 | 166.8 | 84.1 | 83.6 |
+| 001 | 125.8 | 181.3 | 181.9 | 93.5 | 92.0 |
+| 010 | 137.5 | 196.2 | 196.6 | 103.6 | 101.1 |
+| 011 | 150.5 | 213.1 | 213.0 | 115.8 | 112.2 |
+
+| lowest over the codes | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| DRVG peak (%) | 100.9 | 103.4 | 103.6 | 96.1 | 100.4 |
+| swing (Vpp) | 1.011 | 0.826 | 0.758 | 0.966 | 1.235 |
+| range (%) | -21.6 to +31.6 | -20.6 to +28.4 | -21.2 to +27.7 | -23.2 to +37.6 | -20.5 to +34.2 |
+
+| corner | code that centres the band | band (GHz) | swing (Vpp) | energy, one-pulse count (pJ) |
+|---|---|---|---|---|
+| tt | 000 | 3.32 to 4.79 | 1.225 | 77.2 |
+| ss_cold | 100 | 3.19 to 4.75 | 0.826 | 53.7 |
+| ss_hot | 100 | 3.18 to 4.75 | 0.758 | 53.5 |
+| ff_hot | 011 | 3.44 to 4.77 | 1.400 | 106.2 |
+| ff_cold | 011 | 3.43 to 4.72 | 1.564 | 112.8 |
+
+| tt, code | 100 | 101 | 110 | 111 | 000 | 001 | 010 | 011 |
+|---|---|---|---|---|---|---|---|---|
+| swing (Vpp) | 1.011 | 1.083 | 1.139 | 1.185 | 1.225 | 1.293 | 1.346 | 1.383 |
+| energy, one-pulse count (pJ) | 64.9 | 68.5 | 71.6 | 74.5 | 77.2 | 82.3 | 87.8 | 94.2 |
+| low edge (GHz) | 3.35 | 3.34 | 3.33 | 3.33 | 3.32 | 3.31 | 3.29 | 3.28 |
+| high edge (GHz) | 4.85 | 4.83 | 4.82 | 4.81 | 4.79 | 4.77 | 4.74 | 4.72 |
+
+The specification's rows bind at code 000. Codes away from it cross some limits: at tt the energy exceeds 80 pJ from code 001 up, and at ss the wide codes move the low band edge under 3.1 GHz (3.09 GHz at code 011 at ss_cold). The band-centring code is the one whose band midpoint lies nearest 4.05 GHz. At ss_hot the swing holds 0.8 Vpp only from code 101 to 010 (0.758 Vpp at code 100 and 0.771 Vpp at code 011), and at ff_hot DRVG peaks at 96.1% of the internal supply at code 100, both listed in signoff/pending. The sleep current at ff_hot is 93.6 nA at code 100 and 95.6 nA at code 011, because the decode's leakage depends on its state (`make crossings`, the sleep testbench at every code). The model testbench runs the core at every code and gives each code's Eap and pulse in its record.
 
 ## Power
 
@@ -183,6 +225,9 @@ The whole macro is estimated at about 0.12 mm² without the three inductors: the
 
 ## Not met or not measured
 
+- The trim's swing at ss_hot is 0.758 Vpp at code 100 and 0.771 Vpp at code 011, and DRVG reaches 96.1% of the internal supply at code 100 at ff_hot (CI run of a2dd28c, trim testbench). Both rows are in signoff/pending after three attempts each (failure notes). Code 000 meets every row.
+- At the wide codes at ff_cold the switch sees up to 1.984 V between gate and source, over the 1.98 V design target at those codes; the specification's stress row binds at code 000.
+- TRIM changes after CK were not simulated; the datasheet asks for TRIM to be held until the macro sleeps.
 - The energy at tt is 76.36 pJ, under the 80 pJ limit but 0.36 pJ over the 76 pJ design target (doc/failures.md gives the three attempts). A narrower pulse would meet it at the cost of the margin at ff with 1.62 V and 70 C.
 - At the crossing of ss, 1.62 V and 0 C with cap low, the one-pulse testbench's -10 dB high edge is 5.025 GHz, 0.5% over 5.0 GHz, while the pulse testbench gives 4.99 GHz there (`make crossings`, doc/crossings.md). It is listed in signoff/pending. Every other row that binds at the crossings is met.
 - The energy is 80.8 pJ at sf and 88.6 pJ at ff with 1.98 V, 70 C and cap high (`make crossings`), over 80 pJ, but the specification sets energy at tt only.
