@@ -240,4 +240,4 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - minor
      - make crossings runs the sleep testbench at every code at ff_hot and records it; the decode's leakage differs by code
      - make crossings, the crossing table
-     - 93.6 to 95.6 nA over the codes at ff_hot (make crossings)
+     - 93.5 to 95.5 nA over the codes at ff_hot (make crossings)

@@ -158,7 +158,7 @@ The tables come from the trim testbench, the one-pulse deck at each code with th
 | low edge (GHz) | 3.35 | 3.34 | 3.33 | 3.33 | 3.32 | 3.31 | 3.29 | 3.28 |
 | high edge (GHz) | 4.85 | 4.83 | 4.82 | 4.81 | 4.79 | 4.77 | 4.74 | 4.72 |
 
-The specification's rows bind at code 000. Codes away from it cross some limits: at tt the energy exceeds 80 pJ from code 001 up, and at ss the wide codes move the low band edge under 3.1 GHz (3.09 GHz at code 011 at ss_cold). The band-centring code is the one whose band midpoint lies nearest 4.05 GHz. At ss_hot the swing holds 0.8 Vpp only from code 101 to 010 (0.758 Vpp at code 100 and 0.771 Vpp at code 011), and at ff_hot DRVG peaks at 96.1% of the internal supply at code 100, both listed in signoff/pending. The sleep current at ff_hot is 93.6 nA at code 100 and 95.6 nA at code 011, because the decode's leakage depends on its state (`make crossings`, the sleep testbench at every code). The model testbench runs the core at every code and gives each code's Eap and pulse in its record.
+The specification's rows bind at code 000. Codes away from it cross some limits: at tt the energy exceeds 80 pJ from code 001 up, and at ss the wide codes move the low band edge under 3.1 GHz (3.09 GHz at code 011 at ss_cold). The band-centring code is the one whose band midpoint lies nearest 4.05 GHz. At ss_hot the swing holds 0.8 Vpp only from code 101 to 010 (0.758 Vpp at code 100 and 0.771 Vpp at code 011), and at ff_hot DRVG peaks at 96.1% of the internal supply at code 100, both listed in signoff/pending. The sleep current at ff_hot is 93.5 nA at code 100 and 95.5 nA at code 011, because the decode's leakage depends on its state (`make crossings`, the sleep testbench at every code). The model testbench runs the core at every code and gives each code's Eap and pulse in its record.
 
 ## Power
 
@@ -229,7 +229,7 @@ The whole macro is estimated at about 0.12 mm² without the three inductors: the
 - At the wide codes at ff_cold the switch sees up to 1.984 V between gate and source, over the 1.98 V design target at those codes; the specification's stress row binds at code 000.
 - TRIM changes after CK were not simulated; the datasheet asks for TRIM to be held until the macro sleeps.
 - The energy at tt is 76.36 pJ, under the 80 pJ limit but 0.36 pJ over the 76 pJ design target (doc/failures.md gives the three attempts). A narrower pulse would meet it at the cost of the margin at ff with 1.62 V and 70 C.
-- At the crossing of ss, 1.62 V and 0 C with cap low, the one-pulse testbench's -10 dB high edge is 5.025 GHz, 0.5% over 5.0 GHz, while the pulse testbench gives 4.99 GHz there (`make crossings`, doc/crossings.md). It is listed in signoff/pending. Every other row that binds at the crossings is met.
+- At the crossing of ss, 1.62 V and 0 C with cap low, the one-pulse testbench's -10 dB high edge is 5.009 GHz, 0.2% over 5.0 GHz, while the pulse testbench gives 4.974 GHz there (`make crossings`, doc/crossings.md). It is listed in signoff/pending. Every other row that binds at the crossings is met.
 - The energy is 80.8 pJ at sf and 88.6 pJ at ff with 1.98 V, 70 C and cap high (`make crossings`), over 80 pJ, but the specification sets energy at tt only.
 - Some rows hold with little to spare: the thin switch across gate and source at ff_cold (1.96 V against 1.98 V, which is DRVG itself at full height), the low band edge at ss_hot (3.14 GHz against 3.1 GHz) and the swing at ss_hot (0.865 Vpp against 0.8 Vpp).
 - The power manager, the bypass and the filter are not drawn. The inductors are lumped models, and nothing in this release checks an inductor's layout, coupling or self-resonance, or the drain tank's loop inductance through the core's straps.
