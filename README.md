@@ -25,13 +25,32 @@ The width of DRVG is trimmed by TRIM[2:0], a static code in two's complement. Th
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 269ef08, which took @CITIME@ on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's @VERDICT@. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's tables, the model and the plots.
+The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 269ef08, which took 20 min 39 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the rows of signoff/pending failing. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's tables, the model and the plots.
 
 | row (testbench) | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-@TABLE@
+| pattern errors (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
+| swing (pulse, Vpp) | at least 0.8 | 1.22 | 0.965 | 0.87 | 1.21 | 1.39 |
+| -10 dB band (pulse, GHz) | inside 3.1 to 5.0 | 3.30 to 4.76 | 3.14 to 4.68 | 3.14 to 4.68 | 3.46 to 4.85 | 3.45 to 4.80 |
+| -10 dB width (pulse, GHz) | at least 0.5 | 1.45 | 1.53 | 1.54 | 1.38 | 1.34 |
+| energy a pulse, to 300 ns after CK (pulse, pJ) | at most 80 at tt | 77.0 |  |  |  |  |
+| sleep current (sleep, uA) | at most 1 at ff_hot |  |  |  | 0.094 |  |
+| CK to output envelope peak (pulse, ns) | at most 2 | 1.40 | 1.72 | 1.71 | 1.21 | 1.18 |
+| rail margin (pulse, ps) | at least 100 | 207 | 279 | 255 | 150 | 172 |
+| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0069 |  |  |  |  |
+| model against three 100 kb/s periods (model, %) | at most 12 | 0.87 | 1.14 | 1.16 | 0.75 | 0.40 |
+| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | not measured: the bias search failed at ff_cold, so the row has no figure in this run |  |  |  |  |
+| thin switch, any two terminals (pulse, V) | at most 1.98 | 1.824 | 1.684 | 1.667 | 1.959 | 1.975 |
+| DRVG peak against the internal supply (one_pulse, %) | at least 97, project | 105.1 | 107.9 | 106.9 | 102.2 | 103.7 |
+| trim, non-monotonic steps (trim) | 0, project | 0 | 0 | 0 | 0 | 0 |
+| trim, narrowing at code 100 (trim, %) | at least 20 at tt, project | 21.6 | 20.6 | 21.2 | 23.2 | 20.5 |
+| trim, widening at code 011 (trim, %) | at least 30 at tt, project | 31.6 | 28.4 | 27.7 | 37.6 | 34.2 |
+| trim, lowest DRVG peak over the codes (trim, %) | at least 97, project | 100.9 | 103.4 | 103.6 | 96.1 | 100.4 |
+| trim, lowest swing over the codes (trim, Vpp) | at least 0.8, project | 1.011 | 0.826 | 0.758 | 0.966 | 1.235 |
+| trim, narrowest DRVG (trim, ps) | at least 55, project | 89.7 | 131.9 | 131.5 | 64.6 | 66.4 |
+| trim setup to CK (trim_setup, ns) | at most 3, project | 1.0 | 2.0 | 1.5 | 1.0 | 1.0 |
 
-The trim's rows hold at every corner except two, which stay open in signoff/pending after three recorded attempts each (failure notes): at ss_hot the swing drops under 0.8 Vpp at codes 100 and 011, because the ladder passes 0.8 Vpp there only between about 0.84 and 1.21 times the nominal width, and at ff_hot DRVG reaches only 96.1% of the internal supply at code 100, since the sharper stop stage that lifts it puts more than 1.98 V on the switch's gate at ff_cold. The energy misses its 76 pJ design target, and the trim's switch stress at the wide codes at ff_cold its 1.98 V design target (both stretch rows). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 19,751 um². The crossings of the ranges (`make crossings`, outside CI) are in doc/crossings.md.
+The trim's rows hold at every corner except two, which stay open in signoff/pending after three recorded attempts each (failure notes): at ss_hot the swing drops under 0.8 Vpp at codes 100 and 011, because the ladder passes 0.8 Vpp there only between about 0.84 and 1.21 times the nominal width, and at ff_hot DRVG reaches only 96.1% of the internal supply at code 100, since the sharper stop stage that lifts it puts more than 1.98 V on the switch's gate at ff_cold. The jitter testbench's bias search found the buffer's output crossing its level three times at ff_cold and stopped, so the jitter stretch row has no figure in this run (0.32 ps at tt in a `signoff sim` run of 3d0bfb0). The energy misses its 76 pJ design target, and the trim's switch stress at the wide codes at ff_cold its 1.98 V design target (both stretch rows). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 19,751 um². The crossings of the ranges (`make crossings`, outside CI) are in doc/crossings.md.
 
 ## Ports
 

@@ -228,6 +228,7 @@ The whole macro is estimated at about 0.12 mm² without the three inductors: the
 - The trim's swing at ss_hot is 0.758 Vpp at code 100 and 0.771 Vpp at code 011, and DRVG reaches 96.1% of the internal supply at code 100 at ff_hot (CI run of a2dd28c, trim testbench). Both rows are in signoff/pending after three attempts each (failure notes). Code 000 meets every row.
 - At the wide codes at ff_cold the switch sees up to 1.984 V between gate and source, over the 1.98 V design target at those codes; the specification's stress row binds at code 000.
 - TRIM changes after CK were not simulated; the datasheet asks for TRIM to be held until the macro sleeps.
+- In the CI run of 269ef08 the jitter testbench stopped at ff_cold, its bias search finding the held stage's output three times at its level, so the jitter figures above are from the earlier run and the stretch row has no figure.
 - The energy at tt is 76.36 pJ, under the 80 pJ limit but 0.36 pJ over the 76 pJ design target (doc/failures.md gives the three attempts). A narrower pulse would meet it at the cost of the margin at ff with 1.62 V and 70 C.
 - At the crossing of ss, 1.62 V and 0 C with cap low, the one-pulse testbench's -10 dB high edge is 5.009 GHz, 0.2% over 5.0 GHz, while the pulse testbench gives 4.974 GHz there (`make crossings`, doc/crossings.md). It is listed in signoff/pending. Every other row that binds at the crossings is met.
 - The energy is 80.8 pJ at sf and 88.6 pJ at ff with 1.98 V, 70 C and cap high (`make crossings`), over 80 pJ, but the specification sets energy at tt only.
