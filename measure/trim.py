@@ -43,20 +43,26 @@ def bits(code):
 
 # decks
 
-def deck(template, header, netlist, raw_name, levels):
-    """The one-pulse deck on the given cells, its trim sources replaced by levels (bit -> source text)."""
+def on_cells(template, header, netlist, written, raw_name):
+    """The deck on the given cells, writing raw_name instead of its one raw file written."""
     include = ".include $ROOT/spice/mamut_edge.sp"
     if include not in template:
-        raise MeasureError("one-pulse deck: the macro's include line is missing")
+        raise MeasureError("deck: the macro's include line is missing")
+    if template.count(f"write {written}") != 1:
+        raise MeasureError(f"deck: no single write of {written}")
     text = template.replace(include, f".include {header}\n.include {netlist}\n.include {MACRO}")
+    return text.replace(f"write {written}", f"write {raw_name}")
+
+
+def deck(template, header, netlist, raw_name, levels):
+    """The one-pulse deck on the given cells, its trim sources replaced by levels (bit -> source text)."""
+    text = on_cells(template, header, netlist, "one_pulse.raw", raw_name)
     for index in range(3):
         pattern = re.compile(rf"^vtrim{index} trim{index}_level 0 .*$", re.MULTILINE)
         if len(pattern.findall(text)) != 1:
             raise MeasureError(f"one-pulse deck: no single source for TRIM{index}")
         text = pattern.sub(f"vtrim{index} trim{index}_level 0 {levels[index]}", text)
-    if text.count("write one_pulse.raw") != 1:
-        raise MeasureError("one-pulse deck: no single write of one_pulse.raw")
-    return text.replace("write one_pulse.raw", f"write {raw_name}")
+    return text
 
 
 def static_deck(template, header, netlist, raw_name, code, vdd):
@@ -75,20 +81,17 @@ def moving_deck(template, header, netlist, raw_name, before, after, when, vdd, r
 
 def tied_deck(template, header, netlist, raw_name, code, vdd):
     """A deck whose TRIM pins are tied low through resistors, driven instead to code through the same resistors."""
-    include = ".include $ROOT/spice/mamut_edge.sp"
-    if include not in template:
-        raise MeasureError("deck: the macro's include line is missing")
-    text = template.replace(include, f".include {header}\n.include {netlist}\n.include {MACRO}")
+    written = re.findall(r"^write (\S+\.raw)", template, re.MULTILINE)
+    if len(written) != 1:
+        raise MeasureError("deck: no single raw file written")
+    text = on_cells(template, header, netlist, written[0], raw_name)
     for index in range(3):
         line = f"rtrim{index} trim{index} 0 1k"
         if text.count(line) != 1:
             raise MeasureError(f"deck: no single tie of TRIM{index}")
         level = bits(code)[f"trim_bit{index}"] * vdd
         text = text.replace(line, f"vtrim{index} trim{index}_level 0 {level:g}\nrtrim{index} trim{index}_level trim{index} 1k")
-    written = re.findall(r"^write (\S+\.raw)", text, re.MULTILINE)
-    if len(written) != 1:
-        raise MeasureError("deck: no single raw file written")
-    return text.replace(f"write {written[0]}", f"write {raw_name}")
+    return text
 
 
 def clock_edge(template):
