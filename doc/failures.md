@@ -166,3 +166,6 @@ A longer pulse at ss_hot keeps the switch on into the ladder's ringing, so more 
 
 ## NANDB left short of VDD after the wake
 With delay1 precharged faster, edge_b is up early after the wake, which turns off the 11 um edge_b pfet that used to charge NANDB, and leaves NANDB to the 1.5 um edge_a pfet. At ff with 1.62 V and 70 C NANDB was still under 90% of VDD when edge_a rose (`make crossings`, pulse testbench, extracted core), so the pulse testbench could not find NANDB's fall for its rail bounce and failed. The edge_a pfet is now 4 um, and the pulse testbench there gives 1.00 Vpp and 3.81% rail bounce. A NANDB that starts its fall from VDD crosses half of it later, so DRVG started 3 ps later at tt and 9 ps later at ss_hot and at that crossing, and came out narrower by as much. The trim's array went to 0.95 of its widths, which gives DRVG 114.4 ps at tt again (one-pulse testbench at code 000, extracted core).
+
+## Jitter testbench's bias search at tt and ff_cold
+In the CI run of a2dd28c the jitter testbench stopped at tt: after the search for the input buffer's switching point, its output sat at 0.9218 V against 0.9000 V, over the 1% tolerance. The lvt buffer's gain turns the fine pass's 10 mV input steps into about 20 mV at its output. A third pass with steps ten times finer gave 0.32 ps at tt (`signoff sim` of 3d0bfb0). In the CI run of 269ef08 the search then stopped at ff_cold, because the output crossed its level three times inside the finest sweep. This is not fixed yet, so the jitter stretch row has no figure in that run.
