@@ -1,4 +1,4 @@
-pm_timing: DATA valid only from 150 ps before to 250 ps after each rising CK, CK high for 2 ns
+pm_timing: DATA and POL valid only from 150 ps before to 250 ps after each rising CK, CK high for 2 ns
 
 * separate supplies as in pm_tran
 vpm vdd_pm 0 {vdd}
@@ -21,8 +21,14 @@ vdata data_source 0 pwl(0 {0*vdd} 9.8000n {0*vdd} 9.9000n {1*vdd} 10.2000n {1*vd
 + 360.3000n {1*vdd} 410.2000n {1*vdd} 410.3000n {0*vdd} 459.8000n {0*vdd}
 + 459.9000n {1*vdd} 460.2000n {1*vdd} 460.3000n {0*vdd})
 rdata data_source DATA 50
+vpol pol_source 0 pwl(0 {1*vdd} 9.8000n {1*vdd} 9.9000n {0*vdd} 10.2000n {0*vdd} 10.3000n {1*vdd} 60.2000n {1*vdd}
++ 60.3000n {0*vdd} 109.8000n {0*vdd} 109.9000n {1*vdd} 110.2000n {1*vdd} 110.3000n {0*vdd} 160.2000n {0*vdd}
++ 160.3000n {1*vdd} 210.2000n {1*vdd} 210.3000n {0*vdd} 260.2000n {0*vdd} 260.3000n {1*vdd} 309.8000n {1*vdd}
++ 309.9000n {0*vdd} 310.2000n {0*vdd} 310.3000n {1*vdd} 360.2000n {1*vdd} 360.3000n {0*vdd} 409.8000n {0*vdd}
++ 409.9000n {1*vdd} 410.2000n {1*vdd} 410.3000n {0*vdd} 460.2000n {0*vdd} 460.3000n {1*vdd})
+rpol pol_source POL 50
 
-xpm CK DATA WAKE PM PMB CKD DONE vdd_pm 0 pm
+xpm CK DATA POL WAKE PM PMB CKD DONE SELA SELB vdd_pm 0 pm
 * switches, combiner and driver, with the ladder as the driver's load
 xcore PM PMB CKD trim0 trim1 trim2 DRAIN FOUT vdd_load 0 core
 
@@ -36,7 +42,7 @@ rload RFOUT 0 50
 
 .control
 set num_threads=1
-save vdd_pm CK PM CKD
+save vdd_pm CK PM CKD SELA SELB
 tran 5p 510n 0 0.5n
 
 let vd = v(vdd_pm)[0]
@@ -52,6 +58,17 @@ let bits[6] = 1
 let bits[7] = 0
 let bits[8] = 1
 let bits[9] = 1
+let polarities = vector(10)
+let polarities[0] = 0
+let polarities[1] = 1
+let polarities[2] = 1
+let polarities[3] = 0
+let polarities[4] = 1
+let polarities[5] = 0
+let polarities[6] = 0
+let polarities[7] = 1
+let polarities[8] = 1
+let polarities[9] = 0
 let n = length(time) - 1
 let m = n - 1
 let later = time[1,$&n]
@@ -67,6 +84,12 @@ while k < length(bits)
   let inside = (later ge tk - 1n) * (later lt tk + 48n)
   let pulses = mean(ckd_rises*inside)*length(inside)
   if abs(pulses - bits[k]) > 0.5
+    let errors = errors + 1
+  end
+  let tsel = tk + 2n
+  meas tran selb_now find v(SELB) at=tsel
+  meas tran sela_now find v(SELA) at=tsel
+  if abs((selb_now gt half) - polarities[k]) > 0.5 or abs((sela_now gt half) - (1 - polarities[k])) > 0.5
     let errors = errors + 1
   end
   let tsleep = vecmax(pm_rises*inside*later)

@@ -14,8 +14,14 @@ vck ck_source 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1u {vdd} 1.0001u 0
 rck ck_source CK 50
 vdata data_source 0 pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0)
 rdata data_source DATA 50
+vpol pol_source 0 pwl(0 0 2u 0 2.0001u {vdd})
+rpol pol_source POL 50
 
-xpm CK DATA WAKE PM PMB CKD DONE vdd_pm 0 pm
+xpm CK DATA POL WAKE PM PMB CKD DONE SELA SELB vdd_pm 0 pm
+
+* path enables loaded as by the driver's two clock gates
+xsela_load 0 SELA 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
+xselb_load 0 SELB 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=25.16 ps=50.32
 xsw PM PMB VVDD VGND vdd_sw 0 switches
 xcomb CKD NANDB DELAY2 VVDD VGND vdd_load 0 combiner
 
@@ -31,7 +37,7 @@ cwire_nandb NANDB 0 5f
 
 .control
 set num_threads=1
-save vdd_pm CK WAKE PM PMB CKD DONE VVDD VGND i(vpm) i(vsw)
+save vdd_pm CK WAKE PM PMB CKD DONE VVDD VGND SELA SELB i(vpm) i(vsw)
 tran 10p 12.5u 0 1n
 
 let vd = v(vdd_pm)[0]
@@ -58,12 +64,25 @@ while k < 2
   let tckd = -1
   let tckdf = -1
   let tdone = -1
+  let tsel = -1
   meas tran tck when v(CK)=half rise=1 from=t0
   meas tran tpm when v(PM)=half fall=1 from=t0
   meas tran tckd when v(CKD)=half rise=1 from=t0
   meas tran tckdf when v(CKD)=half fall=1 from=t0
   meas tran tdone when v(DONE)=half rise=1 from=t0
-  if tck < 0 | tpm < 0 | tckd < 0 | tckdf < 0 | tdone < 0
+
+* the second edge turns the enables over, from path A to path B
+  if k = 1
+    meas tran tsel when v(SELB)=top rise=1 from=t0
+    meas tran selb_end find v(SELB) at=tckd
+    meas tran sela_end find v(SELA) at=tckd
+    if selb_end < top | sela_end > bottom
+      let failed = 1
+    end
+  else
+    let tsel = tck
+  end
+  if tck < 0 | tpm < 0 | tckd < 0 | tckdf < 0 | tdone < 0 | tsel < 0
     let failed = 1
   end
 
@@ -101,9 +120,10 @@ while k < 2
   let margin_ps = (tckd - tset)*1e12
   let ckd_high_ps = (tckdf - tckd)*1e12
   let ckd_to_done_ps = (tdone - tckd)*1e12
+  let enable_margin_ps = (tckd - tsel)*1e12
   let pm_energy_pj = -(qpm - ipm_low*(t1 - t0))*vd*1e12
   let switch_energy_pj = -(qsw - isw_low*(t1 - t0))*vd*1e12
-  print ck_to_pm_ps pm_to_ckd_ps ck_to_ckd_ps settle_ps margin_ps ckd_high_ps ckd_to_done_ps pm_energy_pj switch_energy_pj
+  print ck_to_pm_ps pm_to_ckd_ps ck_to_ckd_ps settle_ps margin_ps ckd_high_ps ckd_to_done_ps enable_margin_ps pm_energy_pj switch_energy_pj
   let k = k + 1
 end
 

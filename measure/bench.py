@@ -8,6 +8,10 @@ from . import figures, raw
 from .figures import MeasureError
 
 PATTERN_BITS = "B38F0FF00AA5D963"
+# PRBS7 (x^7 + x^6 + 1) from the all-ones state, its first 64 bits
+PATTERN_POLARITY = "FE041851E459D4FA"
+# the pattern testbench's reference ladder is kicked this long after the start, before the first clock edge
+REFERENCE_START = 0.1e-6
 
 # the supply rings with its bypass for about 70 ns after a pulse, and its slow tail adds 0.1 pJ from 300 to 500 ns
 SLEEP_SPAN = 400e-9
@@ -73,6 +77,9 @@ def pulse(vectors, vdd):
         "supply_dip_pct", "supply_overshoot_pct",
         "nandb_width_ps", "drvg_width_ps", "sleep_ua")}
     edges = ones(vectors, vdd, [0, 1, 1, 0])
+    polarities = [int(figures.value_at(t, vectors["pol"], edge) > vdd / 2) for edge in edges]
+    if polarities != [0, 1]:
+        raise MeasureError(f"POL at the two ones is {polarities}, the pulse bench sends a POL-low then a POL-high one")
 
     # CK falls between two ones, so a still clock around each also keeps one's energy out of the next's sleep
     for edge in edges:
@@ -110,8 +117,9 @@ def pulse(vectors, vdd):
         results["drvg_width_ps"].append(1e12 * figures.high_pulse_fwhm(
             t, vectors["drvg"], edge, edge + 10e-9, "DRVG"))
     lower_bounded = {"vpp", "band_low_ghz", "band_width_ghz", "rail_margin_ps"}
-    return {key: figures.worst(values, "min" if key in lower_bounded else "max")
-            for key, values in results.items()}
+    worst = {key: figures.worst(values, "min" if key in lower_bounded else "max") for key, values in results.items()}
+    worst["pol_correlation"] = figures.correlation(t, vectors["rfout"], edges[0], edges[1])
+    return worst
 
 
 def one_pulse(vectors, vdd):
@@ -142,8 +150,11 @@ def one_pulse(vectors, vdd):
     }
 
 
-def pattern(vectors, vdd, bits):
-    misses = figures.pattern_errors(vectors["time"], vectors["ck"], vectors["data"], vectors["rfout"], vdd, bits)
+def pattern(vectors, vdd, bits, polarities):
+    t = vectors["time"]
+    reference = (t, vectors["reference"], REFERENCE_START)
+    misses = figures.pattern_errors(t, vectors["ck"], vectors["data"], vectors["rfout"], vdd, bits,
+                                    polarity=(vectors["pol"], polarities), reference=reference)
     for index, reason in misses:
         print(f"bit {index}: {reason}", file=sys.stderr)
     return {"errors": len(misses)}
@@ -173,8 +184,8 @@ def width(vectors, vdd):
 
 
 NEEDS = {
-    "pulse": ["time", "ck", "data", "rfout", "vdd_pin", "isupply", "pm", "ckd", "vvdd", "vgnd", "nandb", "drvg", "drain"],
-    "pattern": ["time", "ck", "data", "rfout"],
+    "pulse": ["time", "ck", "data", "pol", "rfout", "vdd_pin", "isupply", "pm", "ckd", "vvdd", "vgnd", "nandb", "drvg", "drain"],
+    "pattern": ["time", "ck", "data", "pol", "rfout", "reference"],
     "sleep": ["time", "ck", "data", "isupply"],
     "width": ["time", "ck", "data", "nandb", "drvg"],
     "one_pulse": ["time", "ck", "data", "rfout", "vdd_pin", "isupply", "nandb", "drvg", "switch_ds", "switch_dg"],
@@ -187,6 +198,7 @@ def main(argv=None):
     parser.add_argument("--raw", help="raw file (default: BENCH.raw in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--bits", default=PATTERN_BITS, help="pattern in hex, first bit first")
+    parser.add_argument("--polarity", default=PATTERN_POLARITY, help="POL pattern in hex, first bit first")
     args = parser.parse_args(argv)
 
     try:
@@ -200,7 +212,7 @@ def main(argv=None):
         if args.bench == "pulse":
             result = pulse(vectors, vdd)
         elif args.bench == "pattern":
-            result = pattern(vectors, vdd, figures.bits_from_hex(args.bits))
+            result = pattern(vectors, vdd, figures.bits_from_hex(args.bits), figures.bits_from_hex(args.polarity))
         elif args.bench == "sleep":
             result = sleep(vectors, vdd)
         elif args.bench == "one_pulse":

@@ -182,6 +182,54 @@ def band(t, v, start, span=10e-9, drop_db=10.0, step=1e-12, points=1 << 17):
     return float(f_low), float(f_high)
 
 
+def samples(t, v, start, span, step=1e-12):
+    """v on a uniform grid over [start, start + span], its mean removed."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.size != v.size:
+        raise MeasureError("waveform too short or unequal vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform with values that are not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    if not t[0] <= start < start + span <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {start + span:.4g} s lies outside the run")
+    grid = start + step * np.arange(int(round(span / step)))
+    values = np.interp(grid, t, v)
+    return values - values.mean()
+
+
+def normalised(a, b):
+    energy = float(np.sqrt(np.dot(a, a) * np.dot(b, b)))
+    if energy == 0:
+        raise MeasureError("correlation with a flat signal")
+    return float(np.dot(a, b)) / energy
+
+
+def correlation(t, v, start_a, start_b, span=10e-9, step=1e-12):
+    """Normalised cross-correlation at zero lag of v's two windows of span from start_a and from start_b."""
+    return normalised(samples(t, v, start_a, span, step), samples(t, v, start_b, span, step))
+
+
+def aligned_correlation(t, v, start, reference_t, reference_v, reference_start, span=10e-9, step=1e-12,
+                        search=60e-12):
+    """Correlation of v's pulse with a reference pulse, their envelope peaks aligned and then the lag within
+    search that gives the largest magnitude, returned with its sign.
+
+    A search under a quarter of the carrier's period finds the nearest extremum of the correlation, so a pulse
+    and the reference's negative give about -1 and are never slid half a period onto each other."""
+    peak = envelope_peak_time(t, v, start, start + span)
+    reference_peak = envelope_peak_time(reference_t, reference_v, reference_start, reference_start + span)
+    pulse = samples(t, v, start, span, step)
+    best = 0.0
+    for lag in np.arange(-search, search + step / 2, step):
+        shifted = reference_start + (reference_peak - reference_start) - (peak - start) + lag
+        value = normalised(pulse, samples(reference_t, reference_v, shifted, span, step))
+        if abs(value) > abs(best):
+            best = value
+    return best
+
+
 def energy(t, supply_current, vdd, edge, sleep_start, sleep_stop, *, after, before=1e-9):
     """VDD times the supply charge from before the edge to after it, net of the sleep current."""
     if not sleep_stop <= edge - before:
@@ -244,8 +292,17 @@ def worst(values, sense):
     return min(values) if sense == "min" else max(values)
 
 
-def pattern_errors(t, ck, data, rfout, vdd, bits, pulse_vpp=0.4, silent_vpp=0.08, guard=2e-9):
-    """Bit periods whose output is not a single pulse for a one and silence for a zero."""
+def pattern_errors(t, ck, data, rfout, vdd, bits, polarity=None, reference=None, pulse_vpp=0.4, silent_vpp=0.08,
+                   guard=2e-9, least_match=0.9):
+    """Bit periods whose output is not a single pulse for a one and silence for a zero.
+
+    With polarity, a (POL waveform, POL bits) pair, and reference, a (time, waveform, start) of the POL-low pulse,
+    a one is also an error unless its pulse correlates with the reference, or with its negative for POL high, at
+    least_match or better."""
+    if (polarity is None) != (reference is None):
+        raise MeasureError("a polarity check needs both the POL stream and the reference pulse")
+    if polarity is not None and len(polarity[1]) != len(bits):
+        raise MeasureError(f"{len(polarity[1])} polarity bits for {len(bits)} data bits")
     edges = clock_edges(t, ck, vdd)
     if edges.size < len(bits):
         raise MeasureError(f"{edges.size} clock edges for {len(bits)} bits")
@@ -270,12 +327,22 @@ def pattern_errors(t, ck, data, rfout, vdd, bits, pulse_vpp=0.4, silent_vpp=0.08
             peak = envelope_peak_time(t, rfout, start, stop, step=5e-12)
 
             # a second pulse as large as the first may hold the peak, so the output must be silent on both sides
+            noisy = False
             for quiet_start, quiet_stop, side in ((start, peak - guard, "before"), (peak + guard, stop, "after")):
                 if quiet_start < quiet_stop:
                     quiet = peak_to_peak(t, rfout, quiet_start, quiet_stop)
                     if quiet >= silent_vpp:
                         errors.append((index, f"output {side} the pulse ({quiet:.3f} Vpp)"))
+                        noisy = True
                         break
+            if noisy or polarity is None:
+                continue
+            sent = int(value_at(t, polarity[0], start) > vdd / 2)
+            if sent != polarity[1][index]:
+                raise MeasureError(f"bit {index}: POL is {sent} at the clock edge, the pattern says {polarity[1][index]}")
+            match = aligned_correlation(t, rfout, start, *reference) * (-1 if sent else 1)
+            if match < least_match:
+                errors.append((index, f"pulse correlates at {match:.3f} with the POL-{'high' if sent else 'low'} reference"))
         elif swing >= silent_vpp:
             errors.append((index, f"output in a zero's period ({swing:.3f} Vpp)"))
     return errors

@@ -1,4 +1,4 @@
-.subckt pm CK DATA WAKE PM PMB CKD DONE VDD VSS
+.subckt pm CK DATA POL WAKE PM PMB CKD DONE SELA SELB VDD VSS
 
 * clock
 XMCKN ck_bar CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 47 ps into 5 ff at tt, delay table
@@ -66,9 +66,41 @@ XMDNP DONE done3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMDBN done_bar DONE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.98 ps/ff per 2 um at tt, delay table
 XMDBP done_bar DONE VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ on asleep
 
+* polarity flip-flop, sampled with DATA
+* Its clock inverter and master copy the DATA master's sizes, so POL has DATA's setup and hold,
+* and it has its own inverter so that the DATA master's timing is untouched.
+XMPCN pol_ck_bar CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMCKN
+XMPCP pol_ck_bar CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMCKP
+XMPTN pol_in pol_ck_bar POL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMTAN
+XMPTP pol_in CK POL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMTAP
+XMPIN pol_bar pol_in VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the DATA master's nand load on its input
+XMPIP pol_bar pol_in VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMNAP1
+XMPKN pol_keep pol_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the loop short
+XMPKP pol_keep pol_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum at 0.18 um, leakage table
+XMPFN pol_in CK pol_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, feedback only
+XMPFP pol_in pol_ck_bar pol_keep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum at 0.18 um, leakage table
+
+* polarity slave, transparent while CK is high
+XMQTN pol_slave CK pol_bar VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the enables settle before CKD, which rises 0.54 ns after CK at ss_cold
+XMQTP pol_slave pol_ck_bar pol_bar VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMQTN
+XMQIN pol_held pol_slave VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives XMENAN and XMENAP
+XMQIP pol_held pol_slave VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMQIN
+XMQKN pol_slave_keep pol_held VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMQKP pol_slave_keep pol_held VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum at 0.18 um, leakage table
+XMQFN pol_slave pol_ck_bar pol_slave_keep VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, feedback only
+XMQFP pol_slave CK pol_slave_keep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum at 0.18 um, leakage table
+
+* path enables, static through the pulse
+XMENAN SELA pol_held VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 60 ff of gate and wire settled before CKD at ss_cold, pm_tran bench
+XMENAP SELA pol_held VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XMENAN, 0.18 um for leakage
+XMENBN SELB pol_slave VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMENAN
+XMENBP SELB pol_slave VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XMENAP
+
 * estimated wire loads
 CWCKD CKD VSS 20f
 CWPM PM VSS 10f
 CWPMB PMB VSS 10f
+CWSELA SELA VSS 10f
+CWSELB SELB VSS 10f
 
 .ends pm

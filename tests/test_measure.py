@@ -410,6 +410,99 @@ def test_pattern_too_few_edges_fails():
         figures.pattern_errors(t, ck, data, rf, VDD, bits + [0, 1])
 
 
+def polarity_run(bits, polarities, sent=None):
+    """A pattern run whose ones are inverted where sent (default: polarities) is 1, with its POL waveform."""
+    sent = polarities if sent is None else sent
+    t, ck, data, rf = pattern_run(bits)
+    pol = np.zeros_like(t)
+    for k, (level, flip) in enumerate(zip(polarities, sent)):
+        inside = (t >= 0.2e-6 + k * 1e-6 - 0.5e-6) & (t < 0.2e-6 + k * 1e-6 + 0.5e-6)
+        pol[inside] = VDD * level
+        if flip:
+            rf = np.where((t >= 0.2e-6 + k * 1e-6) & (t < 0.2e-6 + (k + 1) * 1e-6), -rf, rf)
+    reference_t = np.arange(0, 20e-9, 5e-12)
+    reference = (reference_t, burst(reference_t, 5.5e-9, 0.3), 3e-9)
+    return (t, ck, data, rf), pol, reference
+
+
+def test_pattern_polarity_clean():
+    bits, polarities = [1, 0, 1, 1, 1], [0, 1, 1, 0, 1]
+    run, pol, reference = polarity_run(bits, polarities)
+    assert figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities), reference=reference) == []
+
+
+def test_pattern_polarity_inverted_everywhere():
+    bits, polarities = [1, 0, 1, 1, 1], [0, 1, 1, 0, 1]
+    run, pol, reference = polarity_run(bits, polarities, sent=[1, 0, 0, 1, 0])
+    errors = figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities), reference=reference)
+    assert [index for index, _ in errors] == [0, 2, 3, 4]
+    assert "-1.000" in errors[0][1]
+
+
+def test_pattern_polarity_one_wrong():
+    bits, polarities = [1, 1, 1], [1, 0, 0]
+    run, pol, reference = polarity_run(bits, polarities, sent=[1, 0, 1])
+    errors = figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities), reference=reference)
+    assert [index for index, _ in errors] == [2]
+
+
+def test_pattern_polarity_stream_disagrees_fails():
+    bits, polarities = [1, 0, 1], [0, 0, 1]
+    run, pol, reference = polarity_run(bits, polarities)
+    with pytest.raises(MeasureError):
+        figures.pattern_errors(*run, VDD, bits, polarity=(pol, [0, 0, 0]), reference=reference)
+
+
+def test_pattern_polarity_without_reference_fails():
+    bits, polarities = [1, 0, 1], [0, 0, 1]
+    run, pol, _ = polarity_run(bits, polarities)
+    with pytest.raises(MeasureError):
+        figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities))
+
+
+# pulse correlation
+
+def test_correlation_of_a_pulse_and_its_negative():
+    t = np.arange(0, 40e-9, 1e-12)
+    v = burst(t, 3e-9, 0.5) - burst(t, 23e-9, 0.25)
+    assert figures.correlation(t, v, 1e-9, 21e-9) == pytest.approx(-1, abs=1e-6)
+    assert figures.correlation(t, v, 21e-9, 1e-9) == pytest.approx(-1, abs=1e-6)
+
+
+def test_correlation_of_shifted_copies():
+    # for a gaussian burst the zero-lag correlation of a copy delayed by d is exp(-d^2 / 4 sigma^2) cos(2 pi f d)
+    t = np.arange(0, 40e-9, 1e-12)
+    sigma = 0.3e-9
+    for delay, expected in ((62.5e-12, 0.0), (125e-12, -np.exp(-(125e-12) ** 2 / (4 * sigma**2))),
+                            (250e-12, np.exp(-(250e-12) ** 2 / (4 * sigma**2)))):
+        v = burst(t, 3e-9, 0.5) + burst(t, 23e-9 + delay, 0.5)
+        assert figures.correlation(t, v, 1e-9, 21e-9) == pytest.approx(expected, abs=0.01)
+
+
+def test_correlation_flat_window_fails():
+    t = np.arange(0, 40e-9, 1e-12)
+    v = np.where(t < 20e-9, burst(t, 3e-9, 0.5), 0.0)
+    with pytest.raises(MeasureError):
+        figures.correlation(t, v, 1e-9, 25e-9)
+
+
+@pytest.mark.parametrize("start_b", [35e-9, -1e-9])
+def test_correlation_window_outside_the_run_fails(start_b):
+    t = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        figures.correlation(t, burst(t, 3e-9, 0.5), 1e-9, start_b)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_aligned_correlation_finds_the_sign(sign):
+    # the pulse comes 1.7 ns after its start and the reference 2.5 ns after its own, with another amplitude
+    t = np.arange(0, 40e-9, 1e-12)
+    v = sign * burst(t, 11.7e-9, 0.2)
+    reference_t = np.arange(0, 20e-9, 2e-12)
+    reference = burst(reference_t, 5.5e-9, 0.7)
+    assert figures.aligned_correlation(t, v, 10e-9, reference_t, reference, 3e-9) == pytest.approx(sign, abs=1e-3)
+
+
 def test_bits_from_hex():
     assert figures.bits_from_hex("B3") == [1, 0, 1, 1, 0, 0, 1, 1]
     with pytest.raises(MeasureError):
@@ -621,7 +714,7 @@ def test_one_pulse_truncated_raw_fails(tmp_path, capsys):
 PULSE_EDGES = [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6]
 
 
-def pulse_bench_vectors(high=0.5e-6, charges=(40e-12, 36e-12)):
+def pulse_bench_vectors(high=0.5e-6, charges=(40e-12, 36e-12), signs=(1, -1), pol_change=2e-6):
     pieces = [np.arange(0, 3.52e-6, 1e-9)]
     pieces += [np.arange(edge - 2e-9, edge + 12e-9, 5e-12) for edge in PULSE_EDGES]
     pieces += [np.arange(edge + high - 1e-9, edge + high + 1e-9, 10e-12) for edge in PULSE_EDGES]
@@ -632,11 +725,12 @@ def pulse_bench_vectors(high=0.5e-6, charges=(40e-12, 36e-12)):
                "vdd_pin": np.full_like(t, VDD), "vvdd": np.full_like(t, VDD), "vgnd": np.zeros_like(t),
                "isupply": np.full_like(t, 1e-9), "rfout": np.zeros_like(t), "pm": np.full_like(t, VDD),
                "ckd": np.zeros_like(t), "nandb": np.full_like(t, VDD), "drvg": np.zeros_like(t),
-               "drain": np.full_like(t, VDD), "switch_ds": np.zeros_like(t), "cascode_ds": np.zeros_like(t)}
-    for edge, charge in zip(PULSE_EDGES[1:3], charges):
+               "drain": np.full_like(t, VDD), "switch_ds": np.zeros_like(t), "cascode_ds": np.zeros_like(t),
+               "pol": trapezoid(t, pol_change, 3.52e-6, edge=100e-12)}
+    for edge, charge, sign in zip(PULSE_EDGES[1:3], charges, signs):
         vectors["isupply"] += supply_current(t, edge, charge, 3e-4, 2e-12, sleep=0.0)
         # two equal lobes either side of the envelope's peak
-        vectors["rfout"] += 0.6 * np.exp(-((t - edge - 1.4e-9) / 0.3e-9) ** 2) * np.sin(2 * np.pi * 4e9 * (t - edge - 1.4e-9))
+        vectors["rfout"] += sign * 0.6 * np.exp(-((t - edge - 1.4e-9) / 0.3e-9) ** 2) * np.sin(2 * np.pi * 4e9 * (t - edge - 1.4e-9))
         vectors["pm"] -= trapezoid(t, edge + 0.1e-9, 2.4e-9)
         vectors["ckd"] += trapezoid(t, edge + 0.4e-9, 2.1e-9)
         vectors["nandb"] -= trapezoid(t, edge + 0.6e-9, 120e-12)
@@ -657,3 +751,22 @@ def test_pulse_bench_clock_inside_the_energy_window_fails():
         bench.pulse(pulse_bench_vectors(high=0.2e-6), VDD)
     with pytest.raises(MeasureError):
         bench.pulse(pulse_bench_vectors(high=0.7e-6), VDD)
+
+
+def test_pulse_bench_correlation_of_the_two_polarities():
+    assert bench.pulse(pulse_bench_vectors(), VDD)["pol_correlation"] == pytest.approx(-1, abs=1e-6)
+    assert bench.pulse(pulse_bench_vectors(signs=(1, 1)), VDD)["pol_correlation"] == pytest.approx(1, abs=1e-6)
+
+
+@pytest.mark.parametrize("pol_change", [1e-6, 3e-6])
+def test_pulse_bench_polarity_order_fails(pol_change):
+    with pytest.raises(MeasureError):
+        bench.pulse(pulse_bench_vectors(pol_change=pol_change), VDD)
+
+
+def test_polarity_pattern_is_prbs7():
+    state, expected = 0x7F, []
+    for _ in range(64):
+        expected.append(state >> 6 & 1)
+        state = ((state << 1) | ((state >> 6 ^ state >> 5) & 1)) & 0x7F
+    assert figures.bits_from_hex(bench.PATTERN_POLARITY) == expected
