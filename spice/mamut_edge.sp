@@ -3,13 +3,14 @@
 * always-on power manager
 XPM CK DATA WAKE PM PMB CKD DONE VDD VSS pm
 
-* switches, combiner and class-C driver
-XCORE PM PMB CKD TRIM0 TRIM1 TRIM2 DRAIN FOUT VDD VSS core
+* switches, combiner and both class-C paths
+* The power manager has no POL input yet, so path A is enabled for today's polarity.
+XCORE PM PMB CKD VDD VSS TRIM0 TRIM1 TRIM2 DRAIN DRAINB VDD VSS core
 
 * supply bypass at L1's supply end
 XBYP VDD VSS bypass
 
 * output ladder
-XFLT DRAIN FOUT RFOUT VDD VSS filter
+XFLT DRAIN DRAINB RFOUT VDD VSS filter
 
 .ends mamut_edge
