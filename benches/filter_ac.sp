@@ -9,23 +9,23 @@ RPMB PMB_SRC PMB 50
 VCKD CKD_SRC 0 0
 RCKD CKD_SRC CKD 50
 
-XCORE PM PMB CKD trim0 trim1 trim2 DRAIN FOUT VDD 0 core
+XCORE PM PMB CKD VDD 0 trim0 trim1 trim2 DRAIN DRAINB VDD 0 core
 
 * trim pins tied low, code 000
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
-XFLT DRAIN FOUT RFOUT VDD 0 filter
+XFLT DRAIN DRAINB RFOUT VDD 0 filter
 RLOAD RFOUT 0 50
 
 * drive current leaves DRAIN, as the class-C device draws it
 IDRIVE DRAIN 0 DC 0 AC 1
 
 * sleeping core alone, for its own share of the drain capacitance
-XCOREC PM PMB CKD trim0 trim1 trim2 DRAINC FOUTC VDD 0 core
+XCOREC PM PMB CKD VDD 0 trim0 trim1 trim2 DRAINC DRAINBC VDD 0 core
 VDRAINC DRAINC 0 DC {vdd} AC 1
-RFOUTC FOUTC 0 1G
+VDRAINBC DRAINBC 0 {vdd}
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-mamut-edge model run: the core driving the ladder, woken by the power manager
+mamut-edge model run: the core driving the ladder, woken by the power manager, one polarity
 .include @HEADER@
 .include @NETLIST@
 
@@ -14,9 +14,11 @@ vck ck_source 0 pwl(0 0 200n 0 200.1n {vdd})
 rck ck_source ck 50
 vdata data_source 0 {vdd}
 rdata data_source data 50
-xpm ck data wake pm pmb ckd done vdd_pm 0 pm
+vpol pol_source 0 {@POL@}
+rpol pol_source pol 50
+xpm ck data pol wake pm pmb ckd done sela selb vdd_pm 0 pm
 
-xcore pm pmb ckd trim0 trim1 trim2 drain fout_core vdd_pin 0 core
+xcore pm pmb ckd sela selb trim0 trim1 trim2 drain drainb vdd_pin 0 core
 
 * trim pins, each driven to the bench's level through 1k
 * The sources are in Norton form, 1k to ground and level/1k into the pin, so that code 000 solves as the
@@ -29,9 +31,10 @@ itrim0 0 trim0 {@TRIM0@ / 1k}
 itrim1 0 trim1 {@TRIM1@ / 1k}
 itrim2 0 trim2 {@TRIM2@ / 1k}
 
-* current into the ladder through C1
-vdrive fout_core fout 0
-xflt drain fout rfout vdd_pin 0 filter
+* current from the transformer's secondary into the ladder
+xdrains drain drainb sec_core vdd_pin 0 drains
+vdrive sec_core sec 0
+xladder sec rfout 0 ladder
 rload rfout 0 50
 
 .control

@@ -1,10 +1,10 @@
-mamut-edge model run: ladder transimpedance from the current through C1 to RFOUT
+mamut-edge model run: ladder transimpedance from the secondary's current through C1 to RFOUT
 .include @HEADER@
 .include @NETLIST@
 
 vsupply vdd 0 {vdd}
-idrive 0 fout dc 0 ac 1
-xflt drain fout rfout vdd 0 filter
+idrive 0 sec dc 0 ac 1
+xladder sec rfout 0 ladder
 rload rfout 0 50
 
 .control

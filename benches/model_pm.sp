@@ -15,9 +15,11 @@ vck ck_source 0 pulse(0 {vdd} 0.5u 100p 100p 0.4999u 1u)
 rck ck_source ck 50
 vdata data_source 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0)
 rdata data_source data 50
+vpol pol_source 0 0
+rpol pol_source pol 50
 
-xpm ck data wake pm pmb ckd done vdd_pm 0 pm
-xcore pm pmb ckd trim0 trim1 trim2 drain fout vdd_pin 0 core
+xpm ck data pol wake pm pmb ckd done sela selb vdd_pm 0 pm
+xcore pm pmb ckd sela selb trim0 trim1 trim2 drain drainb vdd_pin 0 core
 
 * trim pins tied low, code 000
 rtrim0 trim0 0 1k
@@ -25,7 +27,7 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
 xbyp vdd_pin 0 bypass
-xflt drain fout rfout vdd_pin 0 filter
+xflt drain drainb rfout vdd_pin 0 filter
 rload rfout 0 50
 
 .control

@@ -11,8 +11,10 @@ vck ck_source 0 pulse(0 {vdd} 4n 100p 100p 100n 200n)
 rck ck_source ck 50
 vdata data_source 0 {vdd}
 rdata data_source data 50
+vpol pol_source 0 0
+rpol pol_source pol 50
 
-xdut ck data trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
+xdut ck data pol trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
 
 * trim pins through their resistors, code 000 unless the trim testbench sets the bits
 .param trim_bit0=0 trim_bit1=0 trim_bit2=0
@@ -33,9 +35,9 @@ let data = v(data)
 let rfout = v(rfout)
 let vdd_pin = v(vdd_pin)
 let nandb = v(xdut.xcore.nandb)
-let drvg = v(xdut.xcore.drvg)
-let switch_ds = v(xdut.xcore.mid)
-let switch_dg = v(xdut.xcore.mid) - v(xdut.xcore.drvg)
+let drvg = v(xdut.xcore.drvga)
+let switch_ds = v(xdut.xcore.mida)
+let switch_dg = v(xdut.xcore.mida) - v(xdut.xcore.drvga)
 set filetype=binary
 write one_pulse.raw ck data rfout vdd_pin isupply nandb drvg switch_ds switch_dg
 .endc

@@ -1,7 +1,7 @@
 pm_powerup: the whole macro powered up from 0 V in each flip-flop state, without a clock edge
 .include $ROOT/spice/mamut_edge.sp
 
-.param ck_high=0 data_high=0 pull_wake=0 push_master=0 ramp=2n
+.param ck_high=0 data_high=0 pull_wake=0 push_master=0 push_pol=0 ramp=2n
 
 * supply ramped from 0 through its connection
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -13,8 +13,10 @@ vck ck_source 0 pwl(0 0 {ramp} {ck_high*vdd})
 rck ck_source ck 50
 vdata data_source 0 pwl(0 0 {ramp} {data_high*vdd})
 rdata data_source data 50
+vpol pol_source 0 0
+rpol pol_source pol 50
 
-xdut ck data trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
+xdut ck data pol trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
 
 * trim pins tied low, code 000
 rtrim0 trim0 0 1k
@@ -26,99 +28,141 @@ rload rfout 0 50
 * the latch states are steered during the first half of the ramp, then released
 ipull_wake xdut.xpm.wake_bar 0 pwl(0 {pull_wake*50u} {ramp/2} {pull_wake*50u} {ramp/2+10p} 0)
 ipush_master 0 xdut.xpm.master_in pwl(0 {push_master*50u} {ramp/2} {push_master*50u} {ramp/2+10p} 0)
+* the polarity slave is pushed high (1) or pulled low (-1), and with it the enables
+ipush_pol 0 xdut.xpm.pol_slave pwl(0 {push_pol*50u} {ramp/2} {push_pol*50u} {ramp/2+10p} 0)
 
 .control
 set num_threads=1
-save vdd_pin xdut.pm xdut.ckd xdut.xcore.drvg
+save vdd_pin xdut.pm xdut.ckd xdut.xcore.drvga xdut.xcore.drvgb
 
-* clock level, data level, wake_bar pulled low, master pushed high, ramp in ns
-let cases = vector(70)
+* clock level, data level, wake_bar pulled low, master pushed high, polarity slave pushed, ramp in ns
+let cases = vector(108)
 let cases[0] = 0
 let cases[1] = 0
 let cases[2] = 0
 let cases[3] = 0
-let cases[4] = 2
-let cases[5] = 0
-let cases[6] = 1
-let cases[7] = 0
+let cases[4] = 0
+let cases[5] = 2
+let cases[6] = 0
+let cases[7] = 1
 let cases[8] = 0
-let cases[9] = 2
-let cases[10] = 1
-let cases[11] = 0
-let cases[12] = 0
+let cases[9] = 0
+let cases[10] = 0
+let cases[11] = 2
+let cases[12] = 1
 let cases[13] = 0
-let cases[14] = 2
-let cases[15] = 1
-let cases[16] = 1
-let cases[17] = 0
-let cases[18] = 0
-let cases[19] = 2
+let cases[14] = 0
+let cases[15] = 0
+let cases[16] = 0
+let cases[17] = 2
+let cases[18] = 1
+let cases[19] = 1
 let cases[20] = 0
 let cases[21] = 0
-let cases[22] = 1
-let cases[23] = 0
-let cases[24] = 2
-let cases[25] = 1
-let cases[26] = 0
+let cases[22] = 0
+let cases[23] = 2
+let cases[24] = 0
+let cases[25] = 0
+let cases[26] = 1
 let cases[27] = 0
-let cases[28] = 1
+let cases[28] = 0
 let cases[29] = 2
 let cases[30] = 1
 let cases[31] = 0
-let cases[32] = 1
-let cases[33] = 0
-let cases[34] = 2
-let cases[35] = 0
-let cases[36] = 0
+let cases[32] = 0
+let cases[33] = 1
+let cases[34] = 0
+let cases[35] = 2
+let cases[36] = 1
 let cases[37] = 0
-let cases[38] = 0
-let cases[39] = 10
+let cases[38] = 1
+let cases[39] = 0
 let cases[40] = 0
-let cases[41] = 1
+let cases[41] = 2
 let cases[42] = 0
 let cases[43] = 0
-let cases[44] = 10
-let cases[45] = 1
+let cases[44] = 0
+let cases[45] = 0
 let cases[46] = 0
-let cases[47] = 0
+let cases[47] = 10
 let cases[48] = 0
-let cases[49] = 10
-let cases[50] = 1
-let cases[51] = 1
+let cases[49] = 1
+let cases[50] = 0
+let cases[51] = 0
 let cases[52] = 0
-let cases[53] = 0
-let cases[54] = 10
+let cases[53] = 10
+let cases[54] = 1
 let cases[55] = 0
 let cases[56] = 0
-let cases[57] = 1
+let cases[57] = 0
 let cases[58] = 0
 let cases[59] = 10
 let cases[60] = 1
-let cases[61] = 0
+let cases[61] = 1
 let cases[62] = 0
-let cases[63] = 1
-let cases[64] = 10
-let cases[65] = 1
+let cases[63] = 0
+let cases[64] = 0
+let cases[65] = 10
 let cases[66] = 0
-let cases[67] = 1
-let cases[68] = 0
-let cases[69] = 10
-let count = 14
+let cases[67] = 0
+let cases[68] = 1
+let cases[69] = 0
+let cases[70] = 0
+let cases[71] = 10
+let cases[72] = 1
+let cases[73] = 0
+let cases[74] = 0
+let cases[75] = 1
+let cases[76] = 0
+let cases[77] = 10
+let cases[78] = 1
+let cases[79] = 0
+let cases[80] = 1
+let cases[81] = 0
+let cases[82] = 0
+let cases[83] = 10
+let cases[84] = 0
+let cases[85] = 0
+let cases[86] = 0
+let cases[87] = 0
+let cases[88] = 1
+let cases[89] = 2
+let cases[90] = 0
+let cases[91] = 0
+let cases[92] = 0
+let cases[93] = 0
+let cases[94] = -1
+let cases[95] = 2
+let cases[96] = 0
+let cases[97] = 1
+let cases[98] = 1
+let cases[99] = 0
+let cases[100] = 1
+let cases[101] = 2
+let cases[102] = 0
+let cases[103] = 0
+let cases[104] = 0
+let cases[105] = 1
+let cases[106] = -1
+let cases[107] = 2
+let count = 18
 let worst_pulses = 0
 let worst_sleep_ns = 0
 let errors = 0
 let k = 0
 while k < count
-  let j = 5*k
+  let j = 6*k
   let ck_now = cases[j]
   let data_now = cases[j+1]
   let pull_now = cases[j+2]
   let push_now = cases[j+3]
-  let ramp_now = cases[j+4]*1e-9
+  let pol_now = cases[j+4]
+  let ramp_now = cases[j+5]*1e-9
   alterparam ck_high = $&ck_now
   alterparam data_high = $&data_now
   alterparam pull_wake = $&pull_now
   alterparam push_master = $&push_now
+  alterparam push_pol = $&pol_now
   alterparam ramp = $&ramp_now
   reset
   tran 5p 40n
@@ -127,8 +171,9 @@ while k < count
   let n = length(time) - 1
   let m = n - 1
   let later = time[1,$&n]
-  let drvg_up = v(xdut.xcore.drvg) gt half
-  let pulses = mean((drvg_up[1,$&n] - drvg_up[0,$&m]) gt 0.5)*n
+  let drvga_up = v(xdut.xcore.drvga) gt half
+  let drvgb_up = v(xdut.xcore.drvgb) gt half
+  let pulses = mean((drvga_up[1,$&n] - drvga_up[0,$&m]) gt 0.5)*n + mean((drvgb_up[1,$&n] - drvgb_up[0,$&m]) gt 0.5)*n
   let pm_up = v(xdut.pm) gt half
   let tsleep = vecmax(((pm_up[1,$&n] - pm_up[0,$&m]) gt 0.5)*later)
   if tsleep < ramp_now
@@ -136,7 +181,8 @@ while k < count
   end
   meas tran ckd_late max v(xdut.ckd) from=20n to=40n
   meas tran pm_late min v(xdut.pm) from=20n to=40n
-  meas tran drvg_late max v(xdut.xcore.drvg) from=20n to=40n
+  meas tran drvga_late max v(xdut.xcore.drvga) from=20n to=40n
+  meas tran drvgb_late max v(xdut.xcore.drvgb) from=20n to=40n
   let asleep = 1
   if pm_late < 0.9*vd
     let asleep = 0
@@ -144,7 +190,7 @@ while k < count
   if ckd_late > 0.1*vd
     let asleep = 0
   end
-  if drvg_late > 0.1*vd
+  if drvga_late > 0.1*vd or drvgb_late > 0.1*vd
     let asleep = 0
   end
   if asleep = 0
@@ -159,7 +205,7 @@ while k < count
   if tsleep*1e9 > worst_sleep_ns
     let worst_sleep_ns = tsleep*1e9
   end
-  echo "case $&k: CK $&ck_now DATA $&data_now wake pulled $&pull_now master pushed $&push_now, ramp $&ramp_now s: $&pulses pulses, asleep from $&tsleep s"
+  echo "case $&k: CK $&ck_now DATA $&data_now wake pulled $&pull_now master pushed $&push_now polarity pushed $&pol_now, ramp $&ramp_now s: $&pulses pulses, asleep from $&tsleep s"
   let k = k + 1
 end
 

@@ -30,14 +30,14 @@ rpol pol_source POL 50
 
 xpm CK DATA POL WAKE PM PMB CKD DONE SELA SELB vdd_pm 0 pm
 * switches, combiner and driver, with the ladder as the driver's load
-xcore PM PMB CKD trim0 trim1 trim2 DRAIN FOUT vdd_load 0 core
+xcore PM PMB CKD SELA SELB trim0 trim1 trim2 DRAIN DRAINB vdd_load 0 core
 
 * trim pins tied low, code 000
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
-xflt DRAIN FOUT RFOUT vdd_load 0 filter
+xflt DRAIN DRAINB RFOUT vdd_load 0 filter
 rload RFOUT 0 50
 
 .control

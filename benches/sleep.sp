@@ -1,4 +1,4 @@
-mamut-edge sleep testbench: asleep after a one and after a zero, with CK high and low
+mamut-edge sleep testbench: asleep after a one with POL high and after a zero with POL low, with CK high and low
 .include $ROOT/spice/mamut_edge.sp
 
 * supply through its connection
@@ -11,8 +11,10 @@ vck ck_source 0 pwl(0 0 1u 0 1.0001u {vdd} 6u {vdd} 6.0001u 0 11u 0 11.0001u {vd
 rck ck_source ck 50
 vdata data_source 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0)
 rdata data_source data 50
+vpol pol_source 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0)
+rpol pol_source pol 50
 
-xdut ck data trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
+xdut ck data pol trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
 
 * trim pins tied low, code 000
 rtrim0 trim0 0 1k

@@ -11,8 +11,10 @@ vck ck_source 0 pulse(0 {vdd} 50n 100p 100p 20n 100n)
 rck ck_source ck 50
 vdata data_source 0 {vdd}
 rdata data_source data 50
+vpol pol_source 0 0
+rpol pol_source pol 50
 
-xdut ck data trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
+xdut ck data pol trim0 trim1 trim2 rfout vdd_pin 0 mamut_edge
 
 * trim pins tied low, code 000
 rtrim0 trim0 0 1k
@@ -27,7 +29,7 @@ tran 1p 62n
 let ck = v(ck)
 let data = v(data)
 let nandb = v(xdut.xcore.nandb)
-let drvg = v(xdut.xcore.drvg)
+let drvg = v(xdut.xcore.drvga)
 set filetype=binary
 write width.raw ck data nandb drvg
 .endc

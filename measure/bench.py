@@ -75,7 +75,7 @@ def pulse(vectors, vdd):
         "vpp", "band_low_ghz", "band_high_ghz", "band_width_ghz", "energy_pj", "delay_ns",
         "rail_margin_ps", "rail_bounce_pct", "drain_peak_v", "stress_peak_v", "cascode_peak_v", "drvg_early_pct",
         "supply_dip_pct", "supply_overshoot_pct",
-        "nandb_width_ps", "drvg_width_ps", "sleep_ua")}
+        "nandb_width_ps", "drvg_width_ps", "idle_drvg_pct", "sleep_ua")}
     edges = ones(vectors, vdd, [0, 1, 1, 0])
     polarities = [int(figures.value_at(t, vectors["pol"], edge) > vdd / 2) for edge in edges]
     if polarities != [0, 1]:
@@ -85,7 +85,7 @@ def pulse(vectors, vdd):
     for edge in edges:
         clock_still(vectors, vdd, edge, edge - SLEEP_SPAN, edge + ENERGY_AFTER)
 
-    for edge in edges:
+    for edge, polarity in zip(edges, polarities):
         stop = edge + 30e-9
         results["vpp"].append(figures.peak_to_peak(t, vectors["rfout"], edge, stop))
         low, high = figures.band(t, vectors["rfout"], edge)
@@ -99,7 +99,7 @@ def pulse(vectors, vdd):
         results["delay_ns"].append((figures.envelope_peak_time(t, vectors["rfout"], edge, edge + 10e-9) - edge) * 1e9)
         results["rail_margin_ps"].append(1e12 * figures.rail_margin(
             t, vectors["vvdd"], vectors["vgnd"], vectors["pm"], vectors["ckd"], vdd, edge, edge + 10e-9))
-        _, drain = figures.window(t, vectors["drain"], edge, stop)
+        _, drain = figures.window(t, np.maximum(vectors["drain"], vectors["drainb"]), edge, stop)
         results["drain_peak_v"].append(float(drain.max()))
         for figure, value in stress(vectors, edge, stop).items():
             results[figure].append(value)
@@ -110,12 +110,15 @@ def pulse(vectors, vdd):
         # NANDB rides on VVDD while the rails settle, so its switching is sought only from CKD on
         results["rail_bounce_pct"].append(100 * figures.rail_bounce(
             t, vectors["vvdd"], vectors["vgnd"], vectors["vdd_pin"], vectors["nandb"], vdd, ckd_rise, edge + 10e-9))
-        _, early = figures.window(t, vectors["drvg"], edge, ckd_rise)
+        firing, idle = ("drvga", "drvgb") if polarity == 0 else ("drvgb", "drvga")
+        _, early = figures.window(t, np.maximum(vectors["drvga"], vectors["drvgb"]), edge, ckd_rise)
         results["drvg_early_pct"].append(100 * float(early.max()) / vdd)
+        _, still = figures.window(t, vectors[idle], edge, stop)
+        results["idle_drvg_pct"].append(100 * float(still.max()) / vdd)
         results["nandb_width_ps"].append(1e12 * figures.low_pulse_width(
             t, vectors["nandb"], vdd / 2, edge, edge + 10e-9, "NANDB"))
         results["drvg_width_ps"].append(1e12 * figures.high_pulse_fwhm(
-            t, vectors["drvg"], edge, edge + 10e-9, "DRVG"))
+            t, vectors[firing], edge, edge + 10e-9, "DRVG"))
     lower_bounded = {"vpp", "band_low_ghz", "band_width_ghz", "rail_margin_ps"}
     worst = {key: figures.worst(values, "min" if key in lower_bounded else "max") for key, values in results.items()}
     worst["pol_correlation"] = figures.correlation(t, vectors["rfout"], edges[0], edges[1])
@@ -184,7 +187,8 @@ def width(vectors, vdd):
 
 
 NEEDS = {
-    "pulse": ["time", "ck", "data", "pol", "rfout", "vdd_pin", "isupply", "pm", "ckd", "vvdd", "vgnd", "nandb", "drvg", "drain"],
+    "pulse": ["time", "ck", "data", "pol", "rfout", "vdd_pin", "isupply", "pm", "ckd", "vvdd", "vgnd", "nandb", "drvga",
+              "drvgb", "drain", "drainb"],
     "pattern": ["time", "ck", "data", "pol", "rfout", "reference"],
     "sleep": ["time", "ck", "data", "isupply"],
     "width": ["time", "ck", "data", "nandb", "drvg"],

@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import os
 import sys
@@ -148,6 +149,26 @@ def code_figures(pm, cores, frequency, transimpedance):
     return codes
 
 
+def polarity_figures(pm, cores, frequency, transimpedance, step=5e-12):
+    """Eap and the modelled RFOUT pulse, on a 5 ps grid from the wake, of each polarity's core run."""
+    missing = [name for name in ("low", "high") if name not in cores]
+    if missing:
+        raise MeasureError(f"core runs missing for POL {', '.join(missing)}")
+    found = {}
+    for name, core in cores.items():
+        pulse = pulse_figures(core["drive_time"], core["drive_current"], frequency, transimpedance)
+        grid, out = model.output_pulse(core["drive_time"], core["drive_current"], frequency, transimpedance)
+        keep = slice(None, None, int(round(step / (grid[1] - grid[0]))))
+        found[name] = {
+            "pulse_energy": pm["one_energy"] + core["energy"] - pm["clock_energy"],
+            "vpp": pulse["vpp"], "band_low": pulse["band_low"], "band_high": pulse["band_high"],
+            "delay": pulse["peak"], "time": grid[keep].tolist(), "rfout": out[keep].tolist(),
+        }
+    low, high = (np.asarray(found[name]["rfout"]) for name in ("low", "high"))
+    found["correlation"] = figures.normalised(low - low.mean(), high - high.mean())
+    return found
+
+
 # the bench
 
 def run(folder, vdd, header, netlist):
@@ -156,18 +177,25 @@ def run(folder, vdd, header, netlist):
     pm = pm_run(load(simulate("pm", folder, tokens), ["time", "ck", "data", "ipm", "pm", "ckd"]), vdd)
     cores = {}
     for code in trim.CODES:
-        raw_path = simulate("core", folder, dict(tokens, **trim_levels(vdd, code)), f"model_core_{code}")
+        raw_path = simulate("core", folder, dict(tokens, POL="0", **trim_levels(vdd, code)), f"model_core_{code}")
         cores[code] = core_run(load(raw_path, ["time", "icore", "idrive", "ck", "ckd"]), vdd)
+    raw_path = simulate("core", folder, dict(tokens, POL=f"{vdd:g}", **trim_levels(vdd)), "model_core_pol_high")
+    inverted = core_run(load(raw_path, ["time", "icore", "idrive", "ck", "ckd"]), vdd)
     ladder = load(simulate("ladder", folder, tokens), ["frequency", "zt"])
     macro_bits = [1, 0, 1]
     measured, period = macro_power(load(simulate("macro", folder, tokens), ["time", "ck", "data", "isupply"]),
                                    vdd, macro_bits)
 
-    codes = code_figures(pm, cores, np.real(ladder["frequency"]), ladder["zt"])
+    frequency = np.real(ladder["frequency"])
+    codes = code_figures(pm, cores, frequency, ladder["zt"])
+    polarities = polarity_figures(pm, {"low": cores[trim.NOMINAL], "high": inverted}, frequency, ladder["zt"])
     record = {"vdd": vdd, "clock_energy": pm["clock_energy"], "codes": codes}
     parameters = model.trim_parameters(record, trim.NOMINAL)
+
+    # the macro run sends one pulse of each polarity
+    both = dataclasses.replace(parameters, pulse_energy=float(np.mean([polarities[name]["pulse_energy"] for name in ("low", "high")])))
     rate = sum(macro_bits) / (len(macro_bits) * period)
-    predicted = float(model.mean_power(parameters, rate, 1 / period))
+    predicted = float(model.mean_power(both, rate, 1 / period))
     nominal = codes[trim.NOMINAL]
 
     return {
@@ -190,6 +218,7 @@ def run(folder, vdd, header, netlist):
         "band_high": nominal["band_high"],
         "delay": nominal["delay"],
         "codes": codes,
+        "polarities": polarities,
     }
 
 
@@ -202,6 +231,8 @@ def report(result):
         ("eap_pj", result["pulse_energy"] * 1e12),
         ("eap_wide_pj", result["codes"]["011"]["pulse_energy"] * 1e12),
         ("eap_narrow_pj", result["codes"]["100"]["pulse_energy"] * 1e12),
+        ("eap_pol_high_pj", result["polarities"]["high"]["pulse_energy"] * 1e12),
+        ("pol_correlation", result["polarities"]["correlation"]),
         ("eck_fj", result["clock_energy"] * 1e15),
         ("p_sleep_nw", result["sleep_current"] * result["vdd"] * 1e9),
         ("pm_wake_pj", result["pm_wake_energy"] * 1e12),

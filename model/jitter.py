@@ -26,7 +26,7 @@ MACRO = ROOT / "spice" / "mamut_edge.sp"
 BAND = (1e6, 100e9)
 POINTS_PER_DECADE = 20
 
-# nets by their schematic path; the extracted core names a block's net block_net
+# nets by their schematic path, on path A with POL low; the extracted core names a block's net block_net
 NETS = {
     "ck": "ck",
     "master": "xdut.xpm.master",
@@ -40,12 +40,12 @@ NETS = {
     "edge_a": "xdut.xcore.xcombiner.edge_a",
     "delay2": "xdut.xcore.delay2",
     "nandb": "xdut.xcore.nandb",
-    "nor": "xdut.xcore.xdriver.nor",
-    "t1": "xdut.xcore.xdriver.t1",
-    "t2": "xdut.xcore.xdriver.t2",
-    "t3": "xdut.xcore.xdriver.t3",
-    "drvg": "xdut.xcore.drvg",
-    "mid": "xdut.xcore.mid",
+    "nor": "xdut.xcore.xdriver.xpatha.nor",
+    "t1": "xdut.xcore.xdriver.xpatha.t1",
+    "t2": "xdut.xcore.xdriver.xpatha.t2",
+    "t3": "xdut.xcore.xdriver.xpatha.t3",
+    "drvg": "xdut.xcore.drvga",
+    "mid": "xdut.xcore.mida",
     "drain": "xdut.drain",
 }
 
@@ -176,7 +176,7 @@ def find_net(nets, path, source="the netlist"):
 
 def resolve(netlist_path):
     text = Path(netlist_path).read_text() + "\n" + MACRO.read_text()
-    nets = flat_nets(subcircuits(text), "mamut_edge", "xdut", ["ck", "data", "trim0", "trim1", "trim2", "rfout", "vdd", "0"])
+    nets = flat_nets(subcircuits(text), "mamut_edge", "xdut", ["ck", "data", "pol", "trim0", "trim1", "trim2", "rfout", "vdd", "0"])
     return {key: find_net(nets, path, netlist_path) for key, path in NETS.items()}
 
 
@@ -299,8 +299,8 @@ def total_noise(totals):
 def deck(title, env, fixture, control):
     # ngspice refuses .noise under option klu, so every deck names the sparse solver
     lines = [title, f".include {env['header']}", f".include {env['netlist']}", f".include {MACRO}",
-             ".option sparse", "xdut ck data trim0 trim1 trim2 rfout vdd 0 mamut_edge", "rload rfout 0 50",
-             "rtrim0 trim0 0 1k", "rtrim1 trim1 0 1k", "rtrim2 trim2 0 1k"]
+             ".option sparse", "xdut ck data pol trim0 trim1 trim2 rfout vdd 0 mamut_edge", "rload rfout 0 50",
+             "rpol pol 0 1k", "rtrim0 trim0 0 1k", "rtrim1 trim1 0 1k", "rtrim2 trim2 0 1k"]
     lines += fixture + [".control", "set num_threads=1", "set filetype=binary"] + control + [".endc", ".end", ""]
     return "\n".join(lines)
 

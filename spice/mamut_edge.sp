@@ -1,13 +1,12 @@
-.subckt mamut_edge CK DATA TRIM0 TRIM1 TRIM2 RFOUT VDD VSS
+.subckt mamut_edge CK DATA POL TRIM0 TRIM1 TRIM2 RFOUT VDD VSS
 
 * always-on power manager
-XPM CK DATA WAKE PM PMB CKD DONE VDD VSS pm
+XPM CK DATA POL WAKE PM PMB CKD DONE SELA SELB VDD VSS pm
 
 * switches, combiner and both class-C paths
-* The power manager has no POL input yet, so path A is enabled for today's polarity.
-XCORE PM PMB CKD VDD VSS TRIM0 TRIM1 TRIM2 DRAIN DRAINB VDD VSS core
+XCORE PM PMB CKD SELA SELB TRIM0 TRIM1 TRIM2 DRAIN DRAINB VDD VSS core
 
-* supply bypass at L1's supply end
+* supply bypass at the transformer's centre tap
 XBYP VDD VSS bypass
 
 * output ladder

@@ -290,14 +290,14 @@ def test_a_missing_net_or_a_broken_netlist_fails():
 
 
 def test_every_net_resolves_in_the_schematic(tmp_path):
-    blocks = ("pm.sp", "switches.sp", "combiner.sp", "driver.sp", "bypass.sp", "filter.sp")
+    blocks = ("pm.sp", "switches.sp", "combiner.sp", "driver.sp", "trim.sp", "bypass.sp", "transformer.sp", "filter.sp")
     cells = "\n".join((jitter.ROOT / "spice" / name).read_text() for name in blocks)
     core = (jitter.ROOT / "spice" / "core.sp").read_text().replace(".include", "* .include")
     path = tmp_path / "cells.spice"
     path.write_text(cells + "\n" + core)
     names = jitter.resolve(path)
     assert set(names) == set(jitter.NETS)
-    assert names["t1"] == "xdut.xcore.xdriver.t1"
+    assert names["t1"] == "xdut.xcore.xdriver.xpatha.t1"
     assert names["wait_ramp"] == "xdut.xpm.wait_ramp"
     assert names["drain"] == "xdut.drain"
 

@@ -724,17 +724,17 @@ def pulse_bench_vectors(high=0.5e-6, charges=(40e-12, 36e-12), signs=(1, -1), po
     vectors = {"time": t, "ck": ck, "data": trapezoid(t, 1e-6, 2e-6, edge=100e-12),
                "vdd_pin": np.full_like(t, VDD), "vvdd": np.full_like(t, VDD), "vgnd": np.zeros_like(t),
                "isupply": np.full_like(t, 1e-9), "rfout": np.zeros_like(t), "pm": np.full_like(t, VDD),
-               "ckd": np.zeros_like(t), "nandb": np.full_like(t, VDD), "drvg": np.zeros_like(t),
-               "drain": np.full_like(t, VDD), "switch_ds": np.zeros_like(t), "cascode_ds": np.zeros_like(t),
+               "ckd": np.zeros_like(t), "nandb": np.full_like(t, VDD), "drvga": np.zeros_like(t),
+               "drvgb": np.zeros_like(t), "drain": np.full_like(t, VDD), "drainb": np.full_like(t, VDD), "switch_ds": np.zeros_like(t), "cascode_ds": np.zeros_like(t),
                "pol": trapezoid(t, pol_change, 3.52e-6, edge=100e-12)}
-    for edge, charge, sign in zip(PULSE_EDGES[1:3], charges, signs):
+    for edge, charge, sign, path in zip(PULSE_EDGES[1:3], charges, signs, ("drvga", "drvgb")):
         vectors["isupply"] += supply_current(t, edge, charge, 3e-4, 2e-12, sleep=0.0)
         # two equal lobes either side of the envelope's peak
         vectors["rfout"] += sign * 0.6 * np.exp(-((t - edge - 1.4e-9) / 0.3e-9) ** 2) * np.sin(2 * np.pi * 4e9 * (t - edge - 1.4e-9))
         vectors["pm"] -= trapezoid(t, edge + 0.1e-9, 2.4e-9)
         vectors["ckd"] += trapezoid(t, edge + 0.4e-9, 2.1e-9)
         vectors["nandb"] -= trapezoid(t, edge + 0.6e-9, 120e-12)
-        vectors["drvg"] += trapezoid(t, edge + 0.7e-9, 100e-12)
+        vectors[path] += trapezoid(t, edge + 0.7e-9, 100e-12, edge=20e-12)
     return vectors
 
 
@@ -770,3 +770,23 @@ def test_polarity_pattern_is_prbs7():
         expected.append(state >> 6 & 1)
         state = ((state << 1) | ((state >> 6 ^ state >> 5) & 1)) & 0x7F
     assert figures.bits_from_hex(bench.PATTERN_POLARITY) == expected
+
+
+def test_pulse_bench_takes_each_polarity_own_drive():
+    # path A's DRVG 100 ps wide for the POL-low one, path B's 140 ps for the POL-high one
+    vectors = pulse_bench_vectors()
+    t = vectors["time"]
+    vectors["drvgb"] = trapezoid(t, PULSE_EDGES[2] + 0.7e-9, 140e-12, edge=20e-12)
+    results = bench.pulse(vectors, VDD)
+    assert results["drvg_width_ps"] == pytest.approx(140, abs=2)
+    assert results["idle_drvg_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("path", ["drvga", "drvgb"])
+def test_pulse_bench_idle_path_that_fires(path):
+    # the idle path of either one fires half as high as the firing one
+    vectors = pulse_bench_vectors()
+    t = vectors["time"]
+    edge = PULSE_EDGES[2] if path == "drvga" else PULSE_EDGES[1]
+    vectors[path] = vectors[path] + 0.5 * trapezoid(t, edge + 0.7e-9, 100e-12, edge=20e-12)
+    assert bench.pulse(vectors, VDD)["idle_drvg_pct"] == pytest.approx(50, rel=1e-3)

@@ -193,7 +193,8 @@ def test_trim_levels_of_each_pin():
 
 def test_core_deck_drives_each_trim_pin_through_1k():
     tokens = {"HEADER": "/h", "NETLIST": "/n", "ROOT": "/r", "RUN": "model_core_110"}
-    text = bench.write_deck("core", dict(tokens, **bench.trim_levels(1.8, "110")))
+    text = bench.write_deck("core", dict(tokens, POL="1.8", **bench.trim_levels(1.8, "110")))
+    assert "vpol pol_source 0 {1.8}\n" in text
     assert "itrim0 0 trim0 {0 / 1k}\n" in text
     assert "itrim1 0 trim1 {1.8 / 1k}\n" in text
     assert "itrim2 0 trim2 {1.8 / 1k}\n" in text
@@ -210,9 +211,37 @@ def test_report_gives_both_ends_of_the_trim_range():
                                    "pm_sleep_current", "core_sleep_current", "vpp", "band_low", "band_high", "delay")}
     result["sequence"] = {"ckd_rise": 1.0, "pm_rise": 1.0}
     result["codes"] = {"100": {"pulse_energy": 60e-12}, "011": {"pulse_energy": 100e-12}}
+    result["polarities"] = {"low": {"pulse_energy": 70e-12}, "high": {"pulse_energy": 75e-12}, "correlation": -0.95}
     figures = dict(bench.report(result))
     assert figures["eap_wide_pj"] == pytest.approx(100)
     assert figures["eap_narrow_pj"] == pytest.approx(60)
+    assert figures["eap_pol_high_pj"] == pytest.approx(75)
+    assert figures["pol_correlation"] == pytest.approx(-0.95)
+
+
+def test_polarity_figures_of_an_inverted_drive():
+    # the same drive current with its sign flipped gives the negative pulse and its own energy
+    time = np.arange(-1e-9, 30e-9, 1e-12)
+    current = 0.3 * np.exp(-((time - 1e-9) / 40e-12) ** 2)
+    frequency = np.linspace(1e8, 20e9, 400)
+    transimpedance = 50 / (1 + 1j * 4 * (frequency / 4e9 - 4e9 / frequency))
+    pm = {"one_energy": 3e-12, "clock_energy": 1e-12}
+    cores = {"low": {"drive_time": time, "drive_current": -current, "energy": 70e-12},
+             "high": {"drive_time": time, "drive_current": current, "energy": 72e-12}}
+    found = bench.polarity_figures(pm, cores, frequency, transimpedance)
+    assert found["correlation"] == pytest.approx(-1, abs=1e-9)
+    assert found["low"]["pulse_energy"] == pytest.approx(72e-12)
+    assert found["high"]["pulse_energy"] == pytest.approx(74e-12)
+    assert found["low"]["vpp"] == pytest.approx(found["high"]["vpp"], rel=1e-9)
+    assert np.allclose(found["low"]["rfout"], -np.asarray(found["high"]["rfout"]))
+
+
+def test_polarity_figures_without_one_polarity_fails():
+    time = np.arange(-1e-9, 30e-9, 1e-12)
+    frequency = np.linspace(1e8, 20e9, 400)
+    core = {"drive_time": time, "drive_current": np.exp(-((time - 1e-9) / 40e-12) ** 2), "energy": 70e-12}
+    with pytest.raises(MeasureError):
+        bench.polarity_figures({"one_energy": 0, "clock_energy": 0}, {"low": core}, frequency, np.ones(400))
 
 
 def test_unfilled_token_fails():
