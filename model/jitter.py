@@ -132,7 +132,8 @@ def element_nodes(tokens):
         if len(words) < 2:
             raise MeasureError(f"bad instance line: {' '.join(tokens)}")
         return words[:-1], words[-1]
-    counts = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4, "e": 4, "g": 4, "f": 2, "h": 2, "b": 2}
+    # a coupling (k) names two inductors and no nodes
+    counts = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "m": 4, "e": 4, "g": 4, "f": 2, "h": 2, "b": 2, "k": 0}
     if kind not in counts or len(tokens) <= counts[kind]:
         raise MeasureError(f"unknown or short element line: {' '.join(tokens)}")
     return tokens[1:1 + counts[kind]], None
