@@ -107,3 +107,26 @@ def jitter_rms(noise_rms, slopes):
     if np.any(slopes == 0) or np.any(noise_rms < 0):
         raise ValueError("a stage has a flat edge or a negative noise figure")
     return float(np.sqrt(np.sum((noise_rms / slopes) ** 2)))
+
+
+# keying
+
+def sequence_spectrum(time, pulses, bits, polarities, period, frequency):
+    """Energy spectral density (V^2 s^2) of one pass of a bit sequence, each one sent as the pulse of its
+    polarity (pulses[0] for POL low, pulses[1] for POL high) one period after the last bit.
+
+    A pulse's transform is summed with the delay of its bit, so a 64 us sequence needs no 64 us grid."""
+    time = np.asarray(time, float)
+    frequency = np.asarray(frequency, float)
+    if len(bits) != len(polarities):
+        raise ValueError(f"{len(polarities)} polarities for {len(bits)} bits")
+    if len(pulses) != 2 or any(np.asarray(pulse).shape != time.shape for pulse in pulses):
+        raise ValueError("one pulse of each polarity on the time grid is needed")
+    step = time[1] - time[0]
+    kernel = np.exp(-2j * np.pi * np.outer(frequency, time))
+    transforms = [kernel @ np.asarray(pulse, float) * step for pulse in pulses]
+    total = np.zeros(frequency.size, complex)
+    for index, (bit, polarity) in enumerate(zip(bits, polarities)):
+        if bit:
+            total += transforms[polarity] * np.exp(-2j * np.pi * frequency * index * period)
+    return np.abs(total) ** 2

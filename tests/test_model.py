@@ -144,3 +144,40 @@ def test_jitter_rejects_a_flat_edge_or_a_missing_stage():
         model.jitter_rms([1e-3, 1e-3], [1e9])
     with pytest.raises(ValueError):
         model.jitter_rms([], [])
+
+
+def keying_pulse():
+    time = np.arange(0, 4e-9, 5e-12)
+    return time, np.exp(-((time - 1.5e-9) / 0.3e-9) ** 2) * np.cos(2 * np.pi * 4e9 * (time - 1.5e-9))
+
+
+def test_on_off_keying_has_lines_at_the_bit_rate():
+    # at a multiple of 1 MHz every one adds in phase: the density is the count squared times one pulse's
+    time, pulse = keying_pulse()
+    bits = [1, 0, 1, 1, 0, 1]
+    frequency = np.array([4.0e9, 4.0e9 + 0.5e6])
+    single = model.sequence_spectrum(time, [pulse, -pulse], [1], [0], 1e-6, frequency)
+    ook = model.sequence_spectrum(time, [pulse, -pulse], bits, [0] * 6, 1e-6, frequency)
+    assert ook[0] == pytest.approx(16 * single[0], rel=1e-9)
+    assert ook[1] < ook[0] / 4
+
+
+def test_balanced_polarity_cancels_the_line():
+    # two ones of each polarity cancel at the line, and one left over gives one pulse's density
+    time, pulse = keying_pulse()
+    frequency = np.array([4.0e9])
+    single = model.sequence_spectrum(time, [pulse, -pulse], [1], [0], 1e-6, frequency)
+    even = model.sequence_spectrum(time, [pulse, -pulse], [1, 1, 1, 1], [0, 1, 1, 0], 1e-6, frequency)
+    odd = model.sequence_spectrum(time, [pulse, -pulse], [1, 1, 1, 1, 1], [0, 1, 1, 0, 1], 1e-6, frequency)
+    assert even[0] == pytest.approx(0, abs=1e-12 * single[0])
+    assert odd[0] == pytest.approx(single[0], rel=1e-9)
+
+
+def test_sequence_spectrum_needs_matching_inputs():
+    time, pulse = keying_pulse()
+    with pytest.raises(ValueError):
+        model.sequence_spectrum(time, [pulse, -pulse], [1, 0], [0], 1e-6, [4e9])
+    with pytest.raises(ValueError):
+        model.sequence_spectrum(time, [pulse], [1], [0], 1e-6, [4e9])
+    with pytest.raises(ValueError):
+        model.sequence_spectrum(time, [pulse, pulse[:-1]], [1], [0], 1e-6, [4e9])

@@ -5,15 +5,16 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from measure import figures
+from measure import bench, figures
 from measure.figures import MeasureError
+from model import mamut_edge as model
 from model import plots
 from test_measure import write_raw
 
 VDD = 1.8
 EDGE = 1.5e-6
 LIMITS = str(Path(__file__).resolve().parents[1] / "signoff" / "mamut_edge.limits.toml")
-PLOTS = ["power_rate.png", "rate_range.png", "pulse_spectrum.png", "timing.png"]
+PLOTS = ["power_rate.png", "rate_range.png", "pulse_spectrum.png", "timing.png", "keying_spectrum.png"]
 
 SMALL_LIMITS = """
 [[corner]]
@@ -81,9 +82,16 @@ def pulse_vectors(pm_rise=2.5e-9, ckd_fall=2.3e-9):
     }
 
 
+def modelled_pulses():
+    time = np.arange(0, 10e-9, 5e-12)
+    pulse = np.exp(-((time - 1.5e-9) / 0.3e-9) ** 2) * np.cos(2 * np.pi * 4e9 * (time - 1.5e-9))
+    return {"low": {"time": time.tolist(), "rfout": pulse.tolist()},
+            "high": {"time": time.tolist(), "rfout": (-pulse).tolist()}, "correlation": -1.0}
+
+
 def write_model(path, **change):
     values = {"corner": "tt", "vdd": 1.8, "temp": 27, "pulse_energy": 7.6e-11,
-              "clock_energy": 2e-14, "sleep_current": 3e-8}
+              "clock_energy": 2e-14, "sleep_current": 3e-8, "polarities": modelled_pulses()}
     values.update(change)
     values = {key: value for key, value in values.items() if value is not None}
     path.write_text(json.dumps(values))
@@ -245,7 +253,7 @@ def test_pulse_missing_vector_fails(tmp_path, capsys):
     assert "vectors missing: done" in capsys.readouterr().err
 
 
-def test_four_plots_written(tmp_path):
+def test_five_plots_written(tmp_path):
     write_raw(tmp_path / "pulse.raw", pulse_vectors())
     assert plots.main(arguments(tmp_path, tmp_path / "pulse.raw", three_models(tmp_path), "--efficiency", "0.3")) == 0
     for name in PLOTS:
@@ -291,3 +299,24 @@ def test_sequence_without_a_drive_pulse_fails():
     vectors["drvg"] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError):
         plots.sequence(vectors, EDGE, VDD)
+
+
+def test_keying_needs_both_polarities(tmp_path, capsys):
+    write_raw(tmp_path / "pulse.raw", pulse_vectors())
+    models = three_models(tmp_path)
+    pulses = modelled_pulses()
+    del pulses["high"]
+    models[0] = write_model(tmp_path / "tt.json", polarities=pulses)
+    assert plots.main(arguments(tmp_path, tmp_path / "pulse.raw", models)) == 1
+    assert "no modelled pulse of each polarity" in capsys.readouterr().err
+
+
+def test_keying_removes_the_lines():
+    # the BPSK pattern's density at the 1 MHz line sits well under on-off keying's
+    time = np.arange(0, 10e-9, 5e-12)
+    pulse = np.exp(-((time - 1.5e-9) / 0.3e-9) ** 2) * np.cos(2 * np.pi * 4e9 * (time - 1.5e-9))
+    bits = figures.bits_from_hex(bench.PATTERN_BITS)
+    polarities = figures.bits_from_hex(bench.PATTERN_POLARITY)
+    ook = model.sequence_spectrum(time, [pulse, -pulse], bits, [0] * 64, 1e-6, [4e9])
+    bpsk = model.sequence_spectrum(time, [pulse, -pulse], bits, polarities, 1e-6, [4e9])
+    assert ook[0] / bpsk[0] == pytest.approx(33**2 / 3**2, rel=1e-6)
