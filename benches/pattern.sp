@@ -22,15 +22,21 @@ rtrim2 trim2 0 1k
 
 rload rfout 0 50
 
-* reference pulse of POL low: a copy of the ladder kicked at 0.1 us by a sink at DRAIN
-* Its drains carry an estimate of the stacks' 3.1 pF and the wiring's 1.4 pF, and it has its own
-* supply, so its only tie to the macro is the ladder's netlist. The sink is the testbench's, about
-* the drive pulse's width and height.
+* reference pulse of POL low: a copy of the ladder driven by a copy of path A's class-C stack
+* The stack's gate gets a bench pulse of the nominal DRVG width, centred 0.1 us plus 70 ps, and it has
+* its own supply, so its only ties to the macro are the ladder's netlist and the stack's sizes. The
+* wire loads are those estimated for the drawn core's drains.
 vreference reference_vdd 0 {vdd}
+vreference_gate reference_gate 0 pwl(0 0 100.0n 0 100.03n {vdd} 100.11n {vdd} 100.14n 0)
+xreference_switch reference_mid reference_gate 0 0 sky130_fd_pr__nfet_01v8 w=920 l=0.15 nf=92 ad=133.4 as=136.3 pd=946.7 ps=967.3
+xreference_cascode reference_drain reference_vdd reference_mid 0 sky130_fd_pr__nfet_g5v0d10v5 w=8600 l=0.5 nf=430 ad=1247 as=1253 pd=8725 ps=8765
+xreference_cascodeb reference_drainb reference_vdd reference_midb 0 sky130_fd_pr__nfet_g5v0d10v5 w=8600 l=0.5 nf=430 ad=1247 as=1253 pd=8725 ps=8765
+xreference_switchb reference_midb 0 0 0 sky130_fd_pr__nfet_01v8 w=920 l=0.15 nf=92 ad=133.4 as=136.3 pd=946.7 ps=967.3
 xreference reference_drain reference_drainb reference_rfout reference_vdd 0 filter
-creference_drain reference_drain 0 4.5p
-creference_drainb reference_drainb 0 4.5p
-ireference reference_drain 0 pulse(0 0.3 0.1u 30p 30p 80p 1)
+cwreference_drain reference_drain 0 0.4p
+cwreference_drain_mid reference_drain reference_mid 1p
+cwreference_drainb reference_drainb 0 0.4p
+cwreference_drainb_mid reference_drainb reference_midb 1p
 rreference reference_rfout 0 50
 
 .control
@@ -41,7 +47,8 @@ let data = v(data)
 let pol = v(pol)
 let rfout = v(rfout)
 let reference = v(reference_rfout)
+let drive = v(xdut.xcore.drvga) + v(xdut.xcore.drvgb)
 set filetype=binary
-write pattern.raw ck data pol rfout reference
+write pattern.raw ck data pol rfout reference drive
 .endc
 .end

@@ -10,8 +10,8 @@ from .figures import MeasureError
 PATTERN_BITS = "B38F0FF00AA5D963"
 # PRBS7 (x^7 + x^6 + 1) from the all-ones state, its first 64 bits
 PATTERN_POLARITY = "FE041851E459D4FA"
-# the pattern testbench's reference ladder is kicked this long after the start, before the first clock edge
-REFERENCE_START = 0.1e-6
+# centre of the gate pulse of the pattern testbench's reference stack, before the first clock edge
+REFERENCE_ANCHOR = 0.1e-6 + 70e-12
 
 # the supply rings with its bypass for about 70 ns after a pulse, and its slow tail adds 0.1 pJ from 300 to 500 ns
 SLEEP_SPAN = 400e-9
@@ -155,9 +155,9 @@ def one_pulse(vectors, vdd):
 
 def pattern(vectors, vdd, bits, polarities):
     t = vectors["time"]
-    reference = (t, vectors["reference"], REFERENCE_START)
+    reference = (t, vectors["reference"], REFERENCE_ANCHOR)
     misses = figures.pattern_errors(t, vectors["ck"], vectors["data"], vectors["rfout"], vdd, bits,
-                                    polarity=(vectors["pol"], polarities), reference=reference)
+                                    polarity=(vectors["pol"], polarities, vectors["drive"]), reference=reference)
     for index, reason in misses:
         print(f"bit {index}: {reason}", file=sys.stderr)
     return {"errors": len(misses)}
@@ -189,7 +189,7 @@ def width(vectors, vdd):
 NEEDS = {
     "pulse": ["time", "ck", "data", "pol", "rfout", "vdd_pin", "isupply", "pm", "ckd", "vvdd", "vgnd", "nandb", "drvga",
               "drvgb", "drain", "drainb"],
-    "pattern": ["time", "ck", "data", "pol", "rfout", "reference"],
+    "pattern": ["time", "ck", "data", "pol", "rfout", "reference", "drive"],
     "sleep": ["time", "ck", "data", "isupply"],
     "width": ["time", "ck", "data", "nandb", "drvg"],
     "one_pulse": ["time", "ck", "data", "rfout", "vdd_pin", "isupply", "nandb", "drvg", "switch_ds", "switch_dg"],

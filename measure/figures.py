@@ -140,6 +140,17 @@ def low_pulse_width(t, v, level, start, stop, what="signal"):
 
 def high_pulse_fwhm(t, v, start, stop, what="signal"):
     """Full width at half height of the first high pulse, from the level at start."""
+    rise, fall = high_pulse_edges(t, v, start, stop, what)
+    return fall - rise
+
+
+def high_pulse_centre(t, v, start, stop, what="signal"):
+    """Midpoint of the half-height crossings of the first high pulse, from the level at start."""
+    rise, fall = high_pulse_edges(t, v, start, stop, what)
+    return (rise + fall) / 2
+
+
+def high_pulse_edges(t, v, start, stop, what="signal"):
     tw, vw = window(t, v, start, stop)
     base = vw[0]
     top = vw.max()
@@ -148,7 +159,7 @@ def high_pulse_fwhm(t, v, start, stop, what="signal"):
     half = base + (top - base) / 2
     rise = first_crossing(tw, vw, half, +1, what=what)
     fall = first_crossing(tw, vw, half, -1, rise, what=what)
-    return fall - rise
+    return rise, fall
 
 
 def spectrum(t, v, start, span=10e-9, step=1e-12, points=1 << 17):
@@ -211,20 +222,19 @@ def correlation(t, v, start_a, start_b, span=10e-9, step=1e-12):
     return normalised(samples(t, v, start_a, span, step), samples(t, v, start_b, span, step))
 
 
-def aligned_correlation(t, v, start, reference_t, reference_v, reference_start, span=10e-9, step=1e-12,
+def aligned_correlation(t, v, start, anchor, reference_t, reference_v, reference_anchor, span=10e-9, step=1e-12,
                         search=60e-12):
-    """Correlation of v's pulse with a reference pulse, their envelope peaks aligned and then the lag within
-    search that gives the largest magnitude, returned with its sign.
+    """Correlation of v's pulse over span from start with a reference pulse, the reference moved so that its
+    anchor (the centre of its drive) meets the pulse's, and then by the lag within search that gives the
+    largest magnitude, returned with its sign.
 
     A search under a quarter of the carrier's period finds the nearest extremum of the correlation, so a pulse
     and the reference's negative give about -1 and are never slid half a period onto each other."""
-    peak = envelope_peak_time(t, v, start, start + span)
-    reference_peak = envelope_peak_time(reference_t, reference_v, reference_start, reference_start + span)
     pulse = samples(t, v, start, span, step)
     best = 0.0
     for lag in np.arange(-search, search + step / 2, step):
-        shifted = reference_start + (reference_peak - reference_start) - (peak - start) + lag
-        value = normalised(pulse, samples(reference_t, reference_v, shifted, span, step))
+        moved = reference_anchor - (anchor - start) + lag
+        value = normalised(pulse, samples(reference_t, reference_v, moved, span, step))
         if abs(value) > abs(best):
             best = value
     return best
@@ -296,9 +306,10 @@ def pattern_errors(t, ck, data, rfout, vdd, bits, polarity=None, reference=None,
                    guard=2e-9, least_match=0.9):
     """Bit periods whose output is not a single pulse for a one and silence for a zero.
 
-    With polarity, a (POL waveform, POL bits) pair, and reference, a (time, waveform, start) of the POL-low pulse,
-    a one is also an error unless its pulse correlates with the reference, or with its negative for POL high, at
-    least_match or better."""
+    With polarity, a (POL waveform, POL bits, drive waveform) triple, and reference, a (time, waveform, anchor) of
+    the POL-low pulse, a one is also an error unless its pulse correlates with the reference, or with its negative
+    for POL high, at least_match or better. The drive waveform (both paths' gate drives added, which does not
+    tell the polarity) places each pulse against the reference's anchor."""
     if (polarity is None) != (reference is None):
         raise MeasureError("a polarity check needs both the POL stream and the reference pulse")
     if polarity is not None and len(polarity[1]) != len(bits):
@@ -340,7 +351,8 @@ def pattern_errors(t, ck, data, rfout, vdd, bits, polarity=None, reference=None,
             sent = int(value_at(t, polarity[0], start) > vdd / 2)
             if sent != polarity[1][index]:
                 raise MeasureError(f"bit {index}: POL is {sent} at the clock edge, the pattern says {polarity[1][index]}")
-            match = aligned_correlation(t, rfout, start, *reference) * (-1 if sent else 1)
+            anchor = high_pulse_centre(t, polarity[2], start, stop, f"bit {index}'s drive")
+            match = aligned_correlation(t, rfout, start, anchor, *reference) * (-1 if sent else 1)
             if match < least_match:
                 errors.append((index, f"pulse correlates at {match:.3f} with the POL-{'high' if sent else 'low'} reference"))
         elif swing >= silent_vpp:

@@ -411,53 +411,64 @@ def test_pattern_too_few_edges_fails():
 
 
 def polarity_run(bits, polarities, sent=None):
-    """A pattern run whose ones are inverted where sent (default: polarities) is 1, with its POL waveform."""
+    """A pattern run whose ones are inverted where sent (default: polarities) is 1, with its POL and drive
+    waveforms; each one's drive is centred 0.9 ns before its pulse, as the reference's anchor is."""
     sent = polarities if sent is None else sent
     t, ck, data, rf = pattern_run(bits)
     pol = np.zeros_like(t)
+    drive = np.zeros_like(t)
     for k, (level, flip) in enumerate(zip(polarities, sent)):
-        inside = (t >= 0.2e-6 + k * 1e-6 - 0.5e-6) & (t < 0.2e-6 + k * 1e-6 + 0.5e-6)
-        pol[inside] = VDD * level
+        edge = 0.2e-6 + k * 1e-6
+        pol[(t >= edge - 0.5e-6) & (t < edge + 0.5e-6)] = VDD * level
+        if bits[k]:
+            drive += trapezoid(t, edge + 0.3e-9 - 50e-12, 100e-12)
         if flip:
-            rf = np.where((t >= 0.2e-6 + k * 1e-6) & (t < 0.2e-6 + (k + 1) * 1e-6), -rf, rf)
+            rf = np.where((t >= edge) & (t < edge + 1e-6), -rf, rf)
     reference_t = np.arange(0, 20e-9, 5e-12)
-    reference = (reference_t, burst(reference_t, 5.5e-9, 0.3), 3e-9)
-    return (t, ck, data, rf), pol, reference
+    reference = (reference_t, burst(reference_t, 3.5e-9, 0.3), 2.6e-9)
+    return (t, ck, data, rf), (pol, polarities, drive), reference
 
 
 def test_pattern_polarity_clean():
     bits, polarities = [1, 0, 1, 1, 1], [0, 1, 1, 0, 1]
-    run, pol, reference = polarity_run(bits, polarities)
-    assert figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities), reference=reference) == []
+    run, polarity, reference = polarity_run(bits, polarities)
+    assert figures.pattern_errors(*run, VDD, bits, polarity=polarity, reference=reference) == []
 
 
 def test_pattern_polarity_inverted_everywhere():
     bits, polarities = [1, 0, 1, 1, 1], [0, 1, 1, 0, 1]
-    run, pol, reference = polarity_run(bits, polarities, sent=[1, 0, 0, 1, 0])
-    errors = figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities), reference=reference)
+    run, polarity, reference = polarity_run(bits, polarities, sent=[1, 0, 0, 1, 0])
+    errors = figures.pattern_errors(*run, VDD, bits, polarity=polarity, reference=reference)
     assert [index for index, _ in errors] == [0, 2, 3, 4]
     assert "-1.000" in errors[0][1]
 
 
 def test_pattern_polarity_one_wrong():
     bits, polarities = [1, 1, 1], [1, 0, 0]
-    run, pol, reference = polarity_run(bits, polarities, sent=[1, 0, 1])
-    errors = figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities), reference=reference)
+    run, polarity, reference = polarity_run(bits, polarities, sent=[1, 0, 1])
+    errors = figures.pattern_errors(*run, VDD, bits, polarity=polarity, reference=reference)
     assert [index for index, _ in errors] == [2]
 
 
 def test_pattern_polarity_stream_disagrees_fails():
     bits, polarities = [1, 0, 1], [0, 0, 1]
-    run, pol, reference = polarity_run(bits, polarities)
+    run, (pol, _, drive), reference = polarity_run(bits, polarities)
     with pytest.raises(MeasureError):
-        figures.pattern_errors(*run, VDD, bits, polarity=(pol, [0, 0, 0]), reference=reference)
+        figures.pattern_errors(*run, VDD, bits, polarity=(pol, [0, 0, 0], drive), reference=reference)
 
 
 def test_pattern_polarity_without_reference_fails():
     bits, polarities = [1, 0, 1], [0, 0, 1]
-    run, pol, _ = polarity_run(bits, polarities)
+    run, polarity, _ = polarity_run(bits, polarities)
     with pytest.raises(MeasureError):
-        figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities))
+        figures.pattern_errors(*run, VDD, bits, polarity=polarity)
+
+
+def test_pattern_polarity_without_a_drive_pulse_fails():
+    bits, polarities = [1, 0, 1], [0, 0, 1]
+    run, (pol, _, drive), reference = polarity_run(bits, polarities)
+    with pytest.raises(MeasureError):
+        figures.pattern_errors(*run, VDD, bits, polarity=(pol, polarities, np.zeros_like(drive)), reference=reference)
 
 
 # pulse correlation
@@ -494,13 +505,25 @@ def test_correlation_window_outside_the_run_fails(start_b):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_aligned_correlation_finds_the_sign(sign):
-    # the pulse comes 1.7 ns after its start and the reference 2.5 ns after its own, with another amplitude
+@pytest.mark.parametrize("error", [-40e-12, 0.0, 40e-12])
+def test_aligned_correlation_finds_the_sign(sign, error):
+    # the pulse comes 1.7 ns after its start and 0.9 ns after its anchor, the reference 0.9 ns after its own,
+    # with another amplitude, and an anchor off by up to 40 ps still finds the sign
     t = np.arange(0, 40e-9, 1e-12)
     v = sign * burst(t, 11.7e-9, 0.2)
     reference_t = np.arange(0, 20e-9, 2e-12)
     reference = burst(reference_t, 5.5e-9, 0.7)
-    assert figures.aligned_correlation(t, v, 10e-9, reference_t, reference, 3e-9) == pytest.approx(sign, abs=1e-3)
+    found = figures.aligned_correlation(t, v, 10e-9, 10.8e-9 + error, reference_t, reference, 4.6e-9)
+    assert found == pytest.approx(sign, abs=1e-3)
+
+
+def test_aligned_correlation_anchor_half_a_period_off_flips():
+    # an anchor 125 ps off puts the nearest extremum on the wrong lobe, which the search must not hide
+    t = np.arange(0, 40e-9, 1e-12)
+    v = burst(t, 11.7e-9, 0.2)
+    reference_t = np.arange(0, 20e-9, 2e-12)
+    reference = burst(reference_t, 5.5e-9, 0.7)
+    assert figures.aligned_correlation(t, v, 10e-9, 10.8e-9 + 125e-12, reference_t, reference, 4.6e-9) < -0.9
 
 
 def test_bits_from_hex():

@@ -169,3 +169,12 @@ With delay1 precharged faster, edge_b is up early after the wake, which turns of
 
 ## Jitter testbench's bias search at tt and ff_cold
 In the CI run of a2dd28c the jitter testbench stopped at tt: after the search for the input buffer's switching point, its output sat at 0.9218 V against 0.9000 V, over the 1% tolerance. The lvt buffer's gain turns the fine pass's 10 mV input steps into about 20 mV at its output. A third pass with steps ten times finer gave 0.32 ps at tt (`signoff sim` of 3d0bfb0). In the CI run of 269ef08 the search then stopped at ff_cold, because the output crossed its level three times inside the finest sweep. This is not fixed yet, so the jitter stretch row has no figure in that run.
+
+## Capacitively coupled kick for the inverted pulse
+The first candidate for the second drive point kept the class-C stack on DRAIN and, for POL high, drove a MIM capacitor into DRAIN from path B's drive NAND, whose falling edge was to pull charge of the opposite sign into the tank. On the polarity block testbench (schematic with the drawn core's wire loads) the kick peaked at 0.31 Vpp at tt with 1.95 pF, and a larger capacitor gave no more, because the capacitor adds to the drain node as much as it couples: one 1.8 V edge through a few picofarads moves about 3.5 pC, against the 27 pC that the stack pulls through the tank. The capacitor also cost the POL-low pulse its margin (0.60 Vpp at ss_hot) and put 2.38 V across the kick stage at ff_cold, with the pulse's high edge above 5 GHz at every corner. The correlation of the two pulses was -0.91 to -0.96, so only the amplitude failed. The design uses a second class-C stack on a centre-tapped transformer instead.
+
+## NANDB slowed by the second start NOR
+Path B's start NOR puts another 45 um of gate on NANDB, which then fell 12 ps later after CKD at tt, and with the stop path unchanged DRVG narrowed from 98 to 86 ps and the swing fell by about 10% (polarity block testbench, schematic). XMSAP, the first stop stage's pfet, went from 50 to 30 um, which delays the stop by as much and gives DRVG 98.5 ps again.
+
+## Path enables late at ss_cold
+The polarity flip-flop's enables first came from 1 um inverters, and at ss_cold CKD rose 0.54 ns after CK while SELB was still at 1.44 V (89% of VDD), so the clock gate of the enabled path would have switched with a weak stack (pm_tran testbench, schematic). The slave's transmission gate is now 2 um and the enable inverters 3 and 8 um, which settle SELB to 95% 278 ps before CKD there.
