@@ -3,9 +3,9 @@
 .include driver.sp
 .include trim.sp
 
-.subckt core PM PMB CKD TRIM0 TRIM1 TRIM2 DRAIN FOUT VDD VSS
+.subckt core PM PMB CKD SELA SELB TRIM0 TRIM1 TRIM2 DRAIN DRAINB VDD VSS
 xswitches PM PMB VVDD VGND VDD VSS switches
 xcombiner CKD NANDB DELAY2 VVDD VGND VDD VSS combiner
-xdriver NANDB DELAY2 CKD DRVG MID DRAIN FOUT TAIL VDD VSS driver
+xdriver NANDB DELAY2 CKD SELA SELB DRVGA DRVGB MIDA MIDB DRAIN DRAINB TAIL VDD VSS driver
 xtrim TRIM0 TRIM1 TRIM2 TAIL VDD VSS trim
 .ends core

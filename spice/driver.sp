@@ -1,8 +1,24 @@
-.subckt driver NANDB DELAY2 CKD DRVG MID DRAIN FOUT TAIL VDD VSS
+.subckt driver NANDB DELAY2 CKD SELA SELB DRVGA DRVGB MIDA MIDB DRAIN DRAINB TAIL VDD VSS
+xpatha NANDB DELAY2 CKD SELA DRVGA MIDA DRAIN TAIL VDD VSS drive_path
+xpathb NANDB DELAY2 CKD SELB DRVGB MIDB DRAINB TAIL VDD VSS drive_path
+.ends driver
 
-* not-CKD
-XMCKN CKB CKD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ skewed low so CKB is down before NANDB falls, 452 uA/um at tt, gm/ID table
-XMCKP CKB CKD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in sleep, rises only at the return to sleep
+.subckt drive_path NANDB DELAY2 CKD SEL DRVG MID DRAIN TAIL VDD VSS
+
+* not-CKD, enabled by SEL
+* SEL is static, so its nfet sits under the CKD nfet and is wide: the stack falls about as fast as
+* the former 12 um inverter while CKD sees 17 um a path. A disabled path keeps CKB high, its NOR low
+* and DRVG low.
+XMCKN1 CKB CKD CKM VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ on the timed edge, CKB down before NANDB falls
+XMCKN2 CKM SEL VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ static, twice the CKD nfet
+XMCKP1 CKB CKD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in sleep, rises only at the return to sleep
+XMCKP2 CKB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds a disabled path's CKB high
+
+* enable of the stop gate
+* The stop gate takes CKE instead of CKD, so a disabled path's STOPB never switches. CKE rises two
+* gates after CKD, well before DELAY2.
+XMCEN CKE CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trailing edge, not timed
+XMCEP CKE CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in sleep, 0.18 um, into the stop gate's 10 um
 
 * gating nor, start of the drive pulse
 * The CKB pfet is long because it is off in sleep, and it blocks the leakage of the short NANDB pfet below it.
@@ -23,13 +39,13 @@ XMT2N T2 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 p
 * the pulse width follows the combiner's b path over the corners. The trim's array below TAIL sets
 * how fast STOPG falls, so the trim moves the end of DRVG alone and NANDB keeps its width.
 XMSGN1 STOPG DELAY2 STOPM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about as strong as the array at code 000, so both set STOPG's fall
-XMSGN2 STOPM CKD TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gates the floating combiner off in sleep
+XMSGN2 STOPM CKE TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gates the floating combiner off in sleep
 XMSGP1 STOPG DELAY2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no drain-source voltage in sleep
-XMSGP2 STOPG CKD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds STOPG high in sleep
+XMSGP2 STOPG CKE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds STOPG high in sleep
 
 * stop stages
 XMSAN STOPA STOPG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ not timed
-XMSAP STOPA STOPG VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ off in sleep, 0.18 um, leading edge into 182 um
+XMSAP STOPA STOPG VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ off in sleep, 0.18 um, slowed from 50 um to offset the later start edge under the second NOR
 XMSBN STOPB STOPA VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=25 ad=30.16 as=30.16 pd=215.5 ps=215.5 $ leading edge into the drive nand's 784 um, fan-out 3.9
 XMSBP STOPB STOPA VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ on in sleep, not timed
 
@@ -47,7 +63,4 @@ XMT4N DRVG T3 VSS VSS sky130_fd_pr__nfet_01v8 w=352 l=0.15 nf=44 ad=51.04 as=53.
 XMSW MID DRVG VSS VSS sky130_fd_pr__nfet_01v8 w=920 l=0.15 nf=92 ad=133.4 as=136.3 pd=946.7 ps=967.3 $ full-height drive passes 0.8 Vpp at ss_hot with less width, 313 uA/um at ss_hot, gm/ID table
 XMCAS DRAIN VDD MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=8600 l=0.5 nf=430 ad=1247 as=1253 pd=8725 ps=8765 $ 58.5 against 313 uA/um for the switch at ss_hot, gm/ID table
 
-* coupling capacitor
-XC1 DRAIN FOUT sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 mf=1 $ 0.127 pF series capacitor of the middle resonator, ladder scaled 4.9% up in frequency for equal band margins
-
-.ends driver
+.ends drive_path
