@@ -1,23 +1,27 @@
+.include transformer.sp
+
 .subckt inductor_q12 A B l=1n
 L1 A MID {l}
 R1 MID B {2*3.14159265*4.0e9*l/12}
 .ends inductor_q12
 
-.subckt filter DRAIN FOUT RFOUT VDD VSS
+.subckt filter DRAIN DRAINB RFOUT VDD VSS k=0.75 kp=0.5625
 
-* drain resonator
-* The core brings 3.43 pF of device capacitance to DRAIN at tt (filter testbench, drain_cap_pf),
-* most of it the cascode's drain junction, and its extraction adds 1.4 pF of wiring, 1.0 pF of it
-* to MID. XCD is the ladder's shunt less both. The inductors are scaled together so that the
-* band sits between the slow corners' low edge and the fast corners' high edge.
-XL1 VDD DRAIN inductor_q12 l=0.2203n $ bessel ladder near 4.1 GHz for a current-source input
-XCD DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 $ 1.9 pF, the drawn core adds 1.4 pF of wiring to drain, band 3.13 to 4.95 GHz over the corners in the pulse bench
+* centre-tapped drain transformer
+* Each drain carries its own stack's 3.1 pF and 1.4 pF of wiring at tt, and the idle half resonates
+* with the firing one through the primary, so both drains take the same trim capacitor. The values
+* below were tuned on the polarity testbench for equal band margins at ss_hot and ff_hot.
+XT DRAIN DRAINB SEC VDD VSS transformer lp=0.185n ls=0.320n k={k} kp={kp}
+XCD DRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75 mf=1 $ 0.28 pF, the stacks bring the rest
+XCDB DRAINB VSS sky130_fd_pr__cap_mim_m3_1 w=11.75 l=11.75 mf=1 $ as XCD
+XCS SEC VSS sky130_fd_pr__cap_mim_m3_1 w=15.02 l=15.02 mf=1 $ 0.46 pF, tunes the secondary's own inductance
 
-* series resonator, with C1 in the core
-XL2 FOUT RFOUT inductor_q12 l=11.60n $ resonates C1 (0.127 pF) near 4.1 GHz
+* series resonator, C1 moved here from the core
+XC1 SEC FOUT sky130_fd_pr__cap_mim_m3_1 w=8.44 l=8.44 mf=1 $ 0.145 pF
+XL2 FOUT RFOUT inductor_q12 l=10.10n $ resonates C1 near 4.1 GHz
 
 * output resonator
-XL3 RFOUT VSS inductor_q12 l=1.031n $ resonates C3 near 4.1 GHz
-XC3 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 mf=1 $ 1.46 pF output shunt, 7% above the prototype's for a narrower spread of the edges over the corners
+XL3 RFOUT VSS inductor_q12 l=1.273n $ resonates C3 near 4.0 GHz
+XC3 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.88 l=24.88 mf=1 $ 1.26 pF output shunt
 
 .ends filter
