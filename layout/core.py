@@ -1,4 +1,4 @@
-"""Draws the core (switches, combiner, driver with C1, trim) on SKY130 layers: python3 layout/core.py OUT.gds"""
+"""Draws the core (switches, combiner, trim and the two drive paths) on SKY130 layers: python3 layout/core.py OUT.gds"""
 
 import sys
 
@@ -17,23 +17,55 @@ GRID = 0.005
 CUTS = {"via": (0.15, 0.17, 0.085), "via2": (0.2, 0.2, 0.085), "via3": (0.2, 0.2, 0.09)}
 METALS = ["met1", "met2", "met3", "met4"]
 
+# finger width, length and fingers of every drive path device, as in spice/driver.sp
+PATH = {
+    "XMCKN2": (8.0, 0.15, 4), "XMCKP2": (1.0, 0.15, 1),
+    "XMCKN1": (8.0, 0.15, 2), "XMCKP1": (1.0, 0.15, 1),
+    "XMNORN2": (1.0, 0.15, 1), "XMNORP1": (5.0, 0.18, 12),
+    "XMNORN1": (5.0, 0.15, 1), "XMNORP2": (5.0, 0.15, 8),
+    "XMT1N": (5.0, 0.15, 7), "XMT1P": (5.0, 0.15, 9),
+    "XMT2N": (5.0, 0.15, 14), "XMT2P": (5.0, 0.18, 27),
+    "XMCEN": (1.0, 0.15, 1), "XMCEP": (4.0, 0.18, 1),
+    "XMSGN2": (4.0, 0.15, 2), "XMSGP2": (2.0, 0.15, 1),
+    "XMSGN1": (4.0, 0.15, 2), "XMSGP1": (2.0, 0.15, 1),
+    "XMSAN": (5.0, 0.15, 2), "XMSAP": (5.0, 0.18, 6),
+    "XMSBN": (8.0, 0.15, 25), "XMSBP": (5.0, 0.15, 6),
+    "XMDN": (7.3, 0.15, 46),  # XMDN1 and XMDN2 alike, on one diffusion
+    "XMDP2": (8.0, 0.15, 56), "XMDP1": (5.0, 0.15, 2),
+    "XMT4N": (8.0, 0.15, 44), "XMT4P": (8.0, 0.18, 106),
+    "XMSW": (10.0, 0.15, 92),
+    "XMCAS": (20.0, 0.5, 430),
+}
+
+# the paths' frames start this far either side of the centre line, which leaves room for the trim between them
+HALF_GAP = 26.5
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
 class Canvas:
-    def __init__(self, cell):
-        self.cell = cell
+    """Draws into a cell, mirrored about x = 0 if flip and then moved by dx, or mirrored about y = axis."""
+
+    def __init__(self, cell, dx=0.0, flip=False, axis=None):
+        self.cell, self.dx, self.flip, self.axis = cell, dx, flip, axis
+
+    def x(self, value):
+        return self.dx + (-value if self.flip else value)
+
+    def y(self, value):
+        return value if self.axis is None else 2 * self.axis - value
 
     def rect(self, layer, x0, y0, x1, y1):
         layer, datatype = LAYERS[layer]
+        x0, x1, y0, y1 = self.x(x0), self.x(x1), self.y(y0), self.y(y1)
         box = (snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1)))
         self.cell.add(gdstk.rectangle(*box, layer=layer, datatype=datatype))
 
     def label(self, layer, text, x, y):
         layer, texttype = LABELS[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
+        self.cell.add(gdstk.Label(text, (snap(self.x(x)), snap(self.y(y))), layer=layer, texttype=texttype))
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
         nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-6) + 1)
@@ -63,20 +95,6 @@ class Canvas:
 
     def strap(self, layer, x, y0, y1, width):
         self.rect(layer, x - width / 2, y0, x + width / 2, y1)
-
-
-class Mirror(Canvas):
-    """Draws upside down about y = axis, so that a row pair can hang below another's substrate tie."""
-
-    def __init__(self, cell, axis):
-        super().__init__(cell)
-        self.axis = axis
-
-    def y(self, value):
-        return 2 * self.axis - value
-
-    def rect(self, layer, x0, y0, x1, y1):
-        super().rect(layer, x0, self.y(y0), x1, self.y(y1))
 
 
 class Device:
@@ -366,154 +384,113 @@ def zigzag(c, upper, lower, x):
     c.rect("met2", x - 0.16, lower[1], min(lower[2], lower[0] + 0.3), lower[3])
 
 
-def draw(path):
-    lib = gdstk.Library()
-    c = Canvas(lib.new_cell("core"))
 
-    # class-c stack: three cascode rows under the switch, with substrate ties between them
-    x_stack = 49.18
-    mid_straps = [x_stack + 2 + 4 * k for k in range(29)]
-    drain_straps = [x_stack + 4 + 4 * k for k in range(28)]
+
+def pin(c, name, x, y0, y1):
+    """A met3 strap from y0 up to a met4 pad at y1, labelled there."""
+    c.strap("met3", x, y0, y1 + 0.25, 0.5)
+    c.via("met3", (x - 0.25, y1 - 0.25, x + 0.25, y1 + 0.25))
+    c.label("met4", name, x, y1)
+
+
+def drive_path(c, drain, select):
+    """One drive path in its own frame: the driver row pair, the class-C switch under its output stage, the
+    thick-oxide cascode under the switch and the supply straps at its inner end. Returns where the shared
+    nets meet it."""
+    def col(n, p):
+        return drive.column(("nfet",) + PATH[n], ("pfet",) + PATH[p])
+
+    # heights of the class-c stack: three cascode rows with substrate ties between them, then the switch
+    cas_width, cas_length, cas_fingers = PATH["XMCAS"]
+    rows = [cas_fingers // 3, cas_fingers // 3, cas_fingers - 2 * (cas_fingers // 3)]
+    y_rows = [5.0, 6.6 + cas_width, 9.1 + 2 * cas_width]
+    ties = [(-1.4, -0.8), (y_rows[0] + cas_width + 0.5, y_rows[0] + cas_width + 1.1),
+            (y_rows[1] + cas_width + 1.0, y_rows[1] + cas_width + 1.6),
+            (y_rows[2] + cas_width + 0.5, y_rows[2] + cas_width + 1.1)]
+    y_switch = ties[3][1] + 1.3
+    switch_width, switch_length, switch_fingers = PATH["XMSW"]
+
+    # driver row pair: not-ckd behind its enable, the start nor and stages, the stop gate's enable, the stop nand
+    # and stages, the drive nand, the output stage
+    rows_n = max(PATH[k][0] for k in ("XMCKN2", "XMCKN1", "XMT2N", "XMSBN", "XMT4N"))
+    rows_p = max(PATH[k][0] for k in ("XMNORP1", "XMT2P", "XMDP2", "XMT4P"))
+    drive = Pair(c, 5.0, y_switch + switch_width + 0.35, rows_n, rows_p)
+    sel = col("XMCKN2", "XMCKP2")
+    ck = col("XMCKN1", "XMCKP1")
+    nor_a = col("XMNORN2", "XMNORP1")
+    nor_b = col("XMNORN1", "XMNORP2")
+    start = [col("XMT1N", "XMT1P"), col("XMT2N", "XMT2P")]
+    enable = col("XMCEN", "XMCEP")
+    stop_b = col("XMSGN2", "XMSGP2")
+    stop_a = col("XMSGN1", "XMSGP1")
+    stop = [col("XMSAN", "XMSAP"), col("XMSBN", "XMSBP")]
+
+    # drive nand: the series pair on one diffusion under its two pfets, the stop pfet first
+    drive.x += 0.6
+    nand = Device()
+    n_width, n_length, n_fingers = PATH["XMDN"]
+    nand.n = stack(c, drive.x, drive.yn + rows_n - n_width, n_width, n_fingers // 2)
+    p_width, p_length, p_fingers = PATH["XMDP2"]
+    nand.p = mos(c, "pfet", drive.x, drive.ytop - p_width, p_width, p_length, p_fingers, "bottom")
+    h_width, h_length, h_fingers = PATH["XMDP1"]
+    hold = mos(c, "pfet", nand.p.x1 + 1.2, drive.ytop - h_width, h_width, h_length, h_fingers, "bottom")
+    nand.x0, nand.x1, nand.gate_x = drive.x, max(nand.n.x1, hold.x1), drive.x - 0.44
+    drive.x = nand.x1 + SPACE
+    last = col("XMT4N", "XMT4P")
+    width = drive.right
+    drive.ties(0.0, width)
+    drive.rail("n", 0.0, width, True)
+    drive.rail("p", 2.0, width, True)
+    for col_ in [sel, nor_a, nor_b, enable] + start + stop + [last]:
+        drive.plane(col_.n, "n")
+    for col_ in [sel, ck, nor_a, enable] + start + [stop_b, stop_a] + stop + [nand, last]:
+        drive.plane(col_.p, "p")
+    drive.plane(nand.n, "n")
+    drive.plane(hold, "p")
+
+    # class-c switch centred under the output stage
+    x_switch = snap(last.x0 + (last.p.span - switch_fingers * (switch_length + 0.29) - 0.29) / 2)
+    switch = mos(c, "nfet", x_switch, y_switch, switch_width, switch_length, switch_fingers, "bottom",
+                 bus=0.5, both=True)
+
+    # cascode rows ending 10.9 um past the output stage, with their mid and drain straps every 4 um
+    cas_span = rows[2] * (cas_length + 0.31) + 0.31
+    x_stack = snap(last.x1 + 10.89 - cas_span)
+    mid_straps = [x_stack + 2 + 4 * k for k in range(int(cas_span / 4))]
+    drain_straps = [x_stack + 4 + 4 * k for k in range(int(cas_span / 4) - 1)]
     cascode = []
-    for fingers, y, gate in ((143, 5.0, "bottom"), (143, 26.6, "top"), (144, 49.1, "bottom")):
-        cascode.append(mos(c, "thick", x_stack, y, 20.0, 0.5, fingers, gate, bus=1.0))
-    ties = [(-1.4, -0.8), (25.5, 26.1), (47.6, 48.2), (69.6, 70.2)]
+    for fingers, y, gate in zip(rows, y_rows, ("bottom", "top", "bottom")):
+        cascode.append(mos(c, "thick", x_stack, y, cas_width, cas_length, fingers, gate, bus=1.0))
     for y0, y1 in ties[1:]:
         tap_strip(c, "ptap", x_stack, cascode[2].x1, y0, y1)
         c.rect("hvi", x_stack - 0.6, y0 - 0.4, cascode[2].x1 + 0.6, y1 + 0.4)
         c.rect("met1", 0.0, y0, x_stack, y1)
 
-    # driver row pair: not-ckd, the start nor and stages, the stop nand and stages, the drive nand, the output stage
-    drive = Pair(c, 5.0, 81.85, 8.0, 8.0)
-    ckb = drive.column(("nfet", 6.0, 0.15, 2), ("pfet", 1.0, 0.15, 1))
-    nor_a = drive.column(("nfet", 1.0, 0.15, 1), ("pfet", 5.0, 0.18, 12))
-    nor_b = drive.column(("nfet", 5.0, 0.15, 1), ("pfet", 5.0, 0.15, 8))
-    start = [drive.column(("nfet", 5.0, 0.15, 7), ("pfet", 5.0, 0.15, 9)),
-             drive.column(("nfet", 5.0, 0.15, 14), ("pfet", 5.0, 0.18, 27))]
-    stop_b = drive.column(("nfet", 4.0, 0.15, 2), ("pfet", 2.0, 0.15, 1))
-    stop_a = drive.column(("nfet", 4.0, 0.15, 2), ("pfet", 2.0, 0.15, 1))
-    stop = [drive.column(("nfet", 5.0, 0.15, 2), ("pfet", 5.0, 0.18, 10)),
-            drive.column(("nfet", 8.0, 0.15, 25), ("pfet", 5.0, 0.15, 6))]
+    # not-ckd: the enable nfet under the ckd nfet, the enable pfet's drain along track 2 to the output
+    zigzag(c, sel.n.drain, ck.n.source, sel.x1 + 0.36)
+    x_ckb = min(ck.n.drains[-1], ck.p.drains[-1])
+    drive.stub(sel, sel.p.drains[-1], 2, "p")
+    drive.route(2, sel.p.drains[-1], x_ckb)
+    drive.link(ck, nor_a)
 
-    # drive nand: the series pair on one diffusion under its two pfets, the stop pfet first
-    drive.x += 0.6
-    nand = Device()
-    nand.n = stack(c, drive.x, drive.yn + 0.7, 7.3, 23)
-    nand.p = mos(c, "pfet", drive.x, drive.ytop - 8.0, 8.0, 0.15, 56, "bottom")
-    hold = mos(c, "pfet", nand.p.x1 + 1.2, drive.ytop - 5.0, 5.0, 0.15, 2, "bottom")
-    nand.x0, nand.x1, nand.gate_x = drive.x, max(nand.n.x1, hold.x1), drive.x - 0.44
-    drive.x = nand.x1 + SPACE
-    last = drive.column(("nfet", 8.0, 0.15, 44), ("pfet", 8.0, 0.18, 106))
-    width = drive.right
-    drive.ties(0.0, width)
-    drive.rail("n", 0.0, width, True)
-    drive.rail("p", 2.0, width, True)
-    for col in [ckb, nor_a, nor_b] + start + stop + [last]:
-        drive.plane(col.n, "n")
-    for col in [ckb, nor_a] + start + [stop_b, stop_a] + stop + [nand, last]:
-        drive.plane(col.p, "p")
-    drive.plane(nand.n, "n")
-    drive.plane(hold, "p")
-
-    # class-c switch centred under the output stage
-    fingers = 92
-    x_switch = snap(last.x0 + (last.p.span - fingers * 0.44 - 0.29) / 2)
-    switch = mos(c, "nfet", x_switch, 71.5, 10.0, 0.15, fingers, "bottom", bus=0.5, both=True)
-
-    # combiner row pair: switches, then the a and b paths between dummies, then the nand
-    logic = Pair(c, 5.0, drive.ytop + 2.25, 4.5, 5.0)
-    switches = logic.column(("nfet", 4.0, 0.15, 12), ("pfet", 5.0, 0.25, 24), gate=False)
-    ends = [logic.column("dummy", "dummy")]
-    chain = [logic.column(("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
-             logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.0, 0.15, 4)),
-             logic.column(("lvt", 4.0, 0.15, 1), ("pfet", 3.0, 0.15, 2)),
-             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 4.25, 0.15, 2)),
-             logic.column(("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
-    ends.append(logic.column("dummy", "dummy"))
-    nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 2.75, 0.15, 4))
-    nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 4.0, 0.15, 1))
-    end = logic.right
-    split = switches.x1 + 0.4
-    logic.ties(0.0, end)
-    logic.rail("n", 0.0, split, True)
-    logic.rail("p", 2.0, split, True)
-    logic.rail("n", split + 0.2, end, False)
-    logic.rail("p", split + 0.2, end, False)
-    logic.plane(switches.n, "n")
-    logic.plane(switches.p, "p")
-    for col in ends + chain + [nand_b]:
-        logic.plane(col.n, "n")
-        logic.plane(col.p, "p")
-    logic.plane(nand_a.p, "p")
-
-    # header drain to vvdd and footer drain to vgnd, through the left dummy
-    left = ends[0]
-    xj = left.x0 + 0.2
-    footer, header = switches.n, switches.p
-    c.rect("met2", footer.drain[2] - 0.3, footer.drain[1], xj + 0.16, footer.drain[3])
-    c.rect("met2", xj - 0.16, left.n.source[3] - 0.3, xj + 0.16, footer.drain[3])
-    c.rect("met2", header.drain[2] - 0.3, header.drain[1], xj + 0.16, header.drain[3])
-    c.rect("met2", xj - 0.16, header.drain[1], xj + 0.16, left.p.source[1] + 0.3)
-
-    # combiner chain on track 0
-    for here, after in zip(chain, chain[1:] + [nand_b]):
-        logic.link(here, after)
-
-    # nand: series stack, then nandb on track 2
-    zigzag(c, nand_b.n.drain, nand_a.n.source, nand_b.x1 + 0.36)
-    xs = min(nand_a.n.drains[-1], nand_a.p.drains[-1])
-    logic.stub(nand_a, xs)
-    logic.stub(nand_b, nand_b.p.drains[-1], 2, "p")
-    logic.route(2, nand_b.p.drains[-1], xs)
-
-    # edge_a over met4 to the nand
-    xa = chain[1].n.drains[-1]
-    ytrack = logic.tracks[1]
-    landing(c, xa, ytrack, "met4")
-    logic.land(nand_a, 1, "met4")
-    c.rect("met4", xa - 0.25, ytrack - 0.25, nand_a.gate_x + 0.25, ytrack + 0.25)
-
-    # b-path capacitor, top plate on delay1, bottom plate on vgnd
-    xd = chain[2].x1 + 0.3
-    yb = logic.y - 1.1
-    plate = mim(c, xd - B_CAP / 2, yb, B_CAP, B_CAP)
-    c.rect("met3", plate[0] - 1.0, plate[1], plate[0], plate[3])
-    c.via("met2", (plate[0] - 0.9, logic.y - 0.3, plate[0] - 0.2, logic.y + 0.5))
-    ytop = plate[3] + 1.6
-    landing(c, xd, logic.tracks[0])
-    c.strap("met3", xd, ytop, logic.tracks[0], 0.5)
-    c.via("met3", (xd - 0.25, ytop - 0.25, xd + 0.25, ytop + 0.25))
-    c.rect("met4", xd - 0.25, yb + B_CAP - 0.3, xd + 0.25, ytop + 0.25)
-
-    # ckd: met4 bar from the port, met3 to both inverters
-    yc = logic.yn + 1.75
-    c.rect("met4", 0.0, yc - 0.25, chain[0].gate_x + 0.25, yc + 0.25)
-    for col, pair in ((chain[0], logic), (ckb, drive)):
-        c.via("met3", (col.gate_x - 0.25, yc - 0.25, col.gate_x + 0.25, yc + 0.25))
-        pair.land(col, 1, "met3")
-        c.strap("met3", col.gate_x, min(yc, pair.tracks[1]), max(yc, pair.tracks[1]), 0.5)
-
-    # nandb down to the nor over met4
-    ym = (drive.yp + drive.ytop) / 2
-    landing(c, xs, logic.tracks[2])
-    c.strap("met3", xs, ym, logic.tracks[2], 0.5)
-    c.via("met3", (xs - 0.25, ym - 0.25, xs + 0.25, ym + 0.25))
-    c.rect("met4", nor_b.gate_x - 0.25, ym - 0.25, xs + 0.25, ym + 0.25)
-    c.via("met3", (nor_b.gate_x - 0.25, ym - 0.25, nor_b.gate_x + 0.25, ym + 0.25))
-    drive.land(nor_b, 2, "met3")
-    c.strap("met3", nor_b.gate_x, drive.tracks[2], ym, 0.5)
-
-    # not-ckd to the nor, and the nor's own stack node
-    drive.link(ckb, nor_a)
+    # the nor's own stack node, its output to the start stages on track 0
     zigzag(c, nor_a.p.drain, nor_b.p.source, nor_a.x1 + 0.36)
-
-    # nor output to the start stages on track 0
     xn = nor_a.n.drains[-1]
     drive.stub(nor_a, xn, 0, "n")
     drive.stub(nor_b, nor_b.n.drains[-1])
     drive.route(0, xn, start[0].gate_x)
     drive.land(start[0], 0)
     drive.link(start[0], start[1])
+
+    # not-ckd over met4 to the stop gate's enable, and its output on track 0 to the stop nand
+    y_ckb = drive.yp + 2.75
+    landing(c, x_ckb, drive.tracks[1])
+    drive.land(enable, 1, "met3")
+    for x in (x_ckb, enable.gate_x):
+        c.strap("met3", x, drive.tracks[1], y_ckb, 0.5)
+        c.via("met3", (x - 0.25, y_ckb - 0.25, x + 0.25, y_ckb + 0.25))
+    c.rect("met4", x_ckb - 0.25, y_ckb - 0.25, enable.gate_x + 0.25, y_ckb + 0.25)
+    drive.link(enable, stop_b)
 
     # stop nand, its output on track 2 as the combiner's nand, then the stop stages
     zigzag(c, stop_b.n.drain, stop_a.n.source, stop_b.x1 + 0.36)
@@ -522,115 +499,24 @@ def draw(path):
     drive.link(stop_a, stop[0])
     drive.link(stop[0], stop[1])
 
-    # ckd to the stop nand over met4, from the not-ckd inverter's strap
-    y_ck = drive.yp + 2.75
-    for x in (ckb.gate_x, stop_b.gate_x):
-        c.via("met3", (x - 0.25, y_ck - 0.25, x + 0.25, y_ck + 0.25))
-    c.rect("met4", ckb.gate_x - 0.25, y_ck - 0.25, stop_b.gate_x + 0.25, y_ck + 0.25)
-    drive.land(stop_b, 1, "met3")
-    c.strap("met3", stop_b.gate_x, drive.tracks[1], y_ck, 0.5)
+    # shared nets arrive on met4 lines across the centre: tail in the n row, nandb, ckd and delay2 in the p row
+    p = Device()
+    p.c, p.drive = c, drive
+    p.y_tail, p.y_nandb, p.y_ckd, p.y_delay = drive.yn + 2.25, drive.yp + 4.0, drive.yp + 5.25, drive.yp + 6.5
+    p.y_pin = drive.ytop + 1.1
+    p.x_tail, p.x_nandb, p.x_ckd, p.x_delay = stop_b.n.drains[0], nor_b.gate_x, ck.gate_x, stop_a.gate_x
+    y_source = (stop_b.n.source[1] + stop_b.n.source[3]) / 2
+    landing(c, p.x_tail, y_source)
+    c.strap("met3", p.x_tail, y_source, p.y_tail, 0.5)
+    c.via("met3", (p.x_tail - 0.25, p.y_tail - 0.25, p.x_tail + 0.25, p.y_tail + 0.25))
+    for col_, track, y in ((nor_b, 2, p.y_nandb), (ck, 1, p.y_ckd), (stop_a, 1, p.y_delay)):
+        drive.land(col_, track, "met3")
+        c.strap("met3", col_.gate_x, drive.tracks[track], y, 0.5)
+        c.via("met3", (col_.gate_x - 0.25, y - 0.25, col_.gate_x + 0.25, y + 0.25))
 
-    # delay2 from the b path to the stop nand over met4 in the gap between the row pairs
-    y_d2 = drive.ytop + 1.1
-    x_d2 = chain[4].gate_x
-    landing(c, x_d2, logic.tracks[0])
-    c.strap("met3", x_d2, y_d2, logic.tracks[0], 0.5)
-    for x in (x_d2, stop_a.gate_x):
-        c.via("met3", (x - 0.25, y_d2 - 0.25, x + 0.25, y_d2 + 0.25))
-    c.rect("met4", x_d2 - 0.25, y_d2 - 0.25, stop_a.gate_x + 0.25, y_d2 + 0.25)
-    drive.land(stop_a, 1, "met3")
-    c.strap("met3", stop_a.gate_x, drive.tracks[1], y_d2, 0.5)
-
-    # pulse-width trim on the always-on rails: a row pair hung upside down from the driver's substrate tie,
-    # its tail array under the stop nand and its decode on either side, positive codes left, negative right
-    flip = Mirror(c.cell, drive.y)
-    # a leg spans 0.78 um with its drain column 0.635 um in, an input column 0.76 um: the fourth leg, the base,
-    # has its drain under the stop nand's sources, and the nine columns of the positive codes end at the legs
-    x_legs = stop_b.n.drains[0] - 0.635 - 3 * (0.78 + SPACE)
-    trim = Pair(flip, x_legs - 9 * (0.76 + SPACE), drive.y, 3.005, 0.42)
-    minimum = (("nfet", 0.42, 0.15, 1), ("pfet", 0.42, 0.18, 1))
-    sign = trim.column(*minimum)
-    p2 = [trim.column(*minimum) for _ in range(3)]
-    p1 = [trim.column(*minimum) for _ in range(2)]
-    zero = [trim.column(*minimum) for _ in range(3)]
-
-    # legs in the decode's order, the always-on base in the middle
-    legs = []
-    for size in (0.56, 0.615, 0.755, 3.005, 0.52, 0.61, 0.76, 1.005):
-        leg = Device()
-        leg.n = mos(flip, "nfet", trim.x, trim.yn, size, 0.2, 1, "top")
-        leg.gate_x = trim.x - 0.44
-        trim.x = leg.n.x1 + SPACE
-        legs.append(leg)
-    base = legs[3]
-    driven = legs[:3] + legs[4:]
-
-    m1 = trim.column(*minimum)
-    m2 = [trim.column(*minimum) for _ in range(3)]
-    m3 = [trim.column(*minimum) for _ in range(2)]
-    m4 = [trim.column(*minimum) for _ in range(3)]
-    trim_end = trim.right
-    trim.ties(0.0, trim_end)
-    trim.rail("n", 0.0, trim_end, True)
-    trim.rail("p", 2.0, trim_end, True)
-    for col in [sign, p2[0], p1[0], zero[0], zero[1], m1, m2[0], m2[2], m3[0], m3[1]] + m4 + legs:
-        trim.plane(col.n, "n")
-    for col in [sign] + p2 + p1 + [zero[0], zero[2], m1, m2[0], m2[1], m3[0], m4[0]]:
-        trim.plane(col.p, "p")
-
-    # series nodes
-    for here, after in ((p2[0], p2[1]), (p2[1], p2[2]), (p1[0], p1[1]), (zero[1], zero[2]), (m2[0], m2[1])):
-        zigzag(flip, here.n.drain, after.n.source, here.x1 + 0.36)
-    for here, after in ((zero[0], zero[1]), (m2[1], m2[2]), (m3[0], m3[1]), (m4[0], m4[1]), (m4[1], m4[2])):
-        zigzag(flip, here.p.drain, after.p.source, here.x1 + 0.36)
-
-    # outputs on full stubs, parallel drains gathered onto them or onto each other
-    outputs = [sign, p2[2], p1[1], zero[2], m1, m2[2], m3[1], m4[2]]
-    x_out = {col: min(col.n.drains[-1], col.p.drains[-1]) for col in outputs}
-    for col in outputs:
-        trim.stub(col, x_out[col])
-        landing(flip, x_out[col], trim.tracks[1])
-    trim.gather(p2[:2], "p", x_out[p2[2]])
-    trim.gather(p1[:1], "p", x_out[p1[1]])
-    trim.gather(zero[1:2], "p", x_out[zero[2]])
-    trim.gather(zero[:2], "n", zero[1].n.drains[-1])
-    trim.gather(m2[:2], "p", m2[1].p.drains[-1])
-    trim.gather(m2[1:2], "n", x_out[m2[2]])
-    trim.gather(m3[:1], "n", x_out[m3[1]])
-    trim.gather(m4[:2], "n", x_out[m4[2]])
-
-    # decode outputs to the legs' gates, the base leg's gate up to the n-well tie
-    for leg in driven:
-        flip.rect("met1", leg.gate_x - 0.16, leg.n.pad[1], leg.gate_x + 0.16, trim.tracks[1] + 0.16)
-        trim.land(leg, 1, "met3")
-    flip.rect("met1", base.gate_x - 0.16, base.n.pad[1], base.gate_x + 0.16, trim.p_tie[1])
-
-    # one met4 bar a net, across the trim from the pins at the left edge
-    inputs = {"TRIM1": [p2[0], p1[0], zero[0], m2[0], m3[0], m4[0]], "TRIM0": [p2[1], zero[1], m2[1], m4[1]],
-              "TRIM2": [sign], "sign_n": [p2[2], p1[1], zero[2], m1, m2[2], m3[1], m4[2]]}
-    for cols in inputs.values():
-        for col in cols:
-            trim.land(col, 1, "met3")
-    y_bars = [trim.yn + 0.7 + 0.9 * k for k in range(11)]
-    for y, col, leg in zip(y_bars, outputs[1:], driven):
-        bar(flip, y, [x_out[col], leg.gate_x], trim.tracks[1])
-    bar(flip, y_bars[7], [x_out[sign]] + [col.gate_x for col in inputs["sign_n"]], trim.tracks[1])
-    y_pins = {}
-    for y, name in zip(y_bars[8:], ("TRIM0", "TRIM1", "TRIM2")):
-        bar(flip, y, [col.gate_x for col in inputs[name]], trim.tracks[1], 0.0)
-        y_pins[name] = flip.y(y)
-
-    # tail: the legs' drains on a met2 bus past the narrow legs, then up on met3 to the stop nand's sources
-    y_bus = trim.yn + 0.8
-    for leg in legs:
-        x = leg.n.drains[0]
-        flip.rect("met2", x - 0.16, y_bus, x + 0.16, (leg.n.drain[1] + leg.n.drain[3]) / 2)
-    flip.rect("met2", legs[0].n.drains[0] - 0.16, y_bus - 0.16, legs[-1].n.drains[0] + 0.16, y_bus + 0.16)
-    x_tail = base.n.drains[0]
-    y_tail = (stop_b.n.source[1] + stop_b.n.source[3]) / 2
-    landing(flip, x_tail, y_bus)
-    landing(c, x_tail, y_tail)
-    c.strap("met3", x_tail, flip.y(y_bus), y_tail, 0.5)
+    # the path's enable straight up to its pin
+    drive.land(sel, 1, "met3")
+    pin(c, select, sel.gate_x, drive.tracks[1], p.y_pin)
 
     # stopb to the lower bar of the series pair and to the stop pfet, by a jumper left of the pair
     x_sb = min(stop[1].n.drains[-1], stop[1].p.drains[-1])
@@ -691,7 +577,7 @@ def draw(path):
             for bus in (switch.far_source, switch.source, (x - 0.25, drive.y - 0.4, x + 0.25, drive.y + 0.6)):
                 c.via("met2", (x - 0.25, bus[1], x + 0.25, bus[3]))
 
-    # mid and drain straps over the cascode rows
+    # mid and drain straps over the cascode rows, the drain straps joined at the foot
     bottom, middle, top = cascode
     for x in mid_straps:
         inside = switch.drain[0] + 0.6 < x < switch.drain[2] - 0.6
@@ -703,43 +589,227 @@ def draw(path):
         c.strap("met3", x, 1.0, top.drain[3], 1.2)
         for bus in (top.drain, middle.drain, bottom.drain):
             c.via("met2", (x - 0.6, bus[1], x + 0.6, bus[3]))
-    c.rect("met3", 14.4, 1.0, drain_straps[-1] + 0.6, 2.6)
-
-    # coupling capacitor: top plate on drain, bottom plate out to fout
-    mim(c, 5.0, 1.5, 7.9, 7.9)
-    c.rect("met4", 12.0, 1.55, 15.15, 2.45)
-    c.via("met3", (14.45, 1.55, 15.15, 2.45))
-    c.rect("met3", 6.0, 0.0, 8.0, 1.4)
+    c.rect("met3", drain_straps[0] - 0.6, 1.0, drain_straps[-1] + 0.6, 2.6)
+    c.label("met3", drain, drain_straps[0], 1.8)
 
     # cascode gates to vdd, substrate tie under the stack
     for row in cascode:
         c.rect("met1", 2.0, row.pad[1], row.x0, row.pad[3])
-    tap_strip(c, "ptap", 0.0, width, *ties[0])
+    tap_strip(c, "ptap", 0.0, max(width, cascode[2].x1), *ties[0])
 
-    # supply straps on the left edge
-    c.strap("met3", 0.8, -1.4, logic.y + 0.6, 1.2)
-    c.strap("met3", 2.6, bottom.pad[1] - 0.1, logic.ytop + 0.95, 1.2)
+    # supply straps at the inner end, vss up to the driver's substrate tie and vdd up to its n-well tie
+    c.strap("met3", 0.8, -1.4, drive.y + 0.6, 1.2)
+    c.strap("met3", 2.6, bottom.pad[1] - 0.1, drive.ytop + 0.95, 1.2)
     for y0, y1 in ties:
         c.stack("met1", "met3", 0.8, (y0 + y1) / 2)
-    for y in (drive.y + 0.3, logic.y + 0.3):
-        c.stack("met2", "met3", 0.8, y)
-    for y in (flip.y(trim.ytop + 0.65), drive.ytop + 0.65, logic.ytop + 0.65):
-        c.stack("met2", "met3", 2.6, y)
+    c.stack("met2", "met3", 0.8, drive.y + 0.3)
+    c.stack("met2", "met3", 2.6, drive.ytop + 0.65)
     for row in cascode:
         c.stack("met1", "met3", 2.6, row.gate_y)
+    return p
+
+
+def draw(path):
+    lib = gdstk.Library()
+    cell = lib.new_cell("core")
+    c = Canvas(cell)
+
+    # path a drives DRAIN on the right, path b its mirror image on the left, so the drains sit alike at the foot
+    a = drive_path(Canvas(cell, dx=HALF_GAP), "DRAIN", "SELA")
+    b = drive_path(Canvas(cell, dx=-HALF_GAP, flip=True), "DRAINB", "SELB")
+    drive = a.drive
+
+    # shared nets on met4 lines from one path to the other
+    for y, x in ((a.y_tail, a.x_tail), (a.y_nandb, a.x_nandb), (a.y_ckd, a.x_ckd), (a.y_delay, a.x_delay)):
+        c.rect("met4", b.c.x(x) - 0.25, y - 0.25, a.c.x(x) + 0.25, y + 0.25)
+
+    # combiner row pair between the paths, on the driver's substrate tie: switches, then the a and b paths
+    # between dummies, then the nand
+    x_logic = -HALF_GAP + 1.5
+    logic = Pair(c, x_logic + 5.0, drive.y, 4.5, 5.0)
+    switches = logic.column(("nfet", 4.0, 0.15, 12), ("pfet", 5.0, 0.25, 24), gate=False)
+    ends = [logic.column("dummy", "dummy")]
+    chain = [logic.column(("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
+             logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.0, 0.15, 4)),
+             logic.column(("lvt", 4.0, 0.15, 1), ("pfet", 3.0, 0.15, 2)),
+             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 4.25, 0.15, 2)),
+             logic.column(("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
+    ends.append(logic.column("dummy", "dummy"))
+    nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 2.75, 0.15, 4))
+    nand_a = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 4.0, 0.15, 1))
+    end = logic.right
+    split = switches.x1 + 0.4
+    # the tied rails reach path b's substrate rail and vdd strap
+    logic.ties(-HALF_GAP, end)
+    logic.rail("n", -HALF_GAP, split, True)
+    logic.rail("p", -HALF_GAP + 2.0, split, True)
+    c.rect("met2", b.c.x(3.2), logic.p_tie[0], -HALF_GAP + 2.0, logic.p_tie[1] + 0.4)
+    b.c.stack("met2", "met3", 2.6, logic.ytop + 0.65)
+    logic.rail("n", split + 0.2, end, False)
+    logic.rail("p", split + 0.2, end, False)
+    logic.plane(switches.n, "n")
+    logic.plane(switches.p, "p")
+    for col in ends + chain + [nand_b]:
+        logic.plane(col.n, "n")
+        logic.plane(col.p, "p")
+    logic.plane(nand_a.p, "p")
+
+    # header drain to vvdd and footer drain to vgnd, through the left dummy
+    left = ends[0]
+    xj = left.x0 + 0.2
+    footer, header = switches.n, switches.p
+    c.rect("met2", footer.drain[2] - 0.3, footer.drain[1], xj + 0.16, footer.drain[3])
+    c.rect("met2", xj - 0.16, left.n.source[3] - 0.3, xj + 0.16, footer.drain[3])
+    c.rect("met2", header.drain[2] - 0.3, header.drain[1], xj + 0.16, header.drain[3])
+    c.rect("met2", xj - 0.16, header.drain[1], xj + 0.16, left.p.source[1] + 0.3)
+
+    # combiner chain on track 0
+    for here, after in zip(chain, chain[1:] + [nand_b]):
+        logic.link(here, after)
+
+    # nand: series stack, then nandb on track 2
+    zigzag(c, nand_b.n.drain, nand_a.n.source, nand_b.x1 + 0.36)
+    xs = min(nand_a.n.drains[-1], nand_a.p.drains[-1])
+    logic.stub(nand_a, xs)
+    logic.stub(nand_b, nand_b.p.drains[-1], 2, "p")
+    logic.route(2, nand_b.p.drains[-1], xs)
+
+    # edge_a over met4 to the nand
+    xa = chain[1].n.drains[-1]
+    ytrack = logic.tracks[1]
+    landing(c, xa, ytrack, "met4")
+    logic.land(nand_a, 1, "met4")
+    c.rect("met4", xa - 0.25, ytrack - 0.25, nand_a.gate_x + 0.25, ytrack + 0.25)
+
+    # b-path capacitor, top plate on delay1, bottom plate on vgnd
+    xd = chain[2].x1 + 0.3
+    yb = logic.y - 1.1
+    plate = mim(c, xd - B_CAP / 2, yb, B_CAP, B_CAP)
+    c.rect("met3", plate[0] - 1.0, plate[1], plate[0], plate[3])
+    c.via("met2", (plate[0] - 0.9, logic.y - 0.3, plate[0] - 0.2, logic.y + 0.5))
+    ytop = plate[3] + 1.6
+    landing(c, xd, logic.tracks[0])
+    c.strap("met3", xd, ytop, logic.tracks[0], 0.5)
+    c.via("met3", (xd - 0.25, ytop - 0.25, xd + 0.25, ytop + 0.25))
+    c.rect("met4", xd - 0.25, yb + B_CAP - 0.3, xd + 0.25, ytop + 0.25)
+
+    # nandb and delay2 up to their lines, ckd from its pin down through its line to the input inverter
+    x_d2 = chain[4].gate_x
+    for x, track, y in ((xs, 2, a.y_nandb), (x_d2, 0, a.y_delay)):
+        landing(c, x, logic.tracks[track])
+        c.strap("met3", x, logic.tracks[track], y, 0.5)
+        c.via("met3", (x - 0.25, y - 0.25, x + 0.25, y + 0.25))
+    x_ckd = chain[0].gate_x
+    logic.land(chain[0], 1, "met3")
+    pin(c, "CKD", x_ckd, logic.tracks[1], a.y_pin)
+    c.via("met3", (x_ckd - 0.25, a.y_ckd - 0.25, x_ckd + 0.25, a.y_ckd + 0.25))
+
+    # pulse-width trim on the always-on rails: a row pair hung upside down 2 um under the combiner's substrate
+    # tie, clear of the b-path capacitor, its tail array on the centre line and its decode on either side,
+    # positive codes left, negative right
+    flip = Canvas(cell, axis=drive.y - 2.0)
+    # a leg spans 0.78 um with its drain column 0.635 um in, an input column 0.76 um
+    x_legs = snap(-(8 * (0.78 + SPACE) - SPACE) / 2)
+    trim = Pair(flip, x_legs - 9 * (0.76 + SPACE), drive.y - 2.0, 3.005, 0.42)
+    minimum = (("nfet", 0.42, 0.15, 1), ("pfet", 0.42, 0.18, 1))
+    sign = trim.column(*minimum)
+    p2 = [trim.column(*minimum) for _ in range(3)]
+    p1 = [trim.column(*minimum) for _ in range(2)]
+    zero = [trim.column(*minimum) for _ in range(3)]
+
+    # legs in the decode's order, the always-on base in the middle
+    legs = []
+    for size in (0.56, 0.615, 0.755, 3.005, 0.52, 0.61, 0.76, 1.005):
+        leg = Device()
+        leg.n = mos(flip, "nfet", trim.x, trim.yn, size, 0.2, 1, "top")
+        leg.gate_x = trim.x - 0.44
+        trim.x = leg.n.x1 + SPACE
+        legs.append(leg)
+    base = legs[3]
+    driven = legs[:3] + legs[4:]
+
+    m1 = trim.column(*minimum)
+    m2 = [trim.column(*minimum) for _ in range(3)]
+    m3 = [trim.column(*minimum) for _ in range(2)]
+    m4 = [trim.column(*minimum) for _ in range(3)]
+    # ties and rails out to both paths' supply straps
+    reach = HALF_GAP + 3.2
+    tap_strip(flip, "ptap", -reach + 1.8, reach - 1.8, *trim.n_tie)
+    tap_strip(flip, "ntap", -reach, reach, *trim.p_tie)
+    flip.rect("nwell", -reach - 0.2, trim.yp - 0.8, reach + 0.2, trim.p_tie[1] + 0.2)
+    trim.rail("n", -reach + 1.8, reach - 1.8, True)
+    trim.rail("p", -reach, reach, True)
+    for side in (a.c, b.c):
+        side.stack("met2", "met3", 0.8, flip.y(trim.y + 0.3))
+        side.stack("met2", "met3", 2.6, flip.y(trim.ytop + 0.65))
+    for col in [sign, p2[0], p1[0], zero[0], zero[1], m1, m2[0], m2[2], m3[0], m3[1]] + m4 + legs:
+        trim.plane(col.n, "n")
+    for col in [sign] + p2 + p1 + [zero[0], zero[2], m1, m2[0], m2[1], m3[0], m4[0]]:
+        trim.plane(col.p, "p")
+
+    # series nodes
+    for here, after in ((p2[0], p2[1]), (p2[1], p2[2]), (p1[0], p1[1]), (zero[1], zero[2]), (m2[0], m2[1])):
+        zigzag(flip, here.n.drain, after.n.source, here.x1 + 0.36)
+    for here, after in ((zero[0], zero[1]), (m2[1], m2[2]), (m3[0], m3[1]), (m4[0], m4[1]), (m4[1], m4[2])):
+        zigzag(flip, here.p.drain, after.p.source, here.x1 + 0.36)
+
+    # outputs on full stubs, parallel drains gathered onto them or onto each other
+    outputs = [sign, p2[2], p1[1], zero[2], m1, m2[2], m3[1], m4[2]]
+    x_out = {col: min(col.n.drains[-1], col.p.drains[-1]) for col in outputs}
+    for col in outputs:
+        trim.stub(col, x_out[col])
+        landing(flip, x_out[col], trim.tracks[1])
+    trim.gather(p2[:2], "p", x_out[p2[2]])
+    trim.gather(p1[:1], "p", x_out[p1[1]])
+    trim.gather(zero[1:2], "p", x_out[zero[2]])
+    trim.gather(zero[:2], "n", zero[1].n.drains[-1])
+    trim.gather(m2[:2], "p", m2[1].p.drains[-1])
+    trim.gather(m2[1:2], "n", x_out[m2[2]])
+    trim.gather(m3[:1], "n", x_out[m3[1]])
+    trim.gather(m4[:2], "n", x_out[m4[2]])
+
+    # decode outputs to the legs' gates, the base leg's gate up to the n-well tie
+    for leg in driven:
+        flip.rect("met1", leg.gate_x - 0.16, leg.n.pad[1], leg.gate_x + 0.16, trim.tracks[1] + 0.16)
+        trim.land(leg, 1, "met3")
+    flip.rect("met1", base.gate_x - 0.16, base.n.pad[1], base.gate_x + 0.16, trim.p_tie[1])
+
+    # one met4 bar a net; the inputs' bars run left past the decode and step down, each to its pin at the foot
+    inputs = {"TRIM1": [p2[0], p1[0], zero[0], m2[0], m3[0], m4[0]], "TRIM0": [p2[1], zero[1], m2[1], m4[1]],
+              "TRIM2": [sign], "sign_n": [p2[2], p1[1], zero[2], m1, m2[2], m3[1], m4[2]]}
+    for cols in inputs.values():
+        for col in cols:
+            trim.land(col, 1, "met3")
+    y_bars = [trim.yn + 0.7 + 0.9 * k for k in range(11)]
+    for y, col, leg in zip(y_bars, outputs[1:], driven):
+        bar(flip, y, [x_out[col], leg.gate_x], trim.tracks[1])
+    bar(flip, y_bars[7], [x_out[sign]] + [col.gate_x for col in inputs["sign_n"]], trim.tracks[1])
+    for k, (y, name) in enumerate(zip(y_bars[8:], ("TRIM0", "TRIM1", "TRIM2"))):
+        x = sign.gate_x - 3.3 + 1.0 * k
+        bar(flip, y, [col.gate_x for col in inputs[name]], trim.tracks[1], x)
+        c.rect("met4", x, -1.4, x + 0.5, flip.y(y) + 0.25)
+        c.label("met4", name, x + 0.25, -1.15)
+
+    # tail: the legs' drains on a met2 bus past the narrow legs, then up on metal 3 to its line
+    y_bus = trim.yn + 0.8
+    for leg in legs:
+        x = leg.n.drains[0]
+        flip.rect("met2", x - 0.16, y_bus, x + 0.16, (leg.n.drain[1] + leg.n.drain[3]) / 2)
+    flip.rect("met2", legs[0].n.drains[0] - 0.16, y_bus - 0.16, legs[-1].n.drains[0] + 0.16, y_bus + 0.16)
+    x_tail = base.n.drains[0]
+    landing(flip, x_tail, y_bus)
+    c.strap("met3", x_tail, flip.y(y_bus), a.y_tail, 0.5)
+    c.via("met3", (x_tail - 0.25, a.y_tail - 0.25, x_tail + 0.25, a.y_tail + 0.25))
 
     # ports
-    c.rect("met1", 0.0, header.pad[1], header.x0, header.pad[3])
-    c.rect("met1", 0.0, footer.pad[1], footer.x0, footer.pad[3])
-    c.label("met1", "PM", 0.2, header.gate_y)
-    c.label("met1", "PMB", 0.2, footer.gate_y)
-    c.label("met4", "CKD", 0.2, yc)
-    c.label("met3", "DRAIN", 20.0, 1.8)
-    c.label("met3", "FOUT", 7.0, 0.3)
-    c.label("met3", "VDD", 2.6, logic.ytop + 0.65)
-    c.label("met3", "VSS", 0.8, -1.1)
-    for name, y in sorted(y_pins.items()):
-        c.label("met4", name, 0.2, y)
+    x_pin = x_logic
+    c.rect("met1", x_pin, header.pad[1], header.x0, header.pad[3])
+    c.rect("met1", x_pin, footer.pad[1], footer.x0, footer.pad[3])
+    for name, x, device in (("PMB", x_pin + 0.5, footer), ("PM", x_pin + 2.0, header)):
+        c.stack("met1", "met3", x, device.gate_y)
+        pin(c, name, x, device.gate_y, a.y_pin)
+    a.c.label("met3", "VDD", 2.6, drive.ytop + 0.65)
+    a.c.label("met3", "VSS", 0.8, -1.1)
 
     lib.write_gds(path)
 
