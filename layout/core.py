@@ -499,10 +499,11 @@ def drive_path(c, drain, select):
     drive.link(stop_a, stop[0])
     drive.link(stop[0], stop[1])
 
-    # shared nets arrive on met4 lines across the centre: tail in the n row, nandb, ckd and delay2 in the p row
+    # shared nets arrive on met4 lines across the centre: tail in the n row, nandb, delay2 and ckd in the p row,
+    # nandb level with t2, which starts beyond it, so that the three lines lie 3 um apart and couple little
     p = Device()
     p.c, p.drive = c, drive
-    p.y_tail, p.y_nandb, p.y_ckd, p.y_delay = drive.yn + 2.25, drive.yp + 4.0, drive.yp + 5.25, drive.yp + 6.5
+    p.y_tail, p.y_nandb, p.y_delay, p.y_ckd = drive.yn + 2.25, drive.yp + 1.5, drive.yp + 5.0, drive.ytop
     p.y_pin = drive.ytop + 1.1
     p.x_tail, p.x_nandb, p.x_ckd, p.x_delay = stop_b.n.drains[0], nor_b.gate_x, ck.gate_x, stop_a.gate_x
     y_source = (stop_b.n.source[1] + stop_b.n.source[3]) / 2
