@@ -20,19 +20,21 @@ rck ck_source ck_bar 50
 xckdp ckd ck_bar vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xckdn ckd ck_bar 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xcore pm pmb ckd trim0 trim1 trim2 drain fout vdd_pin 0 core
+xcore pm pmb ckd sela selb trim0 trim1 trim2 drain drainb vdd_pin 0 core
 
-* trim pins tied low, code 000
+* path a enabled and path b idle, so the pulse is not inverted; trim pins tied low, code 000
+rsela sela vdd_pin 1k
+rselb selb 0 1k
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
-xflt drain fout rfout vdd_pin 0 filter
+xflt drain drainb rfout vdd_pin 0 filter
 rload rfout 0 50
 
 .control
 set num_threads=1
-save v(ckd) v(xcore.nandb) v(xcore.drvg) v(rfout) v(vdd_pin)
+save v(ckd) v(xcore.nandb) v(xcore.drvga) v(rfout) v(vdd_pin)
 tran 1p 12n 0 2p
 
 let vdd_dc = v(vdd_pin)[0]
@@ -42,10 +44,10 @@ meas tran t_ckd when v(ckd)=half rise=1
 meas tran t_nandb_fall when v(xcore.nandb)=half fall=1 from=t_ckd
 meas tran t_nandb_rise when v(xcore.nandb)=half rise=1 from=t_nandb_fall
 let t_stop = t_ckd + 3n
-meas tran drvg_peak max v(xcore.drvg) from=t_ckd to=t_stop
+meas tran drvg_peak max v(xcore.drvga) from=t_ckd to=t_stop
 let drvg_half = drvg_peak / 2
-meas tran t_drvg_rise when v(xcore.drvg)=drvg_half rise=1 from=t_ckd
-meas tran t_drvg_fall when v(xcore.drvg)=drvg_half fall=1 from=t_drvg_rise
+meas tran t_drvg_rise when v(xcore.drvga)=drvg_half rise=1 from=t_ckd
+meas tran t_drvg_fall when v(xcore.drvga)=drvg_half fall=1 from=t_drvg_rise
 let t_window = t_ckd + 8n
 meas tran out_max max v(rfout) from=t_ckd to=t_window
 meas tran out_min min v(rfout) from=t_ckd to=t_window
