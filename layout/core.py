@@ -244,15 +244,15 @@ def stack(c, x, y, width, units):
     return d
 
 
-def tap_strip(c, kind, x0, x1, y0, y1):
-    """Substrate (ptap) or n-well (ntap) tie, contacted up to met1."""
+def tap_strip(c, kind, x0, x1, y0, y1, inset=0.0):
+    """Substrate (ptap) or n-well (ntap) tie, contacted up to met1; inset keeps the cuts off an abutting strip's."""
     c.rect("tap", x0, y0, x1, y1)
     c.rect("nsdm" if kind == "ntap" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     if kind == "ntap":
         c.rect("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    c.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+    c.cuts("licon", x0 + 0.12 + inset, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
     c.rect("li", x0, y0, x1, y1)
-    c.cuts("mcon", x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.17, 0.19)
+    c.cuts("mcon", x0 + 0.06 + inset, y0 + 0.06, x1 - 0.06, y1 - 0.06, 0.17, 0.19)
     c.rect("met1", x0, y0, x1, y1)
 
 
@@ -338,9 +338,9 @@ class Pair:
             self.stub(col, xd, track, side)
         self.route(track, min(xs + [x]), max(xs + [x]))
 
-    def ties(self, x0, x1):
-        tap_strip(self.c, "ptap", x0, x1, *self.n_tie)
-        tap_strip(self.c, "ntap", x0 + 2.0, x1, *self.p_tie)
+    def ties(self, x0, x1, inset=0.0):
+        tap_strip(self.c, "ptap", x0, x1, *self.n_tie, inset=inset)
+        tap_strip(self.c, "ntap", x0 + 2.0, x1, *self.p_tie, inset=inset)
         self.c.rect("nwell", x0 + 1.8, self.yp - 0.8, x1 + 0.2, self.p_tie[1] + 0.2)
 
     def rail(self, side, x0, x1, tied):
@@ -633,7 +633,7 @@ def draw(path):
     chain = [logic.column(("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
              logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.0, 0.15, 4)),
              logic.column(("lvt", 4.0, 0.15, 1), ("pfet", 3.0, 0.15, 2)),
-             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 4.25, 0.15, 2)),
+             logic.column(("lvt", 1.4, 0.15, 1), ("pfet", 3.625, 0.15, 4)),
              logic.column(("lvt", 3.5, 0.15, 1), ("pfet", 5.0, 0.15, 1))]
     ends.append(logic.column("dummy", "dummy"))
     nand_b = logic.column(("lvt", 4.5, 0.15, 2), ("pfet", 2.75, 0.15, 4))
@@ -641,7 +641,7 @@ def draw(path):
     end = logic.right
     split = switches.x1 + 0.4
     # the tied rails reach path b's substrate rail and vdd strap
-    logic.ties(-HALF_GAP, end)
+    logic.ties(-HALF_GAP, end, inset=0.2)
     logic.rail("n", -HALF_GAP, split, True)
     logic.rail("p", -HALF_GAP + 2.0, split, True)
     c.rect("met2", b.c.x(3.2), logic.p_tie[0], -HALF_GAP + 2.0, logic.p_tie[1] + 0.4)

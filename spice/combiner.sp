@@ -14,7 +14,7 @@ XMN2 delay1 edge_a VGND VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 
 XMP2 delay1 edge_a VVDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ precharges delay1 after the wake, 2 um left edge_b low until 33 ps before edge_a rose at ff with 1.62 V
 XC1 delay1 VGND sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ to VGND so the falling node draws nothing from the rails, cut from 1.6 um once the drawn wiring loaded delay1
 XMN3 DELAY2 delay1 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMP3 DELAY2 delay1 VVDD VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 ad=1.233 as=2.465 pd=9.08 ps=18.16 $ weak, so the b path's delay moves alike at ff and ss, and strong enough for the stop gate's added 6 um
+XMP3 DELAY2 delay1 VVDD VDD sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 nf=4 ad=2.103 as=3.154 pd=16.4 ps=24.6 $ weak, so the b path's delay moves alike at ff and ss, and strong enough for DELAY2's 28 ff of wiring to both stop gates (DRVG 214 ps at ss_cold with 8.5 um)
 XMN4 edge_b DELAY2 VGND VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ drives edge_b's 4.5 fF of drawn wiring, lvt delay table
 XMP4 edge_b DELAY2 VVDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
