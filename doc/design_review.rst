@@ -241,3 +241,33 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - make crossings runs the sleep testbench at every code at ff_hot and records it; the decode's leakage differs by code
      - make crossings, the crossing table
      - 93.5 to 95.5 nA over the codes at ff_hot (make crossings)
+   * - Change: the inverted pulse needs a drive of the opposite sense, and a capacitively coupled kick into DRAIN from path B's drive NAND reached 0.31 Vpp at tt with 1.95 pF, no more with a larger capacitor, and cost the POL-low pulse 0.60 Vpp at ss_hot
+     - serious
+     - a second class-C stack on DRAINB, the two drains on the ends of a centre-tapped transformer (Q 12 windings, each half coupled to the secondary at k = 0.75, the halves at 0.5625) whose secondary feeds the ladder; each path enabled by SELA or SELB from the power manager's POL flip-flop
+     - the pulse testbench's rows in both polarities, pol_correlation at every corner, the failure notes
+     - kick: 0.31 Vpp, correlation -0.96; transformer: 0.99 Vpp, 3.30 to 4.83 GHz, correlation -1.000 (polarity block testbench, schematic with estimated wire loads, at tt)
+   * - Review of the polarity: at ff with 1.62 V and 70 C the transformer gave 0.769 Vpp against 0.959 Vpp for the single stack in the same block testbench, under the 0.8 Vpp row
+     - serious
+     - the whole macro with the drawn core is the judge; DELAY2's wiring to both stop gates then widened DRVG to 138 ps at tt, and XMP3 went from 8.5 to 14.5 um for 108 ps, which keeps the swing there at 0.867 Vpp
+     - the one-pulse row at ff with 1.62 V and 70 C over 30 mismatch samples
+     - 0.867 Vpp (one-pulse, extracted core with XMP3 at 14.5 um, first mismatch sample)
+   * - Review of the polarity: the power manager's new ports were not wired through the top, so no whole-macro testbench could run, and the pulse and pattern testbenches had no POL
+     - serious
+     - POL reaches the power manager and SELA, SELB the core; the pulse testbench sends its first one with POL low and its second with POL high, the pattern testbench drives POL from a PRBS7 stream, and every testbench ties POL or drives it
+     - every whole-macro testbench
+     - pattern, pulse, sleep and power-up testbenches run (CI)
+   * - Review of the polarity: the block testbench tuned the ladder for equal margins, but it reads the band about 190 MHz higher than the whole macro, so the low edge at ss_cold would fall to about 3.04 GHz
+     - moderate
+     - the ladder's margins are judged on the whole macro with the extracted core
+     - band_low at every corner
+     - 3.139 GHz at ss_cold (one-pulse, extracted core)
+   * - Review of the polarity: the idle stack's thin switch sees 1.92 V from drain to source at ff_cold, because the idle drain rises to 3.1 V and couples into MID through the 1.0 pF of wiring between them
+     - moderate
+     - the pulse testbench's stress figure takes both stacks' terminals, so the 1.98 V row binds on the idle stack too; the 1.90 V design target is missed there
+     - device_stress at every corner
+     - see the CI run in the datasheet
+   * - Review of the polarity: the figures quoted for the candidate at tt did not come from the committed netlists
+     - minor
+     - every figure now names its run
+     - none
+     - none

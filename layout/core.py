@@ -628,7 +628,7 @@ def draw(path):
     # between dummies, then the nand
     x_logic = -HALF_GAP + 1.5
     logic = Pair(c, x_logic + 5.0, drive.y, 4.5, 5.0)
-    switches = logic.column(("nfet", 4.0, 0.15, 12), ("pfet", 5.0, 0.25, 24), gate=False)
+    switches = logic.column(("nfet", 4.0, 0.15, 12), ("pfet", 5.0, 0.25, 28), gate=False)
     ends = [logic.column("dummy", "dummy")]
     chain = [logic.column(("lvt", 1.0, 0.15, 1), ("pfet", 2.0, 0.15, 1)),
              logic.column(("lvt", 2.1, 0.15, 1), ("pfet", 4.0, 0.15, 4)),

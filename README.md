@@ -1,25 +1,25 @@
 # mamut-edge
 
-mamut-edge is a power-gated impulse-UWB transmitter macro on SKY130 (1.8 V, supply 1.62 to 1.98 V, 0 to 70 C) for the uplink of a remotely powered RFID tag. A rising CK samples DATA. A one wakes the pulse path, which sends one pulse in the 3.1 to 5 GHz band into the 50 Ω antenna port and puts itself back to sleep. A zero leaves the macro asleep.
+mamut-edge is a power-gated impulse-UWB transmitter macro on SKY130 (1.8 V, supply 1.62 to 1.98 V, 0 to 70 C) for the uplink of a remotely powered RFID tag. A rising CK samples DATA and POL. A one wakes the pulse path, which sends one pulse in the 3.1 to 5 GHz band into the 50 Ω antenna port and puts itself back to sleep, the pulse inverted when POL is high. A zero leaves the macro asleep.
 
 The design uses multi-threshold power management. Only the timing-critical edge combiner uses low-threshold devices (nfet_01v8_lvt), and it runs from virtual rails that exist only while a pulse is made. The always-on power manager, switches and driver use nfet_01v8 and pfet_01v8.
 
 ```
-  CK, DATA --> pm (wake latch, RC wait, DONE tap, PM/PMB drivers) --PM, PMB--+
-                 | CKD                                                      |
-                 |     core +-----------------------------------------------v----------------+
-                 +--------->| switches (header, footer) --VVDD, VGND--> combiner (LVT, MIM)   |
-                            |                                   NANDB, DELAY2 |               |
-                            | driver: start NOR(NANDB, not CKD) and two stages,               |
-                            |         stop NAND(DELAY2, CKD) and two stages,                  |
-                            |         drive NAND of both, output stage, thin switch +         |
-                            |         thick cascode, C1                                       |
-                            +---------------------------------+-------------------------------+
-                                                              | DRAIN, FOUT
-  VDD -- bypass (MOS bank, damped branch)          filter (L1, Bessel-Thomson ladder, Q 12) --> RFOUT (50 Ω)
+  CK, DATA, POL --> pm (wake latch, POL flip-flop, RC wait, DONE tap, PM/PMB drivers) --PM, PMB--+
+                 | CKD, SELA, SELB                                                             |
+                 |     core +------------------------------------------------------------------v--+
+                 +--------->| switches (header, footer) --VVDD, VGND--> combiner (LVT, MIM) + trim  |
+                            |                                      NANDB, DELAY2 |                 |
+                            | drive path A (SELA) and drive path B (SELB), each:                   |
+                            |   start NOR(NANDB, NAND(CKD, SEL)) and two stages,                    |
+                            |   stop NAND(DELAY2, enable) and two stages, drive NAND of both,       |
+                            |   output stage, thin switch + thick cascode                           |
+                            +---------------------------------+-------------------------------------+
+                                                              | DRAIN, DRAINB
+  VDD -- bypass (MOS bank, damped branch)    filter (centre-tapped transformer, Bessel-Thomson ladder, Q 12) --> RFOUT (50 Ω)
 ```
 
-The drive pulse is started and ended by two separate always-on paths. The start path carries NANDB's falling edge through a NOR gated by not-CKD and two stages. The stop path carries the rise of DELAY2, the combiner's B path one stage before its falling edge, through a NAND gated by CKD and two stages. A NAND of the two makes T3, so only T3 and DRVG carry the pulse's width, and DRVG reaches the internal supply at every corner while its width follows the combiner's B path.
+POL is sampled with DATA by a static flip-flop in the power manager, whose complementary outputs SELA and SELB enable one of two identical drive paths. Each path drives its own class-C stack on one end of a centre-tapped transformer, with the centre tap at VDD and the secondary feeding the ladder, so path A (POL low) pulls the secondary down and path B (POL high) pushes it up. A disabled path's clock gate holds its start NOR and its stop gate still, so only one stack fires and the energy does not double. In each path the drive pulse is started and ended by two separate always-on paths. The start path carries NANDB's falling edge through a NOR gated by not-CKD and two stages. The stop path carries the rise of DELAY2, the combiner's B path one stage before its falling edge, through a NAND gated by CKD and two stages. A NAND of the two makes T3, so only T3 and DRVG carry the pulse's width, and DRVG reaches the internal supply at every corner while its width follows the combiner's B path.
 
 The width of DRVG is trimmed by TRIM[2:0], a static code in two's complement. The stop NAND's tail runs to VSS through eight nfets, one always on and seven switched by a thermometer decode of TRIM on the always-on rails, so a code sets how fast the stop edge leaves the NAND and moves only the end of DRVG, while NANDB and the start path keep their width. Code 000 is the nominal width, and at tt codes 001 to 011 widen DRVG in steps of about 10% to +31% and codes 111 to 100 narrow it in steps of about 5% to -22%. TRIM must be set 3 ns before CK and held until the macro is asleep again. Every testbench ties it low through 1 kΩ, and the specification's rows bind at code 000.
 
@@ -58,6 +58,7 @@ The trim's rows hold at every corner except two, which stay open in signoff/pend
 |---|---|---|
 | CK | input | bit clock, 1 Mb/s nominal, rising edge samples DATA |
 | DATA | input | bit to send, changed on CK's falling edge |
+| POL | input | polarity, sampled with DATA: low for the first release's pulse, high for the inverted pulse |
 | TRIM0, TRIM1, TRIM2 | input | pulse-width trim, two's complement with TRIM2 the sign, static; tie low for the nominal width |
 | RFOUT | output | 50 Ω antenna port, AC-coupled |
 | VDD | supply | 1.62 to 1.98 V, through at most 1 nH and 0.2 Ω of supply connection |
@@ -65,7 +66,7 @@ The trim's rows hold at every corner except two, which stay open in signoff/pend
 
 ## Drawn core
 
-layout/core.py draws the core in one cell of 167 by 118 um. Three row pairs carry the logic. The upper pair holds the switches and the combiner, with its A and B paths side by side in one orientation between dummy fingers. The lower pair holds not-CKD, the start NOR and stages, the stop NAND and stages, the drive NAND and the output stage, whose drains feed DRVG straps straight down to the class-C switch centred under it. The drive NAND's series pair is drawn on one diffusion (source, middle, drain, middle), so that every finger of the lower device shares its middle node with a finger of the upper one. DELAY2 reaches the stop NAND over metal 4 in the gap between the two row pairs. The pulse-width trim is the third, drawn upside down below the lower pair and sharing its substrate tie. Its eight legs sit right under the stop NAND, whose sources drop 3 um on metal 3 to a 14 um bus over the legs' drains, and its decode lies on either side of them, the gates of the positive codes to the left and those of the negative codes to the right. Each input and output of the decode runs on its own metal 4 bar, and TRIM0 to TRIM2 reach the left edge that way. The switch's sources are strapped at both ends of its fingers, the far strap reaching the substrate rail on metal 3, with MID in the middle. The thick-oxide cascode is three rows of 20 um fingers, with substrate ties inside the thick-oxide marker between the rows, and its MID and DRAIN straps alternate on metal 3 across the rows. C1 sits at the lower left, and the left edge carries the VSS and VDD straps. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
+layout/core.py draws the core in one cell of 393 by 104 um. Drive path A is drawn to the right of the centre line and path B as its mirror image to the left, each a row pair of logic (the clock gate, the start NOR and stages, the stop NAND and stages, the drive NAND and the output stage) over its class-C switch and its thick-oxide cascode, whose drain bus lies along the bottom edge, so that DRAIN and DRAINB carry the same wiring. The switches and the combiner sit between the two paths on their substrate tie, with the trim's legs under them on the centre line, and NANDB, DELAY2, CKD and TAIL each run on one metal 4 line across the centre to both paths. The drive NAND's series pair is drawn on one diffusion (source, middle, drain, middle), so that every finger of the lower device shares its middle node with a finger of the upper one. The switch's sources are strapped at both ends of its fingers, with MID in the middle. PM, PMB, CKD, SELA and SELB reach the top edge on metal 4 and TRIM0 to TRIM2 the bottom edge. doc/core_layout.png (written by `make doc/core_layout.png`) shows the cell.
 
 Wiring adds 1.4 pF to DRAIN, 1.0 pF of it to MID through the cascode's interleaved finger columns, and 0.30 pF to DRVG. The filter's drain capacitor and the drive chain were sized on the extracted core (doc/failures.md).
 
