@@ -18,7 +18,11 @@ cwckd ckd 0 20f
 
 xsw pm pmb vvdd vgnd vdd_pin 0 switches
 xcomb ckd nandb delay2 vvdd vgnd vdd_pin 0 combiner
-xdrv nandb delay2 ckd drvg mid drain fout tail vdd_pin 0 driver
+xdrv nandb delay2 ckd sela selb drvg drvgb mid midb drain drainb tail vdd_pin 0 driver
+
+* path A enabled, today's polarity
+rsela vdd_pin sela 1k
+rselb selb 0 1k
 xtrim trim0 trim1 trim2 tail vdd_pin 0 trim
 
 * trim pins tied low, code 000
@@ -26,7 +30,7 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
-xflt drain fout rfout vdd_pin 0 filter
+xflt drain drainb rfout vdd_pin 0 filter
 rload rfout 0 50
 
 .control

@@ -14,7 +14,11 @@ rck ck_source ckd 50
 
 xsw pm pmb vvdd vgnd vdd_rest 0 switches
 xcomb ckd nandb delay2 vvdd vgnd vdd_rest 0 combiner
-xdrv nandb delay2 ckd drvg mid drain fout tail vdd_driver 0 driver
+xdrv nandb delay2 ckd sela selb drvg drvgb mid midb drain drainb tail vdd_driver 0 driver
+
+* path A enabled, today's polarity
+rsela vdd_driver sela 1k
+rselb selb 0 1k
 xtrim trim0 trim1 trim2 tail vdd_driver 0 trim
 
 * trim pins tied low, code 000
@@ -22,7 +26,7 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 
-xflt drain fout rfout vdd_driver 0 filter
+xflt drain drainb rfout vdd_driver 0 filter
 rload rfout 0 50
 
 .control

@@ -1,27 +1,27 @@
 # mamut-edge datasheet
 
-mamut-edge is a power-gated impulse-UWB transmitter macro for the uplink of a remotely powered RFID tag, on SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C). Each rising edge of CK samples DATA. A one wakes the pulse path, which sends one pulse in the 3.1 to 5 GHz band into the 50 Ω antenna port and then puts itself back to sleep without waiting for CK to fall. A zero leaves the macro asleep, and only the flip-flop's clock input switches.
+mamut-edge is a power-gated impulse-UWB transmitter macro for the uplink of a remotely powered RFID tag, on SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C). Each rising edge of CK samples DATA and POL. A one wakes the pulse path, which sends one pulse in the 3.1 to 5 GHz band into the 50 Ω antenna port and then puts itself back to sleep without waiting for CK to fall. POL sets the pulse's sign: low sends the first release's pulse, high the same pulse inverted, so a tag can send BPSK or spread its spectral lines. A zero leaves the macro asleep whatever POL is, and only the flip-flops' clock inputs switch.
 
-The pulse path uses multi-threshold power management. Only the edge combiner, which sets the width of the drive pulse, uses low-threshold devices (nfet_01v8_lvt), and it runs from virtual rails (VVDD, VGND) that a header and a footer connect only while a pulse is made. The power manager, the switches and the driver are always powered and use nfet_01v8 and pfet_01v8, with every pfet that is off asleep drawn longer than the minimum. The driver starts and ends its gate pulse DRVG from two separate always-on paths, so that DRVG reaches the internal supply at every corner while its width follows the combiner. DRVG drives a thin-oxide class-C switch under a thick-oxide cascode, whose drain current kicks a third-order Bessel-Thomson band-pass ladder.
+The pulse path uses multi-threshold power management. Only the edge combiner, which sets the width of the drive pulse, uses low-threshold devices (nfet_01v8_lvt), and it runs from virtual rails (VVDD, VGND) that a header and a footer connect only while a pulse is made. The power manager, the switches and the driver are always powered and use nfet_01v8 and pfet_01v8, with every pfet that is off asleep drawn longer than the minimum. The driver starts and ends its gate pulse DRVG from two separate always-on paths, so that DRVG reaches the internal supply at every corner while its width follows the combiner. The driver has two such paths, A and B, below one combiner, and POL enables one of them. Each path's DRVG drives its own thin-oxide class-C switch under a thick-oxide cascode, on one end of a centre-tapped transformer whose centre tap is at VDD. A current drawn from DRAIN (path A) pulls the secondary down and one drawn from DRAINB (path B) pushes it up, and the secondary kicks a third-order Bessel-Thomson band-pass ladder. Only one path fires per pulse, so the energy does not double, and the idle stack's capacitance is part of the ladder's tuning.
 
 ## Block diagram
 
 ```
-  CK, DATA --> pm (wake latch, RC wait, DONE tap, PM/PMB drivers) --PM, PMB--+
-                 | CKD                                                      |
-                 |     core +-----------------------------------------------v----------------+
-                 +--------->| switches (header, footer) --VVDD, VGND--> combiner (LVT, MIM)   |
-                            |                                   NANDB, DELAY2 |               |
-                            | driver: start NOR(NANDB, not CKD) and two stages,               |
-                            |         stop NAND(DELAY2, CKD) and two stages,                  |
-                            |         drive NAND of both, output stage, thin switch +         |
-                            |         thick cascode, C1                                       |
-                            +---------------------------------+-------------------------------+
-                                                              | DRAIN, FOUT
-  VDD -- bypass (MOS bank, damped branch)          filter (L1, Bessel-Thomson ladder, Q 12) --> RFOUT (50 Ω)
+  CK, DATA, POL --> pm (wake latch, POL flip-flop, RC wait, DONE tap, PM/PMB drivers) --PM, PMB--+
+                 | CKD, SELA, SELB                                                             |
+                 |     core +------------------------------------------------------------------v--+
+                 +--------->| switches (header, footer) --VVDD, VGND--> combiner (LVT, MIM) + trim  |
+                            |                                      NANDB, DELAY2 |                 |
+                            | drive path A (SELA) and drive path B (SELB), each:                   |
+                            |   start NOR(NANDB, NAND(CKD, SEL)) and two stages,                    |
+                            |   stop NAND(DELAY2, enable) and two stages, drive NAND of both,       |
+                            |   output stage, thin switch + thick cascode                           |
+                            +---------------------------------+-------------------------------------+
+                                                              | DRAIN, DRAINB
+  VDD -- bypass (MOS bank, damped branch)    filter (centre-tapped transformer, Bessel-Thomson ladder, Q 12) --> RFOUT (50 Ω)
 ```
 
-The core (switches, combiner and driver with C1) is drawn and extracted. The power manager, the supply bypass and the filter are schematics, and the filter's three inductors are lumped models with a Q of 12 at 4 GHz.
+The core (switches, combiner, trim and both drive paths) is drawn and extracted. The power manager, the supply bypass and the filter are schematics. The transformer is three lumped windings of Q 12 at 4 GHz, each primary half coupled to the secondary at k = 0.75 and the halves to each other at 0.5625, and the ladder's two inductors are lumped models of the same Q.
 
 ## Ports
 
@@ -29,12 +29,13 @@ The core (switches, combiner and driver with C1) is drawn and extracted. The pow
 |---|---|---|
 | CK | input | bit clock, rising edge samples DATA |
 | DATA | input | bit to send, changed on CK's falling edge |
+| POL | input | polarity of the pulse, sampled with DATA: low for the first release's pulse, high for the inverted pulse |
 | TRIM0, TRIM1, TRIM2 | input | pulse-width trim, two's complement with TRIM2 the sign, static; tie low for the nominal width |
 | RFOUT | output | 50 Ω antenna port, AC-coupled |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and every ground |
 
-The inner nets WAKE, PM, PMB, CKD, DONE, VVDD, VGND, NANDB, DELAY2, DRVG and DRAIN keep these names in every netlist.
+The inner nets WAKE, PM, PMB, CKD, DONE, SELA, SELB, VVDD, VGND, NANDB, DELAY2, DRVGA, DRVGB, DRAIN and DRAINB keep these names in every netlist.
 
 ## Operating conditions
 
@@ -45,7 +46,7 @@ The inner nets WAKE, PM, PMB, CKD, DONE, VVDD, VGND, NANDB, DELAY2, DRVG and DRA
 | CK and DATA | from 50 Ω with 100 ps edges |
 | CK rate | 1 Mb/s nominal, 100 kb/s in the model's check |
 | CK high time | at least 2 ns (sampling testbench) |
-| DATA setup and hold | 150 ps before and 250 ps after CK rises (sampling testbench) |
+| DATA and POL setup and hold | 150 ps before and 250 ps after CK rises (sampling testbench) |
 | TRIM setup and hold | stable from 3 ns before CK rises until the macro is asleep again (trim setup testbench) |
 | load | 50 Ω at RFOUT |
 
