@@ -720,7 +720,7 @@ def draw(path):
 
     # legs in the decode's order, the always-on base in the middle
     legs = []
-    for size in (0.56, 0.615, 0.755, 3.005, 0.52, 0.61, 0.76, 1.005):
+    for size in (0.6, 0.66, 0.805, 2.87, 0.6, 0.7, 0.875, 1.155):
         leg = Device()
         leg.n = mos(flip, "nfet", trim.x, trim.yn, size, 0.2, 1, "top")
         leg.gate_x = trim.x - 0.44

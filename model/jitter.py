@@ -167,9 +167,10 @@ def find_net(nets, path, source="the netlist"):
     """A schematic path, or its name in the extracted core, whose blocks are flattened."""
     if path in nets:
         return path
+    # the extracted core flattens every level below it, xdriver.xpatha.nor into xdriver_xpatha_nor
     parts = path.split(".")
-    if len(parts) > 2:
-        extracted = ".".join(parts[:-2] + [parts[-2] + "_" + parts[-1]])
+    for keep in range(len(parts) - 2, 0, -1):
+        extracted = ".".join(parts[:keep] + ["_".join(parts[keep:])])
         if extracted in nets:
             return extracted
     raise MeasureError(f"net {path} is not in {source}")

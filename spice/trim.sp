@@ -49,14 +49,15 @@ XMM4PC m4_low TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 nf=1 ad=0.1218
 * tail of the stop gate
 * The pulse ends when this array lets STOPG fall, so its conductance sets the width. Code 011 keeps the
 * base alone and code 100 adds every leg. The legs are sized for steps of 10% and 5% of the width at tt
-* (one-pulse bench), the base for +30% at code 011.
-XMTB TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=3.005 l=0.2 nf=1 ad=0.8714 as=0.8714 pd=6.59 ps=6.59 $ always on
-XMTP2 TAIL on_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=0.2 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ off at 011
-XMTP1 TAIL on_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.615 l=0.2 nf=1 ad=0.1783 as=0.1783 pd=1.81 ps=1.81 $ off at 010 and 011
-XMT0 TAIL on_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.755 l=0.2 nf=1 ad=0.2189 as=0.2189 pd=2.09 ps=2.09 $ off at 001 to 011
-XMTM1 TAIL on_m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.52 l=0.2 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ on at 111 to 100
-XMTM2 TAIL on_m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.61 l=0.2 nf=1 ad=0.1769 as=0.1769 pd=1.8 ps=1.8 $ on at 110 to 100
-XMTM3 TAIL on_m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.76 l=0.2 nf=1 ad=0.2204 as=0.2204 pd=2.1 ps=2.1 $ on at 101 and 100
-XMTM4 TAIL on_m4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.005 l=0.2 nf=1 ad=0.2914 as=0.2914 pd=2.59 ps=2.59 $ on at 100
+* (one-pulse bench), the base for +30% at code 011. The faster DELAY2 of the two-path core left the range at
+* +28.6% and -19.0%, so the positive legs went up by 7% and the negative by 15%, the base down by 0.135 um.
+XMTB TAIL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2.87 l=0.2 nf=1 ad=0.8323 as=0.8323 pd=6.32 ps=6.32 $ always on
+XMTP2 TAIL on_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ off at 011
+XMTP1 TAIL on_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.2 nf=1 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 $ off at 010 and 011
+XMT0 TAIL on_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.805 l=0.2 nf=1 ad=0.2334 as=0.2334 pd=2.19 ps=2.19 $ off at 001 to 011
+XMTM1 TAIL on_m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.2 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ on at 111 to 100
+XMTM2 TAIL on_m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.2 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ on at 110 to 100
+XMTM3 TAIL on_m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.875 l=0.2 nf=1 ad=0.2537 as=0.2537 pd=2.33 ps=2.33 $ on at 101 and 100
+XMTM4 TAIL on_m4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.155 l=0.2 nf=1 ad=0.3349 as=0.3349 pd=2.89 ps=2.89 $ on at 100
 
 .ends trim

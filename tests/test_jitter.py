@@ -248,6 +248,7 @@ EXTRACTED = """
 * core, extracted
 .subckt core PM PMB CKD DRAIN FOUT VDD VSS
 X1 vgnd CKD xcombiner_ckd_bar VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X2 VSS nandb xdriver_xpatha_nor VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
 Cw0 CKD nandb 4e-17
 .ends core
 """
@@ -270,6 +271,7 @@ def test_nets_of_the_schematic_and_the_extracted_core():
     assert jitter.find_net(extracted, "xdut.xcore.xcombiner.ckd_bar") == "xdut.xcore.xcombiner_ckd_bar"
     assert jitter.find_net(schematic, "xdut.xcore.nandb") == "xdut.xcore.nandb"
     assert jitter.find_net(extracted, "xdut.xcore.nandb") == "xdut.xcore.nandb"
+    assert jitter.find_net(extracted, "xdut.xcore.xdriver.xpatha.nor") == "xdut.xcore.xdriver_xpatha_nor"
     assert jitter.find_net(schematic, "xdut.ckd") == "xdut.ckd"
     assert "xdut.xcore.xcombiner.ckd" not in schematic
     assert "0" in schematic and "vdd" in schematic

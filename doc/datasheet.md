@@ -161,6 +161,16 @@ The tables come from the trim testbench, the one-pulse deck at each code with th
 
 The specification's rows bind at code 000. Codes away from it cross some limits: at tt the energy exceeds 80 pJ from code 001 up, and at ss the wide codes move the low band edge under 3.1 GHz (3.09 GHz at code 011 at ss_cold). The band-centring code is the one whose band midpoint lies nearest 4.05 GHz. At ss_hot the swing holds 0.8 Vpp only from code 101 to 010 (0.758 Vpp at code 100 and 0.771 Vpp at code 011), and at ff_hot DRVG peaks at 96.1% of the internal supply at code 100, both listed in signoff/pending. The sleep current at ff_hot is 93.5 nA at code 100 and 95.5 nA at code 011, because the decode's leakage depends on its state (`make crossings`, the sleep testbench at every code). The model testbench runs the core at every code and gives each code's Eap and pulse in its record.
 
+## Polarity
+
+POL is sampled with DATA on CK's rising edge by a static master-slave flip-flop in the power manager, whose master copies the DATA master's devices, so POL has DATA's setup and hold. Its slave's complementary outputs, buffered as SELA and SELB, are static from about 100 ps after CK until the next rising edge, and every testbench that runs the flip-flop finds them settled before CKD rises (278 ps ahead at ss_cold in the power manager's testbench, schematic). POL may therefore change at any time outside the 150 ps before and 250 ps after CK's rising edge, and the pattern testbench changes it on CK's falling edge. A zero leaves both paths asleep whatever POL is, and the flip-flop's state does not change which rails are powered, so every state at power-up reaches sleep as the others do (power-up testbench).
+
+SELA enables path A, whose stack sinks from DRAIN, and SELB path B on DRAINB. In each path the NAND of CKD and the enable replaces the inverter that made not-CKD, so a disabled path's start NOR stays low, and an inverter of its output gates the stop NAND, so the disabled path's stop stages never switch. Only one stack fires per pulse, and the idle stack's drain capacitance tunes the transformer's other half.
+
+The pulse testbench sends its first one with POL low and its second with POL high, and each of its figures is the worse of the two. The pattern testbench drives POL from a PRBS7 stream (x^7 + x^6 + 1 from the all-ones state), and a one counts as an error unless its pulse correlates at 0.9 or better, in magnitude and sign, with a reference: a copy of the ladder driven by a copy of path A's stack from a 110 ps gate pulse of the testbench's own, inverted for POL high. The reference is moved so that the centre of its gate pulse meets the centre of the macro's drive (DRVGA plus DRVGB, which does not tell the polarity), and then by the lag within 60 ps, under a quarter of the carrier's period, that gives the largest magnitude. A pulse and the reference's negative thus give about -1, and the planted fault that takes the enables from the wrong side of the polarity latch, which sends every pulse inverted, fails all 33 ones of the pattern.
+
+![Pattern spectrum with and without polarity](keying_spectrum.png)
+
 ## Power
 
 Mean power follows
@@ -218,11 +228,11 @@ The power manager gives about four fifths of the total power, most of it from it
 
 ## Area
 
-The drawn core covers 19,751 µm² (core.area_um2, signoff/core.toml in the same run), 167 by 118 µm.
+The drawn core covers 40,757 µm² (core.area_um2, signoff/core.toml), 393 by 104 µm. It doubled from the 19,751 µm² of the release before the polarity, because each drive path carries its own 8,600 µm thick-oxide cascode and 920 µm switch.
 
 ![Core layout](core_layout.png)
 
-The whole macro is estimated at about 0.12 mm² without the three inductors: the core, about 100,000 µm² for the bypass (51,000 µm² of thin-oxide gate, doubled for its fingers and contacts), 1,690 µm² for the filter's two MIM capacitors and under 1,000 µm² for the power manager. The inductors are outside this estimate. Drawn as planar spirals they would take more area than the rest of the macro.
+The whole macro is estimated at about 0.14 mm² without the transformer and the two ladder inductors: the core, about 100,000 µm² for the bypass (51,000 µm² of thin-oxide gate, doubled for its fingers and contacts), about 2,000 µm² for the filter's five MIM capacitors and under 1,000 µm² for the power manager. The magnetics are outside this estimate, and drawn as planar windings they would take more area than the rest of the macro.
 
 ## Not met or not measured
 
