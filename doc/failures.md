@@ -178,3 +178,12 @@ Path B's start NOR puts another 45 um of gate on NANDB, which then fell 12 ps la
 
 ## Path enables late at ss_cold
 The polarity flip-flop's enables first came from 1 um inverters, and at ss_cold CKD rose 0.54 ns after CK while SELB was still at 1.44 V (89% of VDD), so the clock gate of the enabled path would have switched with a weak stack (pm_tran testbench, schematic). The slave's transmission gate is now 2 um and the enable inverters 3 and 8 um, which settle SELB to 95% 278 ps before CKD there.
+
+## DELAY2's wiring to both stop gates
+In the first drawing of the two-path core, DELAY2 runs about 145 um on metal 4 to the two stop gates and carries 28 fF of wiring besides their gates, and only XMP3, an 8.5 um pfet, pulls it up. The extracted core then gave DRVG 138 ps at tt and 214 ps at ss_cold, against 100 and 151 ps in the schematic, 88 pJ at tt and a low band edge of 3.08 GHz at ss_cold (one-pulse testbench). With the wiring removed from the extracted netlist DRVG fell to 72 ps, which placed the cause. XMP3 is now 14.5 um, drawn in four fingers, for 108 ps at tt and 165 ps at ss_cold.
+
+## Rail bounce at ff_hot with the second NOR
+With XMP3 at 14.5 um and NANDB driving two start NORs, VVDD sagged 5.04% of VDD at ff_hot while NANDB switched (pulse testbench 5.03%, extracted core), over the 5% row. The header went from 120 to 140 um, which gives 4.39% in the one-pulse testbench there.
+
+## Trim range after the faster DELAY2
+With the faster DELAY2 the stop gate's tail array sets a smaller share of the width, and the trim's range at tt fell to +28.6% and -19.0% (CI run of f8c6f9c), under the rows of +30% and -20%. The positive legs went up by 7% and the negative by 15%, with the base 0.135 um narrower so that code 000 keeps its width, for +32.2% and -21.0% at tt (trim testbench, extracted core). The wider range lowers the swing at the ends of the range at ss_hot (0.706 Vpp at code 100), a row that was already open.
