@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the four rows after them come from the first-cut schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. The rows from DR8 on were added after the first cut, and the figures of DR8 to DR20 come from the second release's netlists with the drawn core extracted (CI on commit 35b0193), with ngspice's truncation tolerance at 1 as in every simulation since the model was added. The rows after DR20 that concern the trim, and the four marked Review of the trim (worked through the built trim by a reviewer who had no part in it), give the runs they name. The rows marked Change keep the figures of the run they name, or of the first release's CI run on commit 1ab459b. The model's agreement and the jitter are model figures. A figure that misses its limit is marked missed.
+The plan was reviewed before design, and a second set of cases was worked through it later. Each row gives the failing case, its severity, the fix, the run that covers it and the figure that run gives at tt. The figures of DR1 to DR7 and the four rows after them come from the first-cut schematic, in `signoff sim signoff/mamut_edge.toml BENCH --corner CORNER` runs of the pulse, pattern, sleep and filter testbenches. The rows from DR8 on were added after the first cut, and the figures of DR8 to DR20 come from the second release's netlists with the drawn core extracted (CI on commit 35b0193), with ngspice's truncation tolerance at 1 as in every simulation since the model was added. The rows after DR20 that concern the trim, and the four marked Review of the trim (worked through the built trim by a reviewer who had no part in it), give the runs they name. The rows marked Change keep the figures of the run they name, or of the first release's CI run on commit 1ab459b. The rows that concern the polarity, and the five marked Review of the polarity (worked through the chosen candidate by a reviewer who had no part in it and got the specification, the plan and the candidate's figures and netlists), give the runs they name; the polarity block testbench was a first-cut deck of the candidates that is not kept in the repository. The model's agreement and the jitter are model figures. A figure that misses its limit is marked missed.
 
 .. list-table::
    :header-rows: 1
@@ -250,22 +250,22 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - the whole macro with the drawn core is the judge; DELAY2's wiring to both stop gates then widened DRVG to 138 ps at tt, and XMP3 went from 8.5 to 14.5 um for 108 ps, which keeps the swing there at 0.867 Vpp
      - the one-pulse row at ff with 1.62 V and 70 C over 30 mismatch samples
-     - 0.867 Vpp (one-pulse, extracted core with XMP3 at 14.5 um, first mismatch sample)
+     - 0.850 to 0.877 Vpp over the 30 samples (one-pulse, CI run of 6cecc5c)
    * - Review of the polarity: the power manager's new ports were not wired through the top, so no whole-macro testbench could run, and the pulse and pattern testbenches had no POL
      - serious
      - POL reaches the power manager and SELA, SELB the core; the pulse testbench sends its first one with POL low and its second with POL high, the pattern testbench drives POL from a PRBS7 stream, and every testbench ties POL or drives it
      - every whole-macro testbench
-     - pattern, pulse, sleep and power-up testbenches run (CI)
+     - no pattern error at any corner, correlation -0.9934 or lower (CI run of 6cecc5c)
    * - Review of the polarity: the block testbench tuned the ladder for equal margins, but it reads the band about 190 MHz higher than the whole macro, so the low edge at ss_cold would fall to about 3.04 GHz
      - moderate
      - the ladder's margins are judged on the whole macro with the extracted core
      - band_low at every corner
-     - 3.139 GHz at ss_cold (one-pulse, extracted core)
+     - 3.128 GHz at ss_cold and 3.127 GHz at ss_hot (pulse, CI run of 6cecc5c)
    * - Review of the polarity: the idle stack's thin switch sees 1.92 V from drain to source at ff_cold, because the idle drain rises to 3.1 V and couples into MID through the 1.0 pF of wiring between them
      - moderate
      - the pulse testbench's stress figure takes both stacks' terminals, so the 1.98 V row binds on the idle stack too; the 1.90 V design target is missed there
      - device_stress at every corner
-     - see the CI run in the datasheet
+     - 1.963 V at ff_cold over both stacks (pulse, CI run of 6cecc5c); the idle stack's own 1.92 V drain to source comes from the block testbench
    * - Review of the polarity: the figures quoted for the candidate at tt did not come from the committed netlists
      - minor
      - every figure now names its run

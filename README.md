@@ -25,32 +25,33 @@ The width of DRVG is trimmed by TRIM[2:0], a static code in two's complement. Th
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 269ef08, which took 20 min 39 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the rows of signoff/pending failing. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's tables, the model and the plots.
+The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 6cecc5c, which took 32 min 22 s on 8 cores, over the 30 minutes that CI aims at. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the rows of signoff/pending failing, and all four planted faults of the macro and the core's layout fault were caught. The pulse testbench's figures are the worse of its POL-low and POL-high ones. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's and the polarity's tables, the model and the plots.
 
 | row (testbench) | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| pattern errors (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| swing (pulse, Vpp) | at least 0.8 | 1.22 | 0.965 | 0.87 | 1.21 | 1.39 |
-| -10 dB band (pulse, GHz) | inside 3.1 to 5.0 | 3.30 to 4.76 | 3.14 to 4.68 | 3.14 to 4.68 | 3.46 to 4.85 | 3.45 to 4.80 |
-| -10 dB width (pulse, GHz) | at least 0.5 | 1.45 | 1.53 | 1.54 | 1.38 | 1.34 |
-| energy a pulse, to 300 ns after CK (pulse, pJ) | at most 80 at tt | 77.0 |  |  |  |  |
-| sleep current (sleep, uA) | at most 1 at ff_hot |  |  |  | 0.094 |  |
-| CK to output envelope peak (pulse, ns) | at most 2 | 1.40 | 1.72 | 1.71 | 1.21 | 1.18 |
-| rail margin (pulse, ps) | at least 100 | 207 | 279 | 255 | 150 | 172 |
-| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0069 |  |  |  |  |
-| model against three 100 kb/s periods (model, %) | at most 12 | 0.87 | 1.14 | 1.16 | 0.75 | 0.40 |
-| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | not measured: the bias search failed at ff_cold, so the row has no figure in this run |  |  |  |  |
-| thin switch, any two terminals (pulse, V) | at most 1.98 | 1.824 | 1.684 | 1.667 | 1.959 | 1.975 |
-| DRVG peak against the internal supply (one_pulse, %) | at least 97, project | 105.1 | 107.9 | 106.9 | 102.2 | 103.7 |
-| trim, non-monotonic steps (trim) | 0, project | 0 | 0 | 0 | 0 | 0 |
-| trim, narrowing at code 100 (trim, %) | at least 20 at tt, project | 21.6 | 20.6 | 21.2 | 23.2 | 20.5 |
-| trim, widening at code 011 (trim, %) | at least 30 at tt, project | 31.6 | 28.4 | 27.7 | 37.6 | 34.2 |
-| trim, lowest DRVG peak over the codes (trim, %) | at least 97, project | 100.9 | 103.4 | 103.6 | 96.1 | 100.4 |
-| trim, lowest swing over the codes (trim, Vpp) | at least 0.8, project | 1.011 | 0.826 | 0.758 | 0.966 | 1.235 |
-| trim, narrowest DRVG (trim, ps) | at least 55, project | 89.7 | 131.9 | 131.5 | 64.6 | 66.4 |
+| pattern errors, POL from a PRBS7 stream (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
+| swing (pulse, Vpp) | at least 0.8 | 1.022 | 0.946 | 0.815 | 0.875 | 1.020 |
+| -10 dB band (pulse, GHz) | inside 3.1 to 5.0 | 3.28 to 4.81 | 3.13 to 4.73 | 3.13 to 4.74 | 3.40 to 4.92 | 3.39 to 4.84 |
+| -10 dB width (pulse, GHz) | at least 0.5 | 1.53 | 1.59 | 1.61 | 1.50 | 1.36 |
+| energy a pulse, to 300 ns after CK (pulse, pJ) | at most 80 at tt | 74.7 |  |  |  |  |
+| sleep current, POL stored high and low (sleep, uA) | at most 1 at ff_hot |  |  |  | 0.177 |  |
+| CK to output envelope peak (pulse, ns) | at most 2 | 1.37 | 1.74 | 1.73 | 1.15 | 1.10 |
+| rail margin (pulse, ps) | at least 100 | 211 | 285 | 261 | 152 | 175 |
+| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0091 |  |  |  |  |
+| model against three 100 kb/s periods (model, %) | at most 12 | 0.66 | 0.82 | 1.45 | 1.95 | 0.40 |
+| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.322 | 0.469 | 0.504 | 0.233 | not measured |
+| thin switches, any two terminals (pulse, V) | at most 1.98 | 1.812 | 1.683 | 1.662 | 1.945 | 1.963 |
+| correlation of the POL-low and POL-high pulses (pulse) | at most -0.9, project | -0.9999 | -0.9994 | -0.9934 | -0.9965 | -0.9955 |
+| idle path's DRVG (pulse, % of VDD) | at most 10, project | 0.23 | 0.28 | 0.29 | 0.23 | 0.22 |
+| DRVG peak against the internal supply (one_pulse, %) | at least 97, project | 104.7 | 108.5 | 107.0 | 102.0 | 103.4 |
+| swing at ff, 1.62 V, 70 C, 30 samples (one_pulse, Vpp) | at least 0.8, project |  |  |  | 0.850 to 0.877 |  |
+| trim, narrowing at code 100 (trim, %) | at least 20 at tt, project | 21.0 | 18.8 | 20.9 | 21.1 | 18.9 |
+| trim, widening at code 011 (trim, %) | at least 30 at tt, project | 32.2 | 28.8 | 29.3 | 34.2 | 32.1 |
+| trim, lowest DRVG peak over the codes (trim, %) | at least 97, project | 99.4 | 104.6 | 102.4 | 96.2 | 99.7 |
+| trim, lowest swing over the codes (trim, Vpp) | at least 0.8, project | 0.863 | 0.829 | 0.706 | 0.796 | 0.916 |
 | trim setup to CK (trim_setup, ns) | at most 3, project | 1.0 | 2.0 | 1.5 | 1.0 | 1.0 |
 
-The trim's rows hold at every corner except two, which stay open in signoff/pending after three recorded attempts each (failure notes): at ss_hot the swing drops under 0.8 Vpp at codes 100 and 011, because the ladder passes 0.8 Vpp there only between about 0.84 and 1.21 times the nominal width, and at ff_hot DRVG reaches only 96.1% of the internal supply at code 100, since the sharper stop stage that lifts it puts more than 1.98 V on the switch's gate at ff_cold. The jitter testbench's bias search found the buffer's output crossing its level three times at ff_cold and stopped, so the jitter stretch row has no figure in this run (0.32 ps at tt in a `signoff sim` run of 3d0bfb0). The energy misses its 76 pJ design target, and the trim's switch stress at the wide codes at ff_cold its 1.98 V design target (both stretch rows). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 19,751 um². The crossings of the ranges (`make crossings`, outside CI) are in doc/crossings.md.
+Two trim rows stay open in signoff/pending after three recorded attempts each (failure notes): the lowest swing over the codes at ss_hot and ff_hot, and DRVG's height at code 100 at ff_hot. The jitter testbench stopped at ff_cold, its search leaving the start NOR's output at 0 V, so the stretch row has no figure there. The swing at tt misses its 1.2 Vpp stretch target (1.022 Vpp), and the trim's switch stress at the wide codes at ff_cold its 1.98 V target (1.985 V). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 40,757 um². The crossings of the ranges (`make crossings`, outside CI) in doc/crossings.md are those of the single-stack core and were not rerun.
 
 ## Ports
 

@@ -70,7 +70,7 @@ Every state of the flip-flops at power-up reaches sleep within 20 ns without a c
 
 ## Results
 
-This section, the power, pulse and jitter tables and the wake timing below were written for the release before the trim, and their figures are those of that CI run; the trim moved the stop stage, the precharge of delay1 and NANDB's edge_a pfet, and the README's results table gives the rows of the present circuit from the CI run of commit 269ef08, the trim's tables are in the section Pulse-width trim, and these sections have not been rerun. Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
+This section, the power, pulse and jitter tables and the wake timing below were written for the release before the trim and the polarity, and their figures are those of that CI run; the trim moved the stop stage, the precharge of delay1 and NANDB's edge_a pfet, and the README's results table gives the rows of the present circuit from the CI run of commit 6cecc5c, the section Polarity gives both polarities, the trim's tables are in the section Pulse-width trim, and these sections have not been rerun. Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
 
 | corner | process | VDD | temperature | res, cap |
 |---|---|---|---|---|
@@ -167,7 +167,26 @@ POL is sampled with DATA on CK's rising edge by a static master-slave flip-flop 
 
 SELA enables path A, whose stack sinks from DRAIN, and SELB path B on DRAINB. In each path the NAND of CKD and the enable replaces the inverter that made not-CKD, so a disabled path's start NOR stays low, and an inverter of its output gates the stop NAND, so the disabled path's stop stages never switch. Only one stack fires per pulse, and the idle stack's drain capacitance tunes the transformer's other half.
 
-The pulse testbench sends its first one with POL low and its second with POL high, and each of its figures is the worse of the two. The pattern testbench drives POL from a PRBS7 stream (x^7 + x^6 + 1 from the all-ones state), and a one counts as an error unless its pulse correlates at 0.9 or better, in magnitude and sign, with a reference: a copy of the ladder driven by a copy of path A's stack from a 110 ps gate pulse of the testbench's own, inverted for POL high. The reference is moved so that the centre of its gate pulse meets the centre of the macro's drive (DRVGA plus DRVGB, which does not tell the polarity), and then by the lag within 60 ps, under a quarter of the carrier's period, that gives the largest magnitude. A pulse and the reference's negative thus give about -1, and the planted fault that takes the enables from the wrong side of the polarity latch, which sends every pulse inverted, fails all 33 ones of the pattern.
+The pulse testbench sends its first one with POL low and its second with POL high, and each of its figures is the worse of the two. The pattern testbench drives POL from a PRBS7 stream (x^7 + x^6 + 1 from the all-ones state), and a one counts as an error unless its pulse correlates at 0.9 or better, in magnitude and sign, with a reference: a copy of the ladder driven by a copy of path A's stack from a 110 ps gate pulse of the testbench's own, inverted for POL high. The reference is moved so that the centre of its gate pulse meets the centre of the macro's drive (DRVGA plus DRVGB, which does not tell the polarity), and then by the lag within 60 ps, under a quarter of the carrier's period, that gives the largest magnitude. A pulse and the reference's negative thus give about -1, and the planted fault that takes the enables from the wrong side of the polarity latch, which sends every pulse inverted, fails the pattern's row at tt (CI).
+
+The pattern testbench found no error at any corner, and the pulse testbench gives, per polarity, from the CI run of commit 6cecc5c (extracted two-path core, figures of each one taken from the same pulse runs):
+
+| figure (pulse, extracted) | POL | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| swing (Vpp) | low | 1.022 | 0.949 | 0.844 | 0.920 | 1.020 |
+| swing (Vpp) | high | 1.026 | 0.946 | 0.815 | 0.875 | 1.046 |
+| -10 dB band (GHz) | low | 3.277 to 4.810 | 3.128 to 4.727 | 3.127 to 4.733 | 3.403 to 4.919 | 3.397 to 4.839 |
+| -10 dB band (GHz) | high | 3.278 to 4.804 | 3.131 to 4.721 | 3.139 to 4.744 | 3.412 to 4.915 | 3.390 to 4.753 |
+| energy to 300 ns after CK (pJ) | low | 74.7 | 67.1 | 63.3 | 86.8 | 92.5 |
+| energy to 300 ns after CK (pJ) | high | 73.5 | 66.8 | 59.9 | 80.2 | 90.8 |
+| CK to the envelope's peak (ns) | low | 1.37 | 1.74 | 1.73 | 1.13 | 1.08 |
+| CK to the envelope's peak (ns) | high | 1.37 | 1.74 | 1.73 | 1.15 | 1.10 |
+| thin switches, any two terminals (V) | low | 1.812 | 1.683 | 1.662 | 1.945 | 1.963 |
+| thin switches, any two terminals (V) | high | 1.809 | 1.681 | 1.652 | 1.905 | 1.958 |
+| correlation of the two pulses | both | -0.9999 | -0.9994 | -0.9934 | -0.9965 | -0.9955 |
+| idle path's DRVG (% of VDD) | worse | 0.23 | 0.28 | 0.29 | 0.23 | 0.22 |
+
+The energy row binds at tt only, where both polarities stay under 80 pJ. The model takes each polarity's Eap and pulse from its own core run at the corner being judged, and gives 74.25 pJ for POL low and 74.27 pJ for POL high at tt, with the two modelled pulses correlating at -1.000 at every corner (model testbench, same run). The plot below passes the 64-bit pattern through the model's two pulses at tt: sent as on-off keying, every one adds in phase at each multiple of 1 MHz, and with the PRBS7 polarity the 33 ones sum to 3 there, so the lines fall by 20.8 dB into the spread of the rest (model figure, written from that run's model record by model/plots.py).
 
 ![Pattern spectrum with and without polarity](keying_spectrum.png)
 
@@ -236,13 +255,16 @@ The whole macro is estimated at about 0.14 mm² without the transformer and the 
 
 ## Not met or not measured
 
-- The trim's swing at ss_hot is 0.758 Vpp at code 100 and 0.771 Vpp at code 011, and DRVG reaches 96.1% of the internal supply at code 100 at ff_hot (CI run of a2dd28c, trim testbench). Both rows are in signoff/pending after three attempts each (failure notes). Code 000 meets every row.
+- The trim's lowest swing is 0.706 Vpp at ss_hot at code 100 and 0.796 Vpp at ff_hot at code 100, and DRVG reaches 96.2% of the internal supply at code 100 at ff_hot (trim testbench, extracted two-path core). Both rows are in signoff/pending after three attempts each (failure notes). Code 000 meets every row.
 - At the wide codes at ff_cold the switch sees up to 1.984 V between gate and source, over the 1.98 V design target at those codes; the specification's stress row binds at code 000.
 - TRIM changes after CK were not simulated; the datasheet asks for TRIM to be held until the macro sleeps.
-- In the CI run of 269ef08 the jitter testbench stopped at ff_cold, its bias search finding the held stage's output three times at its level, so the jitter figures above are from the earlier run and the stretch row has no figure.
+- In the CI run of 6cecc5c the jitter testbench gave 0.322, 0.469, 0.504 and 0.233 ps at tt, ss_cold, ss_hot and ff_hot (model estimate), and stopped at ff_cold, where its search left the start NOR's output at 0 V instead of its switching point, so the stretch row has no figure there; the jitter table above is from the earlier run.
 - The energy at tt is 76.36 pJ, under the 80 pJ limit but 0.36 pJ over the 76 pJ design target (doc/failures.md gives the three attempts). A narrower pulse would meet it at the cost of the margin at ff with 1.62 V and 70 C.
 - At the crossing of ss, 1.62 V and 0 C with cap low, the one-pulse testbench's -10 dB high edge is 5.009 GHz, 0.2% over 5.0 GHz, while the pulse testbench gives 4.974 GHz there (`make crossings`, doc/crossings.md). It is listed in signoff/pending. Every other row that binds at the crossings is met.
 - The energy is 80.8 pJ at sf and 88.6 pJ at ff with 1.98 V, 70 C and cap high (`make crossings`), over 80 pJ, but the specification sets energy at tt only.
 - Some rows hold with little to spare: the thin switch across gate and source at ff_cold (1.96 V against 1.98 V, which is DRVG itself at full height), the low band edge at ss_hot (3.14 GHz against 3.1 GHz) and the swing at ss_hot (0.865 Vpp against 0.8 Vpp).
-- The power manager, the bypass and the filter are not drawn. The inductors are lumped models, and nothing in this release checks an inductor's layout, coupling or self-resonance, or the drain tank's loop inductance through the core's straps.
+- The power manager, the bypass and the filter are not drawn. The transformer and the inductors are lumped models, and nothing in this release checks their layout, coupling or self-resonance, or the drain tank's loop inductance through the core's straps. The ladder is tuned for a coupling factor of 0.75 from each primary half to the secondary, and a drawn transformer that couples 0.1 more or less moves a band edge past its limit at tt or ss_cold (polarity block testbench, schematic), so the ladder must be tuned again to the drawn transformer's coupling.
+- The sleep current rose from 0.094 µA to about 0.18 µA at ff_hot with the second drive path and the polarity flip-flop, under the 1 µA row, and the sleep testbench runs it with POL stored high and stored low.
+- The block testbenches drive_pulse and drive_sleep (benches/blocks.toml, outside CI) have no supply bypass, so their swing and DRVG height read low, and supply_pulse still instantiates the driver of the first release and does not run.
+- `make crossings` and `make plots` were not rerun on the two-path core, so doc/crossings.md and the plots other than the pattern's spectrum are those of the single-stack core.
 - Mismatch is run at tt (width testbench, 30 samples) and at ff with 1.62 V and 70 C (one-pulse testbench, 30 samples). The other rows are run with one mismatch draw.
