@@ -187,3 +187,9 @@ With XMP3 at 14.5 um and NANDB driving two start NORs, VVDD sagged 5.04% of VDD 
 
 ## Trim range after the faster DELAY2
 With the faster DELAY2 the stop gate's tail array sets a smaller share of the width, and the trim's range at tt fell to +28.6% and -19.0% (CI run of f8c6f9c), under the rows of +30% and -20%. The positive legs went up by 7% and the negative by 15%, with the base 0.135 um narrower so that code 000 keeps its width, for +32.2% and -21.0% at tt (trim testbench, extracted core). The wider range lowers the swing at the ends of the range at ss_hot (0.706 Vpp at code 100), a row that was already open.
+
+## Pattern reference aligned by its envelope
+The pattern testbench's first reference was a copy of the ladder kicked by an 80 ps current sink, placed against each pulse by the peaks of their envelopes. On the schematic at tt every one failed, at -0.88 against its own polarity's reference: the sink's pulse and the stack's differ in shape, the envelope peaks came about a carrier half-period apart, and the search within 60 ps then found the wrong lobe. The reference is now a copy of path A's stack on a copy of the ladder, driven by a 110 ps gate pulse, and it is placed by the centre of the macro's drive (DRVGA plus DRVGB) against the centre of its own gate pulse. Every one of the 33 then matched at 0.9997 or better at tt (pattern testbench, extracted core).
+
+## Tie cuts too close after XMP3 grew
+Drawing XMP3 in four fingers lengthened the combiner's substrate and n-well ties, which abut path B's at the centre line, and the two strips' centred cuts came 0.17 um apart there, under the 0.19 um mcon spacing (Magic DRC). The combiner's ties now start their cuts 0.2 um in from that seam.
