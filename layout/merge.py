@@ -1,16 +1,20 @@
 """Merges the parallel fingers of an extracted netlist into one device each:
 python3 layout/merge.py IN.spice OUT.spice
 
-Magic writes one device a finger. Fingers with the same model, length, gate, body and
-pair of source and drain nets become one device with the summed width, junction areas
-and perimeters and nf equal to their count, as the schematic writes them. Every other
-line, the wiring capacitors among them, is copied unchanged."""
+Magic writes one device a finger. Fingers with the same model, width, length, gate, body
+and pair of source and drain nets become one device of one finger with m and mult equal
+to their count and the mean junction areas and perimeters, which simulates as the separate
+fingers: m multiplies the device, and mult scales the kit's mismatch by 1/sqrt(count), as
+that of count fingers drawn apart. A device written with nf would not: the kit's model
+gives a device of many fingers other capacitances than the same fingers drawn apart (the
+finger merge's own test). Every other line, the wiring capacitors among them, is copied
+unchanged."""
 
 import re
 import sys
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AVERAGED = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(Exception):
@@ -41,28 +45,31 @@ def merge(lines):
             continue
         name, drain, gate, source, body, model, rest = match.groups()
         values = parameters(rest)
-        if "m" in values and values["m"] != 1:
-            raise NetlistError(f"{name} has m={values['m']}")
+        for single in ("m", "mult", "nf"):
+            if values.get(single, 1) != 1:
+                raise NetlistError(f"{name} has {single}={values[single]:g}, where one finger is read")
         if drain > source:
             drain, source = source, drain
             values["ad"], values["as"] = values.get("as", 0.0), values.get("ad", 0.0)
             values["pd"], values["ps"] = values.get("ps", 0.0), values.get("pd", 0.0)
-        key = (model, round(values["l"], 4), gate, body, drain, source)
+        key = (model, round(values["w"], 4), round(values["l"], 4), gate, body, drain, source)
         if key not in groups:
-            groups[key] = {"name": name, "nf": 0, **{p: 0.0 for p in SUMMED}}
+            groups[key] = {"name": name, "count": 0, **{p: 0.0 for p in AVERAGED}}
             out.append(key)
         group = groups[key]
-        group["nf"] += int(values.get("nf", 1))
-        for p in SUMMED:
+        group["count"] += 1
+        for p in AVERAGED:
             group[p] += values.get(p, 0.0)
 
     text = []
     for item in out:
         if isinstance(item, tuple):
-            model, length, gate, body, drain, source = item
+            model, width, length, gate, body, drain, source = item
             g = groups[item]
-            text.append(f"{g['name']} {drain} {gate} {source} {body} {model} w={g['w']:.6g} l={length:.6g} "
-                        f"nf={g['nf']} ad={g['ad']:.6g} as={g['as']:.6g} pd={g['pd']:.6g} ps={g['ps']:.6g}")
+            mean = {p: g[p] / g["count"] for p in AVERAGED}
+            text.append(f"{g['name']} {drain} {gate} {source} {body} {model} w={width:.6g} l={length:.6g} "
+                        f"mult={g['count']} m={g['count']} ad={mean['ad']:.6g} as={mean['as']:.6g} "
+                        f"pd={mean['pd']:.6g} ps={mean['ps']:.6g}")
         else:
             text.append(item)
     return text
