@@ -34,7 +34,7 @@ build/gds/core.gds: layout/core.py | build/setup.done
 	mkdir -p build/gds
 	$(PYTHON) layout/core.py $@
 
-# Magic writes a device a finger; the merged netlist simulates like the schematic's nf devices
+# Magic writes a device a finger; the merged netlist joins them with m and mult and simulates as the drawn fingers
 build/extracted/core_merged.spice: build/gds/core.gds layout/merge.py spice/core.sp spice/switches.sp spice/combiner.sp spice/driver.sp spice/trim.sp
 	$(SIGNOFF) extract signoff/core.toml core --to build/extracted
 	$(PYTHON) layout/merge.py build/extracted/core.spice $@
@@ -90,8 +90,17 @@ crossings: layout
 	wait
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.md
 
+# the configurations run side by side, each into its own log, printed whole once both have ended
 check: setup test tables layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@rm -rf build/check && mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.exit ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.exit 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: setup

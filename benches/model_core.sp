@@ -10,7 +10,7 @@ xbyp vdd_pin 0 bypass
 
 * the power manager shares the supply connection and is metered out
 vmeter vdd_pin vdd_pm 0
-vck ck_source 0 pwl(0 0 200n 0 200.1n {vdd})
+vck ck_source 0 pwl(0 0 60n 0 60.1n {vdd})
 rck ck_source ck 50
 vdata data_source 0 {vdd}
 rdata data_source data 50
@@ -39,7 +39,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-tran 20p 400n
+tran 20p 260n
 let icore = -i(vsupply) - i(vmeter)
 let idrive = i(vdrive)
 let ck = v(ck)

@@ -7,7 +7,7 @@ rsupply supply supply_mid 0.2
 lsupply supply_mid vdd_pin 1n
 
 * one clock edge with data high
-vck ck_source 0 pulse(0 {vdd} 50n 100p 100p 20n 100n)
+vck ck_source 0 pulse(0 {vdd} 4n 100p 100p 20n 100n)
 rck ck_source ck 50
 vdata data_source 0 {vdd}
 rdata data_source data 50
@@ -25,7 +25,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-tran 1p 62n
+tran 1p 16n
 let ck = v(ck)
 let data = v(data)
 let nandb = v(xdut.xcore.nandb)

@@ -123,8 +123,8 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - 3.30 to 4.74 GHz, 75.5 pJ, 1.29 Vpp (pulse, extracted core)
    * - Change: Magic extracts a device a finger, and the pulse testbench took 9.5 minutes at tt
      - moderate for CI
-     - layout/merge.py joins parallel fingers into nf devices and keeps every wiring capacitor; signoff matches that netlist to the schematic
-     - tests/test_merge.py, the macro's configuration (extracted)
+     - layout/merge.py joins parallel fingers into one device with m and mult, which simulates as the drawn fingers (an nf device did not), and keeps every wiring capacitor; signoff matches that netlist to the schematic
+     - tests/test_merge.py (capacitances and mismatch against the separate fingers), the macro's configuration (extracted)
      - about a minute for the pulse testbench at tt, 10 min 18 s for all of CI
    * - Change: ngspice's default truncation tolerance (trtol 7) let the pulse testbench's 50 ps step widen the drive pulse from 103 to 119 ps at tt, which read the energy 10% and the swing 5% high and hid a high band edge of 5.09 GHz at ff_hot
      - serious

@@ -80,7 +80,7 @@ The project needs ngspice, the SKY130 PDK under PDK_ROOT, Python 3, and `signoff
 | command | what it does |
 |---|---|
 | `make` | builds the sizing tables and the core's layout, then runs the whole macro's testbenches at tt side by side, one a worker (pulse, one-pulse, pattern, sleep, filter, power-up, sampling, width, model and jitter), keeps each one's output in build/typical/BENCH.txt and prints one table of their rows as signoff judged them; a testbench that fails to run makes it fail. Rows that CI judges at ff with 1.62 V appear at tt with 1.62 V there, since `signoff sim` runs every row at the corner it is given |
-| `make check` | runs the tests, builds the sizing tables and the core's layout, runs `signoff run` on every configuration in signoff/, then prints signoff/pending (what `.ci/run` calls) |
+| `make check` | runs the tests, builds the sizing tables and the core's layout, runs `signoff run` on every configuration in signoff/ side by side, then prints signoff/pending (what `.ci/run` calls) |
 | `make plots` | runs the pulse testbench at tt and the model testbench at tt, ss_hot and ff_hot, then writes the datasheet's plots in doc/ with model/plots.py |
 | `make tables` | the gm/ID, leakage and inverter delay tables of sizing/, from ngspice sweeps at every corner, in build/tables |
 | `make crossings` | runs the pulse, sleep, filter and one-pulse testbenches once each at the crossings of the ranges, the trim testbench at ff and ss with 1.62 V and 70 C and the sleep testbench at every trim code at ff_hot, without mismatch (outside CI), and writes doc/crossings.md |

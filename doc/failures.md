@@ -71,7 +71,7 @@ Two size changes broke the drawn core. A three-finger NAND nfet put its last dra
 - The footer-on-PM fault patched the schematic only. Its context still held the removed wire capacitors, and a schematic that no longer matched the extracted core would have stopped the run instead of failing a row. The patch now changes the schematic and the layout together and rebuilds the layout.
 
 ## Extracted core simulated finger by finger
-Magic writes one device a finger, about 1,000 for the core, and the whole-macro pulse testbench took 9 min 34 s at tt instead of under a minute. layout/merge.py joins fingers with the same model, length and nets into one device with nf, as the schematic writes them, and keeps every wiring capacitor. The macro's configuration simulates that netlist (`extracted`), which signoff matches against the schematic; the pulse testbench then ran in 54 s.
+Magic writes one device a finger, about 1,000 for the core, and the whole-macro pulse testbench took 9 min 34 s at tt instead of under a minute. layout/merge.py joins fingers with the same model, width, length and nets into one device and keeps every wiring capacitor. The macro's configuration simulates that netlist (`extracted`), which signoff matches against the schematic; the pulse testbench then ran in 54 s. The first merge wrote the joined fingers with nf, which does not simulate as the drawn fingers (next note).
 
 ## Drawn core: drive pulse widened by wiring
 With the extracted core the drive pulse grew from 93 ps (schematic without wire loads) to 141 ps at tt (core testbench), and NANDB from 120 to 152 ps. Wiring added 4.9 fF to delay1, 3.4 fF to delay2 and 4.5 fF to edge_b, about a third of each node, 0.3 pF to DRVG and 0.2 pF to T3. The energy rose to 85 to 92 pJ at tt (pulse testbench, extracted core). What was tried, each in the pulse testbench at tt with the extracted core:
@@ -193,3 +193,9 @@ The pattern testbench's first reference was a copy of the ladder kicked by an 80
 
 ## Tie cuts too close after XMP3 grew
 Drawing XMP3 in four fingers lengthened the combiner's substrate and n-well ties, which abut path B's at the centre line, and the two strips' centred cuts came 0.17 um apart there, under the 0.19 um mcon spacing (Magic DRC). The combiner's ties now start their cuts 0.2 um in from that seam.
+
+## Finger merge with nf
+The finger merge first wrote each group of fingers as one device with nf and the summed width, and the macro's figures came from that netlist. The kit's model gives such a device other capacitances than the same fingers drawn apart: against the class-C switch's 92 separate fingers at tt, with VGS = VDS = 1.8 V at 1 GHz, the nf device had 0.39 of their drain-to-gate capacitance and 1.41 times their drain capacitance, and against the cascode's 430 fingers 1.51 times the drain capacitance on and 0.88 of the gate capacitance off (the finger merge's test). The drain tank and the drive chain thus saw other loads than the layout gives, and the band read about 0.4 GHz wider than the drawn core's: 3.277 to 4.810 GHz at tt with POL low in the CI run of 6cecc5c, against 3.322 to 4.454 GHz (the worse of the two polarities) on the new merge (pulse testbench at tt, extracted core, without mismatch). The merge's test had checked only that widths and areas were summed, and no run had compared the merged netlist with Magic's. The merge now writes one finger with m equal to the count and the mean junction areas, which simulates as the separate fingers. m alone would leave the kit's mismatch at that of one finger, since the model scales it by 1/sqrt(l w mult); over 16 seeds the switch's current spread 0.078 against 0.006 for the fingers, so the merge writes mult equal to the count as well, and the test checks both.
+
+## Pattern's ones ring past the silence level on the drawn fingers
+With the fingers merged as drawn, the pattern testbench at tt counted 32 of its 33 ones as errors: 2 ns after each envelope's peak, where a one's period must be silent, the pulse's own ring-down still showed 0.078 to 0.084 Vpp at RFOUT, against the 0.08 Vpp silence level. Every one had a single pulse of the right polarity and every zero was silent. The drain tank and the drive chain see other capacitances than the nf netlist gave them, and the band that the ladder was tuned to on that netlist narrowed to 3.32 to 4.45 GHz at tt (pulse testbench), from 3.28 to 4.81 GHz, so the pulse rings longer. The pattern's function rows stand in signoff/pending until the ladder is retuned to the drawn core.
