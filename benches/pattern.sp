@@ -39,9 +39,10 @@ cwreference_drainb reference_drainb 0 0.4p
 cwreference_drainb_mid reference_drainb reference_midb 1p
 rreference reference_rfout 0 50
 
+* the truncation error sets the steps in each pulse; the 5 ns bound only lengthens them asleep
 .control
 set num_threads=1
-tran 0.5n 64.52u
+tran 0.5n 64.52u 0 5n
 let ck = v(ck)
 let data = v(data)
 let pol = v(pol)
