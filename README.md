@@ -21,37 +21,37 @@ The design uses multi-threshold power management. Only the timing-critical edge 
 
 POL is sampled with DATA by a static flip-flop in the power manager, whose complementary outputs SELA and SELB enable one of two identical drive paths. Each path drives its own class-C stack on one end of a centre-tapped transformer, with the centre tap at VDD and the secondary feeding the ladder, so path A (POL low) pulls the secondary down and path B (POL high) pushes it up. A disabled path's clock gate holds its start NOR and its stop gate still, so only one stack fires and the energy does not double. In each path the drive pulse is started and ended by two separate always-on paths. The start path carries NANDB's falling edge through a NOR gated by not-CKD and two stages. The stop path carries the rise of DELAY2, the combiner's B path one stage before its falling edge, through a NAND gated by CKD and two stages. A NAND of the two makes T3, so only T3 and DRVG carry the pulse's width, and DRVG reaches the internal supply at every corner while its width follows the combiner's B path.
 
-The width of DRVG is trimmed by TRIM[2:0], a static code in two's complement. The stop NAND's tail runs to VSS through eight nfets, one always on and seven switched by a thermometer decode of TRIM on the always-on rails, so a code sets how fast the stop edge leaves the NAND and moves only the end of DRVG, while NANDB and the start path keep their width. Code 000 is the nominal width, and at tt codes 001 to 011 widen DRVG in steps of about 10% to +31% and codes 111 to 100 narrow it in steps of about 5% to -22%. TRIM must be set 3 ns before CK and held until the macro is asleep again. Every testbench ties it low through 1 kΩ, and the specification's rows bind at code 000.
+The width of DRVG is trimmed by TRIM[2:0], a static code in two's complement. The stop NAND's tail runs to VSS through eight nfets, one always on and seven switched by a thermometer decode of TRIM on the always-on rails, so a code sets how fast the stop edge leaves the NAND and moves only the end of DRVG, while NANDB and the start path keep their width. Code 000 is the nominal width, and at tt codes 001 to 011 widen DRVG in steps of 10 to 13% to +34% and codes 111 to 100 narrow it in steps of about 5% to -22%. TRIM must be set 3 ns before CK and held until the macro is asleep again. Every testbench ties it low through 1 kΩ, and the specification's rows bind at code 000.
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 6cecc5c, which took 32 min 22 s on 8 cores, over the 30 minutes that CI aims at. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the rows of signoff/pending failing, and all four planted faults of the macro and the core's layout fault were caught. The pulse testbench's figures are the worse of its POL-low and POL-high ones. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's and the polarity's tables, the model and the plots.
+The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 52391a8, which took 26 min 57 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), its fingers merged into one device per group with m and mult, which simulates as the fingers drawn apart, with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the items of signoff/pending failing. Three of the macro's four planted faults and the core's layout fault were caught, and the fourth (the footer on PM) can catch nothing while the pattern's rows miss. The pulse testbench's figures are the worse of its POL-low and POL-high ones. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's and the polarity's tables, the model and the plots.
 
 | row (testbench) | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| pattern errors, POL from a PRBS7 stream (pattern) | 0 | 0 | 0 | 0 | 0 | 0 |
-| swing (pulse, Vpp) | at least 0.8 | 1.022 | 0.946 | 0.815 | 0.875 | 1.020 |
-| -10 dB band (pulse, GHz) | inside 3.1 to 5.0 | 3.28 to 4.81 | 3.13 to 4.73 | 3.13 to 4.74 | 3.40 to 4.92 | 3.39 to 4.84 |
-| -10 dB width (pulse, GHz) | at least 0.5 | 1.53 | 1.59 | 1.61 | 1.50 | 1.36 |
-| energy a pulse, to 300 ns after CK (pulse, pJ) | at most 80 at tt | 74.7 |  |  |  |  |
-| sleep current, POL stored high and low (sleep, uA) | at most 1 at ff_hot |  |  |  | 0.177 |  |
-| CK to output envelope peak (pulse, ns) | at most 2 | 1.37 | 1.74 | 1.73 | 1.15 | 1.10 |
-| rail margin (pulse, ps) | at least 100 | 211 | 285 | 261 | 152 | 175 |
-| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0091 |  |  |  |  |
-| model against three 100 kb/s periods (model, %) | at most 12 | 0.66 | 0.82 | 1.45 | 1.95 | 0.40 |
-| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.322 | 0.469 | 0.504 | 0.233 | not measured |
-| thin switches, any two terminals (pulse, V) | at most 1.98 | 1.812 | 1.683 | 1.662 | 1.945 | 1.963 |
-| correlation of the POL-low and POL-high pulses (pulse) | at most -0.9, project | -0.9999 | -0.9994 | -0.9934 | -0.9965 | -0.9955 |
-| idle path's DRVG (pulse, % of VDD) | at most 10, project | 0.23 | 0.28 | 0.29 | 0.23 | 0.22 |
-| DRVG peak against the internal supply (one_pulse, %) | at least 97, project | 104.7 | 108.5 | 107.0 | 102.0 | 103.4 |
-| swing at ff, 1.62 V, 70 C, 30 samples (one_pulse, Vpp) | at least 0.8, project |  |  |  | 0.850 to 0.877 |  |
-| trim, narrowing at code 100 (trim, %) | at least 20 at tt, project | 21.0 | 18.8 | 20.9 | 21.1 | 18.9 |
-| trim, widening at code 011 (trim, %) | at least 30 at tt, project | 32.2 | 28.8 | 29.3 | 34.2 | 32.1 |
-| trim, lowest DRVG peak over the codes (trim, %) | at least 97, project | 99.4 | 104.6 | 102.4 | 96.2 | 99.7 |
-| trim, lowest swing over the codes (trim, Vpp) | at least 0.8, project | 0.863 | 0.829 | 0.706 | 0.796 | 0.916 |
-| trim setup to CK (trim_setup, ns) | at most 3, project | 1.0 | 2.0 | 1.5 | 1.0 | 1.0 |
+| pattern errors, POL from a PRBS7 stream (pattern) | 0 | 32, missed | 0 | 0 | 33, missed | 33, missed |
+| swing (pulse, Vpp) | at least 0.8 | 1.019 | 1.246 | 1.057 | 0.849 | 0.969 |
+| -10 dB band (pulse, GHz) | inside 3.1 to 5.0 | 3.32 to 4.45 | 3.20 to 4.43 | 3.20 to 4.42 | 3.45 to 4.43 | 3.41 to 4.26 |
+| -10 dB width (pulse, GHz) | at least 0.5 | 1.09 | 1.21 | 1.21 | 0.97 | 0.81 |
+| energy a pulse, to 300 ns after CK (pulse, pJ) | at most 80 at tt | 76.0 |  |  |  |  |
+| sleep current, POL stored high and low (sleep, uA) | at most 1 at ff_hot |  |  |  | 0.184 |  |
+| CK to output envelope peak (pulse, ns) | at most 2 | 1.42 | 1.84 | 1.82 | 1.15 | 1.07 |
+| rail margin (pulse, ps) | at least 100 | 220 | 296 | 274 | 155 | 181 |
+| NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0094 |  |  |  |  |
+| model against three 100 kb/s periods (model, %) | at most 12 | 1.29 | 1.31 | 0.50 | 1.29 | 0.82 |
+| jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.322 | 0.469 | 0.510 | 0.232 | not measured |
+| thin switches, any two terminals (pulse, V) | at most 1.98 | 1.822 | 1.682 | 1.661 | 1.955 | 1.977 |
+| correlation of the POL-low and POL-high pulses (pulse) | at most -0.9, project | -0.9981 | -0.9990 | -0.9985 | -0.9974 | -0.9983 |
+| idle path's DRVG (pulse, % of VDD) | at most 10, project | 0.22 | 0.22 | 0.24 | 0.22 | 0.19 |
+| DRVG peak against the internal supply (one_pulse, %) | at least 97, project | 105.0 | 108.6 | 106.5 | 102.2 | 103.7 |
+| swing at ff, 1.62 V, 70 C, 30 samples (one_pulse, Vpp) | at least 0.8, project |  |  |  | 0.836 to 0.866 |  |
+| trim, narrowing at code 100 (trim, %) | at least 20 at tt, project | 21.6 | 19.1 | 22.5 | 21.2 | 18.9 |
+| trim, widening at code 011 (trim, %) | at least 30 at tt, project | 34.1 | 29.7 | 31.4 | 35.6 | 34.1 |
+| trim, lowest DRVG peak over the codes (trim, %) | at least 97, project | 99.4 | 105.0 | 101.1 | 96.5, missed | 100.0 |
+| trim, lowest swing over the codes (trim, Vpp) | at least 0.8, project | 0.893 | 1.064 | 0.863 | 0.768, missed | 0.889 |
+| trim setup to CK (trim_setup, ns) | at most 3, project | 1.0 | 1.5 | 1.5 | 0.5 | 1.0 |
 
-Two trim rows stay open in signoff/pending after three recorded attempts each (failure notes): the lowest swing over the codes at ss_hot and ff_hot, and DRVG's height at code 100 at ff_hot. The jitter testbench stopped at ff_cold, its search leaving the start NOR's output at 0 V, so the stretch row has no figure there. The swing at tt misses its 1.2 Vpp stretch target (1.022 Vpp), and the trim's switch stress at the wide codes at ff_cold its 1.98 V target (1.985 V). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 40,757 um². The crossings of the ranges (`make crossings`, outside CI) in doc/crossings.md are those of the single-stack core and were not rerun.
+The pattern's rows miss at tt, ff_hot and ff_cold. Each error is a one whose own ring-down still shows more than the testbench's 0.08 Vpp silence level at RFOUT 2 ns after its envelope's peak (0.081 to 0.084 Vpp at tt, up to 0.124 Vpp at ff_hot and 0.159 Vpp at ff_cold). Every one has a single pulse of the right polarity and every zero is silent. The ladder was tuned on a netlist that merged the core's fingers with nf, whose capacitances differ from the drawn fingers', and the drawn core's band is narrower, so the pulse rings longer. The ladder has to be retuned to the drawn core, and until then both rows and the footer-on-PM fault, which fails only the pattern's row at tt, stand in signoff/pending. Two trim rows at ff_hot at code 100 stay open too, after three recorded attempts each (failure notes). The jitter testbench stopped at ff_cold, its search leaving the start NOR's output at 0 V, so the stretch row has no figure there. The swing at tt misses its 1.2 Vpp stretch target (1.019 Vpp), the energy at tt its 76 pJ target (76.003 pJ), and the trim's switch stress at the wide codes at ff_cold its 1.98 V target (1.984 V). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 40,757 um². The crossings of the ranges (`make crossings`, outside CI) in doc/crossings.md are those of the single-stack core and were not rerun, except the one at ss, 1.62 V, 0 C with cap low, whose high band edge is 4.53 GHz in the one-pulse testbench and 4.52 GHz in the pulse testbench on the present netlist (`signoff sim crossings/crossings.toml`, extracted core, without mismatch).
 
 ## Ports
 

@@ -70,7 +70,7 @@ Every state of the flip-flops at power-up reaches sleep within 20 ns without a c
 
 ## Results
 
-This section, the power, pulse and jitter tables and the wake timing below were written for the release before the trim and the polarity, and their figures are those of that CI run; the trim moved the stop stage, the precharge of delay1 and NANDB's edge_a pfet, and the README's results table gives the rows of the present circuit from the CI run of commit 6cecc5c, the section Polarity gives both polarities, the trim's tables are in the section Pulse-width trim, and these sections have not been rerun. Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
+This section, the power, pulse and jitter tables and the wake timing below were written for the release before the trim and the polarity, and their figures are those of that CI run; the trim moved the stop stage, the precharge of delay1 and NANDB's edge_a pfet, and the README's results table gives the rows of the present circuit from the CI run of commit 52391a8, the section Polarity gives both polarities, the trim's tables are in the section Pulse-width trim, and these sections have not been rerun. Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
 
 | corner | process | VDD | temperature | res, cap |
 |---|---|---|---|---|
@@ -123,43 +123,41 @@ The drain rings up to 4.29 V at ff_cold. The thick-oxide cascode (nfet_g5v0d10v5
 
 ## Pulse-width trim
 
-TRIM[2:0] sets the width of DRVG, to centre the band on a given die or to trade swing for energy. The stop NAND, NAND(DELAY2, CKD), has its tail on an array of eight nfet_01v8 (L 0.2 um) to VSS. One leg is always on and seven are switched by a static thermometer decode of TRIM on VDD and VSS, each leg on for every code at or below its own. A code thus sets how fast STOPG falls after DELAY2 rises, and moves only the end of DRVG. NANDB and the start path keep their width at every code, so the start path never carries a pulse narrower than the nominal one. Code 000 leaves three of the seven legs off and four on. TRIM must be stable from 3 ns before CK rises until the macro is back asleep (PM high), because the width follows TRIM until the stop edge. The trim setup testbench steps TRIM between 100 and 011 at 3, 2, 1.5, 1, 0.5 and 0 ns before CK and finds the width within 1% of its settled value from 1.0, 2.0, 1.5, 1.0 and 1.0 ns on at tt, ss_cold, ss_hot, ff_hot and ff_cold. Changes after CK were not run.
+TRIM[2:0] sets the width of DRVG, to trade swing for energy. It moves the band little (below). The stop NAND, NAND(DELAY2, CKD), has its tail on an array of eight nfet_01v8 (L 0.2 um) to VSS. One leg is always on and seven are switched by a static thermometer decode of TRIM on VDD and VSS, each leg on for every code at or below its own. A code thus sets how fast STOPG falls after DELAY2 rises, and moves only the end of DRVG. NANDB and the start path keep their width at every code, so the start path never carries a pulse narrower than the nominal one. Code 000 leaves three of the seven legs off and four on. TRIM must be stable from 3 ns before CK rises until the macro is back asleep (PM high), because the width follows TRIM until the stop edge. The trim setup testbench steps TRIM between 100 and 011 at 3, 2, 1.5, 1, 0.5 and 0 ns before CK and finds the width within 1% of its settled value from 1.0, 1.5, 1.5, 0.5 and 1.0 ns on at tt, ss_cold, ss_hot, ff_hot and ff_cold. Changes after CK were not run.
 
-The tables come from the trim testbench, the one-pulse deck at each code with the core extracted, in the CI run of a2dd28c, whose circuit is that of the release.
+The tables come from the trim testbench, the one-pulse deck at each code with the core extracted, in the CI run of 52391a8.
 
 | DRVG width (ps) at code | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 100 | 89.7 | 131.9 | 131.5 | 64.6 | 66.4 |
-| 101 | 96.3 | 141.2 | 141.3 | 69.8 | 70.8 |
-| 110 | 102.5 | 149.9 | 150.3 | 74.6 | 75.0 |
-| 111 | 108.4 | 158.1 | 158.7 | 79.3 | 79.2 |
-| 000 | 114.4 | 166.1 | 166.8 | 84.1 | 83.6 |
-| 001 | 125.8 | 181.3 | 181.9 | 93.5 | 92.0 |
-| 010 | 137.5 | 196.2 | 196.6 | 103.6 | 101.1 |
-| 011 | 150.5 | 213.1 | 213.0 | 115.8 | 112.2 |
+| 100 | 83.8 | 135.9 | 119.3 | 64.6 | 63.4 |
+| 101 | 89.8 | 144.3 | 128.6 | 69.0 | 67.0 |
+| 110 | 95.5 | 152.3 | 137.3 | 73.3 | 70.6 |
+| 111 | 101.0 | 160.0 | 145.6 | 77.5 | 74.3 |
+| 000 | 106.8 | 167.9 | 153.9 | 82.0 | 78.3 |
+| 001 | 117.4 | 182.7 | 169.0 | 90.1 | 85.6 |
+| 010 | 129.1 | 198.8 | 184.7 | 99.4 | 94.1 |
+| 011 | 143.3 | 217.7 | 202.3 | 111.2 | 104.9 |
 
 | lowest over the codes | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| DRVG peak (%) | 100.9 | 103.4 | 103.6 | 96.1 | 100.4 |
-| swing (Vpp) | 1.011 | 0.826 | 0.758 | 0.966 | 1.235 |
-| range (%) | -21.6 to +31.6 | -20.6 to +28.4 | -21.2 to +27.7 | -23.2 to +37.6 | -20.5 to +34.2 |
+| DRVG peak (%) | 99.4 | 105.0 | 101.1 | 96.5 | 100.0 |
+| swing (Vpp) | 0.893 | 1.064 | 0.863 | 0.768 | 0.889 |
+| range (%) | -21.6 to +34.1 | -19.1 to +29.7 | -22.5 to +31.4 | -21.2 to +35.6 | -18.9 to +34.1 |
 
-| corner | code that centres the band | band (GHz) | swing (Vpp) | energy, one-pulse count (pJ) |
-|---|---|---|---|---|
-| tt | 000 | 3.32 to 4.79 | 1.225 | 77.2 |
-| ss_cold | 100 | 3.19 to 4.75 | 0.826 | 53.7 |
-| ss_hot | 100 | 3.18 to 4.75 | 0.758 | 53.5 |
-| ff_hot | 011 | 3.44 to 4.77 | 1.400 | 106.2 |
-| ff_cold | 011 | 3.43 to 4.72 | 1.564 | 112.8 |
+| band (GHz) at code | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| 100 | 3.35 to 4.51 | 3.22 to 4.44 | 3.23 to 4.44 | 3.47 to 4.54 | 3.46 to 4.42 |
+| 000 | 3.33 to 4.46 | 3.21 to 4.44 | 3.21 to 4.43 | 3.45 to 4.43 | 3.42 to 4.26 |
+| 011 | 3.32 to 4.45 | 3.22 to 4.43 | 3.21 to 4.43 | 3.40 to 4.35 | 3.35 to 4.16 |
 
 | tt, code | 100 | 101 | 110 | 111 | 000 | 001 | 010 | 011 |
 |---|---|---|---|---|---|---|---|---|
-| swing (Vpp) | 1.011 | 1.083 | 1.139 | 1.185 | 1.225 | 1.293 | 1.346 | 1.383 |
-| energy, one-pulse count (pJ) | 64.9 | 68.5 | 71.6 | 74.5 | 77.2 | 82.3 | 87.8 | 94.2 |
-| low edge (GHz) | 3.35 | 3.34 | 3.33 | 3.33 | 3.32 | 3.31 | 3.29 | 3.28 |
-| high edge (GHz) | 4.85 | 4.83 | 4.82 | 4.81 | 4.79 | 4.77 | 4.74 | 4.72 |
+| swing (Vpp) | 0.893 | 0.927 | 0.956 | 0.989 | 1.023 | 1.081 | 1.144 | 1.219 |
+| energy, one-pulse count (pJ) | 62.2 | 66.4 | 69.8 | 72.8 | 75.8 | 81.2 | 87.1 | 94.4 |
+| low edge (GHz) | 3.35 | 3.34 | 3.34 | 3.34 | 3.33 | 3.33 | 3.32 | 3.32 |
+| high edge (GHz) | 4.51 | 4.50 | 4.49 | 4.48 | 4.46 | 4.44 | 4.44 | 4.45 |
 
-The specification's rows bind at code 000. Codes away from it cross some limits: at tt the energy exceeds 80 pJ from code 001 up, and at ss the wide codes move the low band edge under 3.1 GHz (3.09 GHz at code 011 at ss_cold). The band-centring code is the one whose band midpoint lies nearest 4.05 GHz. At ss_hot the swing holds 0.8 Vpp only from code 101 to 010 (0.758 Vpp at code 100 and 0.771 Vpp at code 011), and at ff_hot DRVG peaks at 96.1% of the internal supply at code 100, both listed in signoff/pending. The sleep current at ff_hot is 93.5 nA at code 100 and 95.5 nA at code 011, because the decode's leakage depends on its state (`make crossings`, the sleep testbench at every code). The model testbench runs the core at every code and gives each code's Eap and pulse in its record.
+The specification's rows bind at code 000. The trim moves the band's midpoint by at most 0.05 GHz over the eight codes at tt, ss_cold and ss_hot, 0.13 GHz at ff_hot and 0.19 GHz at ff_cold, where the wide codes lower the high edge, and the midpoint is highest at code 100 at every corner (3.83 to 4.00 GHz), so the trim can't centre the band on a die. At tt the energy exceeds 80 pJ from code 001 up. At ff_hot the swing holds 0.8 Vpp only from code 101 up (0.768 Vpp at code 100), and DRVG peaks at 96.5% of the internal supply at code 100, both listed in signoff/pending. The sleep current at ff_hot was 93.5 nA at code 100 and 95.5 nA at code 011 on the single-stack core of the release before the polarity, because the decode's leakage depends on its state (`make crossings`, the sleep testbench at every code, not rerun). The model testbench runs the core at every code and gives each code's Eap and pulse in its record.
 
 ## Polarity
 
@@ -169,24 +167,24 @@ SELA enables path A, whose stack sinks from DRAIN, and SELB path B on DRAINB. In
 
 The pulse testbench sends its first one with POL low and its second with POL high, and each of its figures is the worse of the two. The pattern testbench drives POL from a PRBS7 stream (x^7 + x^6 + 1 from the all-ones state), and a one counts as an error unless its pulse correlates at 0.9 or better, in magnitude and sign, with a reference: a copy of the ladder driven by a copy of path A's stack from a 110 ps gate pulse of the testbench's own, inverted for POL high. The reference is moved so that the centre of its gate pulse meets the centre of the macro's drive (DRVGA plus DRVGB, which does not tell the polarity), and then by the lag within 60 ps, under a quarter of the carrier's period, that gives the largest magnitude. A pulse and the reference's negative thus give about -1. The planted fault that takes the enables from the wrong side of the polarity latch sends every pulse on the other path, and fails the idle-drive row: with POL low, path B's DRVG reaches 101% of VDD (pulse testbench at tt, extracted core).
 
-The pattern testbench found no error at any corner, and the pulse testbench gives, per polarity, from the CI run of commit 6cecc5c (extracted two-path core, figures of each one taken from the same pulse runs):
+In the CI run of commit 52391a8 every one of the pattern testbench had a single pulse of the right polarity, correlating with its polarity's reference at 0.945 or better at tt, but the pattern's ones ring past its silence level at tt, ff_hot and ff_cold (README, Results). The pulse testbench gives, per polarity, from that run (extracted core, figures of each one taken from the same pulse runs):
 
 | figure (pulse, extracted) | POL | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| swing (Vpp) | low | 1.022 | 0.949 | 0.844 | 0.920 | 1.020 |
-| swing (Vpp) | high | 1.026 | 0.946 | 0.815 | 0.875 | 1.046 |
-| -10 dB band (GHz) | low | 3.277 to 4.810 | 3.128 to 4.727 | 3.127 to 4.733 | 3.403 to 4.919 | 3.397 to 4.839 |
-| -10 dB band (GHz) | high | 3.278 to 4.804 | 3.131 to 4.721 | 3.139 to 4.744 | 3.412 to 4.915 | 3.390 to 4.753 |
-| energy to 300 ns after CK (pJ) | low | 74.7 | 67.1 | 63.3 | 86.8 | 92.5 |
-| energy to 300 ns after CK (pJ) | high | 73.5 | 66.8 | 59.9 | 80.2 | 90.8 |
-| CK to the envelope's peak (ns) | low | 1.37 | 1.74 | 1.73 | 1.13 | 1.08 |
-| CK to the envelope's peak (ns) | high | 1.37 | 1.74 | 1.73 | 1.15 | 1.10 |
-| thin switches, any two terminals (V) | low | 1.812 | 1.683 | 1.662 | 1.945 | 1.963 |
-| thin switches, any two terminals (V) | high | 1.809 | 1.681 | 1.652 | 1.905 | 1.958 |
-| correlation of the two pulses | both | -0.9999 | -0.9994 | -0.9934 | -0.9965 | -0.9955 |
-| idle path's DRVG (% of VDD) | worse | 0.23 | 0.28 | 0.29 | 0.23 | 0.22 |
+| swing (Vpp) | low | 1.019 | 1.246 | 1.060 | 0.879 | 0.969 |
+| swing (Vpp) | high | 1.038 | 1.257 | 1.057 | 0.849 | 0.977 |
+| -10 dB band (GHz) | low | 3.328 to 4.454 | 3.206 to 4.432 | 3.202 to 4.420 | 3.446 to 4.427 | 3.420 to 4.260 |
+| -10 dB band (GHz) | high | 3.322 to 4.408 | 3.204 to 4.414 | 3.202 to 4.412 | 3.452 to 4.424 | 3.412 to 4.225 |
+| energy to 300 ns after CK (pJ) | low | 76.0 | 69.6 | 63.3 | 87.9 | 93.7 |
+| energy to 300 ns after CK (pJ) | high | 75.6 | 69.9 | 62.4 | 81.9 | 92.8 |
+| CK to the envelope's peak (ns) | low | 1.41 | 1.83 | 1.82 | 1.13 | 1.07 |
+| CK to the envelope's peak (ns) | high | 1.42 | 1.84 | 1.82 | 1.15 | 1.07 |
+| thin switches, any two terminals (V) | low | 1.822 | 1.682 | 1.661 | 1.955 | 1.977 |
+| thin switches, any two terminals (V) | high | 1.821 | 1.682 | 1.660 | 1.923 | 1.975 |
+| correlation of the two pulses | both | -0.9981 | -0.9990 | -0.9985 | -0.9974 | -0.9983 |
+| idle path's DRVG (% of VDD) | worse | 0.22 | 0.22 | 0.24 | 0.22 | 0.19 |
 
-The energy row binds at tt only, where both polarities stay under 80 pJ. The model takes each polarity's Eap and pulse from its own core run at the corner being judged, and gives 74.25 pJ for POL low and 74.27 pJ for POL high at tt, with the two modelled pulses correlating at -1.000 at every corner (model testbench, same run). The plot below passes the 64-bit pattern through the model's two pulses at tt: sent as on-off keying, every one adds in phase at each multiple of 1 MHz, and with the PRBS7 polarity the 33 ones sum to 3 there, so the lines fall by 20.8 dB into the spread of the rest (model figure, written from that run's model record by model/plots.py).
+The energy row binds at tt only, where both polarities stay under 80 pJ. The model takes each polarity's Eap and pulse from its own core run at the corner being judged, and gives 75.54 pJ for POL low and 75.54 pJ for POL high at tt, with the two modelled pulses correlating at -1.000 at every corner (model testbench, same run). The plot below passes the 64-bit pattern through the model's two pulses at tt: sent as on-off keying, every one adds in phase at each multiple of 1 MHz, and with the PRBS7 polarity the 33 ones sum to 3 there, so the lines fall by 20.8 dB into the spread of the rest (model figure, written from that run's model record by model/plots.py).
 
 ![Pattern spectrum with and without polarity](keying_spectrum.png)
 
@@ -255,14 +253,15 @@ The whole macro is estimated at about 0.14 mm² without the transformer and the 
 
 ## Not met or not measured
 
-- The trim's lowest swing is 0.706 Vpp at ss_hot at code 100 and 0.796 Vpp at ff_hot at code 100, and DRVG reaches 96.2% of the internal supply at code 100 at ff_hot (trim testbench, extracted two-path core). Both rows are in signoff/pending after three attempts each (failure notes). Code 000 meets every row.
-- At the wide codes at ff_cold the switch sees up to 1.984 V between gate and source, over the 1.98 V design target at those codes; the specification's stress row binds at code 000.
+- The pattern's rows miss at tt, ff_hot and ff_cold (32, 33 and 33 errors in the CI run of 52391a8). Each error is a one whose ring-down still shows over 0.08 Vpp at RFOUT 2 ns after its peak, up to 0.159 Vpp at ff_cold, because the ladder was tuned on a netlist that merged the core's fingers with nf and the drawn core's band is narrower. The ladder has to be retuned to the drawn core. Until then the planted fault of the footer on PM, which only the pattern's row at tt catches, catches nothing. All three are in signoff/pending.
+- The trim's lowest swing is 0.768 Vpp at ff_hot at code 100, and DRVG reaches 96.5% of the internal supply there (trim testbench, extracted core, same run). Both rows are in signoff/pending after three attempts each (failure notes). Code 000 meets every row.
+- At the wide codes at ff_cold the switch sees up to 1.984 V, over the 1.98 V design target at those codes; the specification's stress row binds at code 000.
 - TRIM changes after CK were not simulated; the datasheet asks for TRIM to be held until the macro sleeps.
-- In the CI run of 6cecc5c the jitter testbench gave 0.322, 0.469, 0.504 and 0.233 ps at tt, ss_cold, ss_hot and ff_hot (model estimate), and stopped at ff_cold, where its search left the start NOR's output at 0 V instead of its switching point, so the stretch row has no figure there; the jitter table above is from the earlier run.
-- The energy at tt is 76.36 pJ, under the 80 pJ limit but 0.36 pJ over the 76 pJ design target (doc/failures.md gives the three attempts). A narrower pulse would meet it at the cost of the margin at ff with 1.62 V and 70 C.
-- At the crossing of ss, 1.62 V and 0 C with cap low, the one-pulse testbench's -10 dB high edge is 5.009 GHz, 0.2% over 5.0 GHz, while the pulse testbench gives 4.974 GHz there (`make crossings`, doc/crossings.md). It is listed in signoff/pending. Every other row that binds at the crossings is met.
+- In the CI run of 52391a8 the jitter testbench gave 0.322, 0.469, 0.510 and 0.232 ps at tt, ss_cold, ss_hot and ff_hot (model estimate), and stopped at ff_cold, where its search left the start NOR's output at 0 V instead of its switching point, so the stretch row has no figure there; the jitter table above is from the earlier run.
+- The energy at tt is 76.003 pJ, under the 80 pJ limit but over the 76 pJ design target (doc/failures.md gives the three attempts on the single-stack core).
+- At the crossing of ss, 1.62 V and 0 C with cap low, the -10 dB high edge is 4.53 GHz in the one-pulse testbench and 4.52 GHz in the pulse testbench (`signoff sim crossings/crossings.toml`, extracted core, without mismatch). The other crossings in doc/crossings.md are those of the single-stack core and were not rerun.
 - The energy is 80.8 pJ at sf and 88.6 pJ at ff with 1.98 V, 70 C and cap high (`make crossings`), over 80 pJ, but the specification sets energy at tt only.
-- Some rows hold with little to spare: the thin switch across gate and source at ff_cold (1.96 V against 1.98 V, which is DRVG itself at full height), the low band edge at ss_hot (3.14 GHz against 3.1 GHz) and the swing at ss_hot (0.865 Vpp against 0.8 Vpp).
+- Some rows hold with little to spare: the thin switch at ff_cold (1.977 V against 1.98 V, which is DRVG itself at full height) and the swing at ff_hot (0.849 Vpp against 0.8 Vpp, and 0.836 Vpp at ff with 1.62 V and 70 C).
 - The power manager, the bypass and the filter are not drawn. The transformer and the inductors are lumped models, and nothing in this release checks their layout, coupling or self-resonance, or the drain tank's loop inductance through the core's straps. The ladder is tuned for a coupling factor of 0.75 from each primary half to the secondary, and a drawn transformer that couples 0.1 more or less moves a band edge past its limit at tt or ss_cold (polarity block testbench, schematic), so the ladder must be tuned again to the drawn transformer's coupling.
 - The sleep current rose from 0.094 µA to about 0.18 µA at ff_hot with the second drive path and the polarity flip-flop, under the 1 µA row, and the sleep testbench runs it with POL stored high and stored low.
 - The block testbenches drive_pulse and drive_sleep (benches/blocks.toml, outside CI) have no supply bypass, so their swing and DRVG height read low, and supply_pulse still instantiates the driver of the first release and does not run.

@@ -198,4 +198,4 @@ Drawing XMP3 in four fingers lengthened the combiner's substrate and n-well ties
 The finger merge first wrote each group of fingers as one device with nf and the summed width, and the macro's figures came from that netlist. The kit's model gives such a device other capacitances than the same fingers drawn apart: against the class-C switch's 92 separate fingers at tt, with VGS = VDS = 1.8 V at 1 GHz, the nf device had 0.39 of their drain-to-gate capacitance and 1.41 times their drain capacitance, and against the cascode's 430 fingers 1.51 times the drain capacitance on and 0.88 of the gate capacitance off (the finger merge's test). The drain tank and the drive chain thus saw other loads than the layout gives, and the band read about 0.4 GHz wider than the drawn core's: 3.277 to 4.810 GHz at tt with POL low in the CI run of 6cecc5c, against 3.322 to 4.454 GHz (the worse of the two polarities) on the new merge (pulse testbench at tt, extracted core, without mismatch). The merge's test had checked only that widths and areas were summed, and no run had compared the merged netlist with Magic's. The merge now writes one finger with m equal to the count and the mean junction areas, which simulates as the separate fingers. m alone would leave the kit's mismatch at that of one finger, since the model scales it by 1/sqrt(l w mult); over 16 seeds the switch's current spread 0.078 against 0.006 for the fingers, so the merge writes mult equal to the count as well, and the test checks both.
 
 ## Pattern's ones ring past the silence level on the drawn fingers
-With the fingers merged as drawn, the pattern testbench at tt counted 32 of its 33 ones as errors: 2 ns after each envelope's peak, where a one's period must be silent, the pulse's own ring-down still showed 0.078 to 0.084 Vpp at RFOUT, against the 0.08 Vpp silence level. Every one had a single pulse of the right polarity and every zero was silent. The drain tank and the drive chain see other capacitances than the nf netlist gave them, and the band that the ladder was tuned to on that netlist narrowed to 3.32 to 4.45 GHz at tt (pulse testbench), from 3.28 to 4.81 GHz, so the pulse rings longer. The pattern's function rows stand in signoff/pending until the ladder is retuned to the drawn core.
+With the fingers merged as drawn, the pattern testbench at tt counted 32 of its 33 ones as errors: 2 ns after each envelope's peak, where a one's period must be silent, the pulse's own ring-down still showed 0.078 to 0.084 Vpp at RFOUT, against the 0.08 Vpp silence level. Every one had a single pulse of the right polarity and every zero was silent. The drain tank and the drive chain see other capacitances than the nf netlist gave them, and the band that the ladder was tuned to on that netlist narrowed to 3.32 to 4.45 GHz at tt (pulse testbench), from 3.28 to 4.81 GHz, so the pulse rings longer. The CI run of 52391a8 counted 32, 0, 0, 33 and 33 such errors at tt, ss_cold, ss_hot, ff_hot and ff_cold, with ring-downs up to 0.124 Vpp at ff_hot and 0.159 Vpp at ff_cold, where the band is 0.97 and 0.81 GHz wide. The pattern's function rows stand in signoff/pending until the ladder is retuned to the drawn core.
