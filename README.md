@@ -57,7 +57,7 @@ The pattern's rows miss at tt, ff_hot and ff_cold. Each error is a one whose own
 
 | port | direction | function |
 |---|---|---|
-| CK | input | bit clock, 1 Mb/s nominal, rising edge samples DATA |
+| CK | input | bit clock, 1 Mb/s nominal, rising edge samples DATA. CK must rise as fast as the characterized 100 ps edges, because a slow CK edge can send a pulse with the previous bit's polarity. |
 | DATA | input | bit to send, changed on CK's falling edge |
 | POL | input | polarity, sampled with DATA: low for the first release's pulse, high for the inverted pulse |
 | TRIM0, TRIM1, TRIM2 | input | pulse-width trim, two's complement with TRIM2 the sign, static; tie low for the nominal width |

@@ -43,7 +43,7 @@ The inner nets WAKE, PM, PMB, CKD, DONE, SELA, SELB, VVDD, VGND, NANDB, DELAY2, 
 |---|---|
 | supply | 1.62 to 1.98 V, through at most 1 nH and 0.2 Ω |
 | temperature | 0 to 70 C |
-| CK and DATA | from 50 Ω with 100 ps edges |
+| CK and DATA | from 50 Ω with 100 ps edges. CK must rise as fast as these characterized edges, because a slow CK edge can send a pulse with the previous bit's polarity. |
 | CK rate | 1 Mb/s nominal, 100 kb/s in the model's check |
 | CK high time | at least 2 ns (sampling testbench) |
 | DATA and POL setup and hold | 150 ps before and 250 ps after CK rises (sampling testbench) |
