@@ -95,7 +95,7 @@ The plan was reviewed before design, and a second set of cases was worked throug
      - serious
      - the short drive of DR8
      - pattern.errors at ss_hot
-     - 0 errors at all five corners (pattern, extracted core)
+     - 0 errors at all five corners on the nf-merged core; on the drawn fingers 32, 0, 0, 33 and 33 (pattern, CI run of 52391a8), open in signoff/pending
    * - DR14: the delay budget at ss_cold did not close
      - serious
      - wake latch set directly by CK, footer turned on before the header, short A path
