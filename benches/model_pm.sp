@@ -32,7 +32,7 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-tran 50p 2.4995u
+tran 50p 2.4995u 0 1n
 let ipm = i(vmeter)
 let ck = v(ck)
 let data = v(data)

@@ -165,7 +165,7 @@ while k < count
   alterparam push_pol = $&pol_now
   alterparam ramp = $&ramp_now
   reset
-  tran 5p 40n
+  tran 5p 40n 0 20p
   meas tran vd find v(vdd_pin) at=39n
   let half = vd/2
   let n = length(time) - 1

@@ -165,7 +165,7 @@ POL is sampled with DATA on CK's rising edge by a static master-slave flip-flop 
 
 SELA enables path A, whose stack sinks from DRAIN, and SELB path B on DRAINB. In each path the NAND of CKD and the enable replaces the inverter that made not-CKD, so a disabled path's start NOR stays low, and an inverter of its output gates the stop NAND, so the disabled path's stop stages never switch. Only one stack fires per pulse, and the idle stack's drain capacitance tunes the transformer's other half.
 
-The pulse testbench sends its first one with POL low and its second with POL high, and each of its figures is the worse of the two. The pattern testbench drives POL from a PRBS7 stream (x^7 + x^6 + 1 from the all-ones state), and a one counts as an error unless its pulse correlates at 0.9 or better, in magnitude and sign, with a reference: a copy of the ladder driven by a copy of path A's stack from a 110 ps gate pulse of the testbench's own, inverted for POL high. The reference is moved so that the centre of its gate pulse meets the centre of the macro's drive (DRVGA plus DRVGB, which does not tell the polarity), and then by the lag within 60 ps, under a quarter of the carrier's period, that gives the largest magnitude. A pulse and the reference's negative thus give about -1. The planted fault that takes the enables from the wrong side of the polarity latch sends every pulse on the other path, and fails the idle-drive row: with POL low, path B's DRVG reaches 101% of VDD (pulse testbench at tt, extracted core).
+The pulse testbench sends its first one with POL low and its second with POL high, and each of its figures is the worse of the two. The pattern testbench drives POL from a PRBS7 stream (x^7 + x^6 + 1 from the all-ones state), and a one counts as an error unless its pulse correlates at 0.9 or better, in magnitude and sign, with a reference: a copy of the ladder driven by a copy of path A's stack from a 110 ps gate pulse of the testbench's own, inverted for POL high. The reference is moved so that the centre of its gate pulse meets the centre of the macro's drive (DRVGA plus DRVGB, which does not tell the polarity), and then by the lag within 60 ps, under a quarter of the carrier's period, that gives the largest magnitude. A pulse and the reference's negative thus give about -1. The planted fault that takes the enables from the wrong side of the polarity latch sends every pulse on the other path (with POL low, path B's DRVG reaches 101% of VDD in the pulse testbench at tt), and fails the sampling row, whose testbench checks SELA and SELB after each edge and counts 10 errors at tt.
 
 In the CI run of commit 52391a8 every one of the pattern testbench had a single pulse of the right polarity, correlating with its polarity's reference at 0.945 or better at tt, but the pattern's ones ring past its silence level at tt, ff_hot and ff_cold (README, Results). The pulse testbench gives, per polarity, from that run (extracted core, figures of each one taken from the same pulse runs):
 
