@@ -25,7 +25,7 @@ The width of DRVG is trimmed by TRIM[2:0], a static code in two's complement. Th
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 52391a8, which took 26 min 57 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), its fingers merged into one device per group with m and mult, which simulates as the fingers drawn apart, with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the items of signoff/pending failing. Three of the macro's four planted faults and the core's layout fault were caught, and the fourth (the footer on PM) can catch nothing while the pattern's rows miss. The pulse testbench's figures are the worse of its POL-low and POL-high ones. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's and the polarity's tables, the model and the plots.
+The figures below come from `bash .ci/run` with an empty HOME on a fresh clone of commit 4e3b5e7, which took 23 min 35 s on 8 cores. Every whole-macro testbench simulates the drawn and extracted core (capacitance only), its fingers merged into one device per group with m and mult, which simulates as the fingers drawn apart, with the power manager, the bypass and the filter as schematics. The core's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN, with only the items of signoff/pending failing. Three of the macro's four planted faults and the core's layout fault were caught, and the fourth (the footer on PM) can catch nothing while the pattern's rows miss. The pulse testbench's figures are the worse of its POL-low and POL-high ones. doc/datasheet.md gives the ports, the operating conditions, the wake and sleep sequence, the trim's and the polarity's tables, the model and the plots.
 
 | row (testbench) | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The figures below come from `bash .ci/run` with an empty HOME on a fresh clone o
 | CK to output envelope peak (pulse, ns) | at most 2 | 1.42 | 1.84 | 1.82 | 1.15 | 1.07 |
 | rail margin (pulse, ps) | at least 100 | 220 | 296 | 274 | 155 | 181 |
 | NANDB width sigma/mean (width, 30 samples) | at most 0.10 at tt | 0.0094 |  |  |  |  |
-| model against three 100 kb/s periods (model, %) | at most 12 | 1.29 | 1.31 | 0.50 | 1.29 | 0.82 |
+| model against three 100 kb/s periods (model, %) | at most 12 | 1.29 | 1.31 | 0.49 | 1.29 | 0.82 |
 | jitter, model estimate from .noise (jitter, ps rms) | at most 3, stretch | 0.322 | 0.469 | 0.510 | 0.232 | not measured |
 | thin switches, any two terminals (pulse, V) | at most 1.98 | 1.822 | 1.682 | 1.661 | 1.955 | 1.977 |
 | correlation of the POL-low and POL-high pulses (pulse) | at most -0.9, project | -0.9981 | -0.9990 | -0.9985 | -0.9974 | -0.9983 |
@@ -51,7 +51,7 @@ The figures below come from `bash .ci/run` with an empty HOME on a fresh clone o
 | trim, lowest swing over the codes (trim, Vpp) | at least 0.8, project | 0.893 | 1.064 | 0.863 | 0.768, missed | 0.889 |
 | trim setup to CK (trim_setup, ns) | at most 3, project | 1.0 | 1.5 | 1.5 | 0.5 | 1.0 |
 
-The pattern's rows miss at tt, ff_hot and ff_cold. Each error is a one whose own ring-down still shows more than the testbench's 0.08 Vpp silence level at RFOUT 2 ns after its envelope's peak (0.081 to 0.084 Vpp at tt, up to 0.124 Vpp at ff_hot and 0.159 Vpp at ff_cold). Every one has a single pulse of the right polarity and every zero is silent. The ladder was tuned on a netlist that merged the core's fingers with nf, whose capacitances differ from the drawn fingers', and the drawn core's band is narrower, so the pulse rings longer. The ladder has to be retuned to the drawn core, and until then both rows and the footer-on-PM fault, which fails only the pattern's row at tt, stand in signoff/pending. Two trim rows at ff_hot at code 100 stay open too, after three recorded attempts each (failure notes). The jitter testbench stopped at ff_cold, its search leaving the start NOR's output at 0 V, so the stretch row has no figure there. The swing at tt misses its 1.2 Vpp stretch target (1.019 Vpp), the energy at tt its 76 pJ target (76.003 pJ), and the trim's switch stress at the wide codes at ff_cold its 1.98 V target (1.984 V). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 40,757 um². The crossings of the ranges (`make crossings`, outside CI) in doc/crossings.md are those of the single-stack core and were not rerun, except the one at ss, 1.62 V, 0 C with cap low, whose high band edge is 4.53 GHz in the one-pulse testbench and 4.52 GHz in the pulse testbench on the present netlist (`signoff sim crossings/crossings.toml`, extracted core, without mismatch).
+The pattern's rows miss at tt, ff_hot and ff_cold. Each error is a one whose own ring-down still shows more than the testbench's 0.08 Vpp silence level at RFOUT 2 ns after its envelope's peak (0.081 to 0.084 Vpp at tt, up to 0.125 Vpp at ff_hot and 0.159 Vpp at ff_cold). Every one has a single pulse of the right polarity and every zero is silent. The ladder was tuned on a netlist that merged the core's fingers with nf, whose capacitances differ from the drawn fingers', and the drawn core's band is narrower, so the pulse rings longer. The ladder has to be retuned to the drawn core, and until then both rows and the footer-on-PM fault, which fails only the pattern's row at tt, stand in signoff/pending. Two trim rows at ff_hot at code 100 stay open too, after three recorded attempts each (failure notes). The jitter testbench stopped at ff_cold, its search leaving the start NOR's output at 0 V, so the stretch row has no figure there. The swing at tt misses its 1.2 Vpp stretch target (1.019 Vpp), the energy at tt its 76 pJ target (76.003 pJ), and the trim's switch stress at the wide codes at ff_cold its 1.98 V target (1.984 V). The core alone (signoff/core.toml, same run) is DRC clean in Magic and KLayout, matches its schematic in netgen and covers 40,757 um². The crossings of the ranges (`make crossings`, outside CI) in doc/crossings.md are those of the single-stack core and were not rerun, except the one at ss, 1.62 V, 0 C with cap low, whose high band edge is 4.53 GHz in the one-pulse testbench and 4.52 GHz in the pulse testbench on the present netlist (`signoff sim crossings/crossings.toml`, extracted core, without mismatch).
 
 ## Ports
 

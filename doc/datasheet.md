@@ -70,7 +70,7 @@ Every state of the flip-flops at power-up reaches sleep within 20 ns without a c
 
 ## Results
 
-This section, the power, pulse and jitter tables and the wake timing below were written for the release before the trim and the polarity, and their figures are those of that CI run; the trim moved the stop stage, the precharge of delay1 and NANDB's edge_a pfet, and the README's results table gives the rows of the present circuit from the CI run of commit 52391a8, the section Polarity gives both polarities, the trim's tables are in the section Pulse-width trim, and these sections have not been rerun. Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
+This section, the power, pulse and jitter tables and the wake timing below were written for the release before the trim and the polarity, and their figures are those of that CI run; the trim moved the stop stage, the precharge of delay1 and NANDB's edge_a pfet, and the README's results table gives the rows of the present circuit from the CI run of commit 4e3b5e7, the section Polarity gives both polarities, the trim's tables are in the section Pulse-width trim, and these sections have not been rerun. Every figure in this table comes from `signoff run signoff/mamut_edge.toml` in the CI run on commit 35b0193 (`bash .ci/run` with an empty HOME on a fresh clone), at the five corners below. Every whole-macro testbench simulates the drawn core extracted (capacitance only), with the power manager, the bypass and the filter as schematics, so every figure here is from the extracted layout except the model's agreement and the jitter, which are model figures computed from runs of the same netlists.
 
 | corner | process | VDD | temperature | res, cap |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ The drain rings up to 4.29 V at ff_cold. The thick-oxide cascode (nfet_g5v0d10v5
 
 TRIM[2:0] sets the width of DRVG, to trade swing for energy. It moves the band little (below). The stop NAND, NAND(DELAY2, CKD), has its tail on an array of eight nfet_01v8 (L 0.2 um) to VSS. One leg is always on and seven are switched by a static thermometer decode of TRIM on VDD and VSS, each leg on for every code at or below its own. A code thus sets how fast STOPG falls after DELAY2 rises, and moves only the end of DRVG. NANDB and the start path keep their width at every code, so the start path never carries a pulse narrower than the nominal one. Code 000 leaves three of the seven legs off and four on. TRIM must be stable from 3 ns before CK rises until the macro is back asleep (PM high), because the width follows TRIM until the stop edge. The trim setup testbench steps TRIM between 100 and 011 at 3, 2, 1.5, 1, 0.5 and 0 ns before CK and finds the width within 1% of its settled value from 1.0, 1.5, 1.5, 0.5 and 1.0 ns on at tt, ss_cold, ss_hot, ff_hot and ff_cold. Changes after CK were not run.
 
-The tables come from the trim testbench, the one-pulse deck at each code with the core extracted, in the CI run of 52391a8.
+The tables come from the trim testbench, the one-pulse deck at each code with the core extracted, in the CI run of 4e3b5e7.
 
 | DRVG width (ps) at code | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -167,7 +167,7 @@ SELA enables path A, whose stack sinks from DRAIN, and SELB path B on DRAINB. In
 
 The pulse testbench sends its first one with POL low and its second with POL high, and each of its figures is the worse of the two. The pattern testbench drives POL from a PRBS7 stream (x^7 + x^6 + 1 from the all-ones state), and a one counts as an error unless its pulse correlates at 0.9 or better, in magnitude and sign, with a reference: a copy of the ladder driven by a copy of path A's stack from a 110 ps gate pulse of the testbench's own, inverted for POL high. The reference is moved so that the centre of its gate pulse meets the centre of the macro's drive (DRVGA plus DRVGB, which does not tell the polarity), and then by the lag within 60 ps, under a quarter of the carrier's period, that gives the largest magnitude. A pulse and the reference's negative thus give about -1. The planted fault that takes the enables from the wrong side of the polarity latch sends every pulse on the other path (with POL low, path B's DRVG reaches 101% of VDD in the pulse testbench at tt), and fails the sampling row, whose testbench checks SELA and SELB after each edge and counts 10 errors at tt.
 
-In the CI run of commit 52391a8 every one of the pattern testbench had a single pulse of the right polarity, correlating with its polarity's reference at 0.945 or better at tt, but the pattern's ones ring past its silence level at tt, ff_hot and ff_cold (README, Results). The pulse testbench gives, per polarity, from that run (extracted core, figures of each one taken from the same pulse runs):
+In the CI run of commit 4e3b5e7 every one of the pattern testbench had a single pulse of the right polarity, correlating with its polarity's reference at 0.945 or better at tt, but the pattern's ones ring past its silence level at tt, ff_hot and ff_cold (README, Results). The pulse testbench gives, per polarity, from that run (extracted core, figures of each one taken from the same pulse runs):
 
 | figure (pulse, extracted) | POL | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -253,11 +253,11 @@ The whole macro is estimated at about 0.14 mm² without the transformer and the 
 
 ## Not met or not measured
 
-- The pattern's rows miss at tt, ff_hot and ff_cold (32, 33 and 33 errors in the CI run of 52391a8). Each error is a one whose ring-down still shows over 0.08 Vpp at RFOUT 2 ns after its peak, up to 0.159 Vpp at ff_cold, because the ladder was tuned on a netlist that merged the core's fingers with nf and the drawn core's band is narrower. The ladder has to be retuned to the drawn core. Until then the planted fault of the footer on PM, which only the pattern's row at tt catches, catches nothing. All three are in signoff/pending.
+- The pattern's rows miss at tt, ff_hot and ff_cold (32, 33 and 33 errors in the CI run of 4e3b5e7). Each error is a one whose ring-down still shows over 0.08 Vpp at RFOUT 2 ns after its peak, up to 0.159 Vpp at ff_cold, because the ladder was tuned on a netlist that merged the core's fingers with nf and the drawn core's band is narrower. The ladder has to be retuned to the drawn core. Until then the planted fault of the footer on PM, which only the pattern's row at tt catches, catches nothing. All three are in signoff/pending.
 - The trim's lowest swing is 0.768 Vpp at ff_hot at code 100, and DRVG reaches 96.5% of the internal supply there (trim testbench, extracted core, same run). Both rows are in signoff/pending after three attempts each (failure notes). Code 000 meets every row.
 - At the wide codes at ff_cold the switch sees up to 1.984 V, over the 1.98 V design target at those codes; the specification's stress row binds at code 000.
 - TRIM changes after CK were not simulated; the datasheet asks for TRIM to be held until the macro sleeps.
-- In the CI run of 52391a8 the jitter testbench gave 0.322, 0.469, 0.510 and 0.232 ps at tt, ss_cold, ss_hot and ff_hot (model estimate), and stopped at ff_cold, where its search left the start NOR's output at 0 V instead of its switching point, so the stretch row has no figure there; the jitter table above is from the earlier run.
+- In the CI run of 4e3b5e7 the jitter testbench gave 0.322, 0.469, 0.510 and 0.232 ps at tt, ss_cold, ss_hot and ff_hot (model estimate), and stopped at ff_cold, where its search left the start NOR's output at 0 V instead of its switching point, so the stretch row has no figure there; the jitter table above is from the earlier run.
 - The energy at tt is 76.003 pJ, under the 80 pJ limit but over the 76 pJ design target (doc/failures.md gives the three attempts on the single-stack core).
 - At the crossing of ss, 1.62 V and 0 C with cap low, the -10 dB high edge is 4.53 GHz in the one-pulse testbench and 4.52 GHz in the pulse testbench (`signoff sim crossings/crossings.toml`, extracted core, without mismatch). The other crossings in doc/crossings.md are those of the single-stack core and were not rerun.
 - The energy is 80.8 pJ at sf and 88.6 pJ at ff with 1.98 V, 70 C and cap high (`make crossings`), over 80 pJ, but the specification sets energy at tt only.
