@@ -48,7 +48,7 @@ typical: setup tables layout benches/pattern_data.inc
 	@$(PYTHON) -m measure.typical build/typical $(BENCHES)
 
 # one bench a worker on one core; signoff sim exits 1 on a missed row as on an error, and the table tells them apart
-# the width bench's 30 mismatch samples take 20 min on one core, so it runs on every core, shared until the rest end
+# the width bench's 30 mismatch samples take about 11 min on one core (21 to 27 s each in the CI run of 52391a8), so it runs on every core, shared until the rest end
 CORES_width = $(JOBS)
 
 build/typical/%.txt:

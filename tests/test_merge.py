@@ -138,7 +138,7 @@ def simulate(folder, devices, sources, analysis, names, mismatch_seed=None):
 def capacitances(folder, devices, vg, vd):
     """The drain's capacitance to the gate (gate driven) and its own (drain driven), from the imaginary
     part of the drain current at 1 GHz."""
-    analysis = ["ac lin 1 1e9 1e9", f"let cdg = imag(i(vd)) / {OMEGA}", "let cgg = -imag(i(vg)) / " + str(OMEGA)]
+    analysis = ["ac lin 1 1e9 1e9", f"let cdg = imag(i(vd)) / {OMEGA}", f"let cgg = -imag(i(vg)) / {OMEGA}"]
     gate = simulate(folder / "gate", devices, [f"vd d 0 {vd}", f"vg g 0 {vg} ac 1"], analysis, ["cdg", "cgg"])
     analysis = ["ac lin 1 1e9 1e9", f"let cdd = -imag(i(vd)) / {OMEGA}"]
     drain = simulate(folder / "drain", devices, [f"vd d 0 {vd} ac 1", f"vg g 0 {vg}"], analysis, ["cdd"])
